@@ -1,0 +1,241 @@
+# ----------------------------------------------------------------------------
+# cells.py: kit cell pins, functions, arcs and side states
+# ----------------------------------------------------------------------------
+
+import itertools
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from altoloop import liberty
+
+
+class CellError(ValueError):
+    pass
+
+
+SUPPLY_PINS = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def kit_paths(corner="tt_025C_1v80"):
+    library = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    return {
+        "spice": library / "spice" / "sky130_fd_sc_hd.spice",
+        "lef": library / "lef" / "sky130_fd_sc_hd.lef",
+        "liberty": library / "lib" / f"sky130_fd_sc_hd__{corner}.lib",
+        "models": pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice",
+    }
+
+
+# ----------------------------------------------------------------------------
+# Boolean functions
+# ----------------------------------------------------------------------------
+
+BOOLEAN_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])")
+
+
+def evaluate(expression, values):
+    """Evaluate a Liberty function or when string for pin values (0 or 1).
+
+    Precedence, highest first: !, then a postfix ', then & (or * or juxtaposition),
+    then ^, then | (or +)."""
+    stream = []
+    position = 0
+    text = expression.strip()
+    while position < len(text):
+        match = BOOLEAN_TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"cannot read function {expression!r} at {text[position:]!r}")
+        stream.append(match.group(1))
+        position = match.end()
+    index = 0
+
+    def peek():
+        return stream[index] if index < len(stream) else None
+
+    def take():
+        nonlocal index
+        index += 1
+        return stream[index - 1]
+
+    def primary():
+        token = peek()
+        if token is None:
+            raise CellError(f"function {expression!r} ends early")
+        if token == "!":
+            take()
+            result = 1 - primary()
+        elif token == "(":
+            take()
+            result = either()
+            if take() != ")":
+                raise CellError(f"function {expression!r}: unbalanced parentheses")
+        elif token in ("0", "1"):
+            take()
+            result = int(token)
+        elif re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            take()
+            if token not in values:
+                raise CellError(f"function {expression!r}: no value for pin {token}")
+            result = int(values[token])
+        else:
+            raise CellError(f"function {expression!r}: unexpected {token!r}")
+        while peek() == "'":
+            take()
+            result = 1 - result
+        return result
+
+    def both():
+        result = primary()
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            result &= primary()
+        return result
+
+    def differ():
+        result = both()
+        while peek() == "^":
+            take()
+            result ^= both()
+        return result
+
+    def either():
+        result = differ()
+        while peek() in ("|", "+"):
+            take()
+            result |= differ()
+        return result
+
+    result = either()
+    if index != len(stream):
+        raise CellError(f"function {expression!r}: text after the end")
+    return result
+
+
+def when_string(state):
+    return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    sense: str
+    states: tuple
+
+    @property
+    def inverting(self):
+        return self.sense == "negative_unate"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    functions: dict
+    arcs: tuple
+    area: float
+
+    def when(self, values):
+        return when_string({pin: values[pin] for pin in self.inputs})
+
+    def output_value(self, output, values):
+        return evaluate(self.functions[output], values)
+
+    def states(self):
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, bits))
+
+
+def subckt_ports(spice, name):
+    pattern = re.compile(r"^\.subckt\s+" + re.escape(name) + r"\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+    match = pattern.search(Path(spice).read_text())
+    if not match:
+        raise CellError(f"{spice}: no subckt {name}")
+    return tuple(match.group(1).split())
+
+
+def lef_area(lef, name):
+    text = Path(lef).read_text()
+    match = re.search(r"^MACRO\s+" + re.escape(name) + r"\s*$(.*?)^END\s+" + re.escape(name), text,
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise CellError(f"{lef}: no macro {name}")
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", match.group(1))
+    if not size:
+        raise CellError(f"{lef}: macro {name} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def sensitising_states(function, related, inputs):
+    """Side-input states in which a change of related changes the output."""
+    sides = [pin for pin in inputs if pin != related]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(sides)):
+        state = dict(zip(sides, bits))
+        low = evaluate(function, {**state, related: 0})
+        high = evaluate(function, {**state, related: 1})
+        if low != high:
+            found.append((state, "positive_unate" if high > low else "negative_unate"))
+    return found
+
+
+def kit_cell(name, corner="tt_025C_1v80"):
+    """Pins, functions and declared arcs of a kit cell; no table is read."""
+    paths = kit_paths(corner)
+    ports = subckt_ports(paths["spice"], name)
+    block = liberty.parse(liberty.cell_block(paths["liberty"], name), str(paths["liberty"])).one("cell")
+
+    inputs, outputs, functions, arcs = [], [], {}, []
+    for pin in block.find("pin"):
+        pin_name = pin.args[0]
+        if pin_name not in ports:
+            raise CellError(f"{name}: Liberty pin {pin_name} is not a port of the SPICE netlist")
+        direction = pin.attributes.get("direction")
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output":
+            outputs.append(pin_name)
+            if "function" not in pin.attributes:
+                raise CellError(f"{name}: output {pin_name} has no function")
+            functions[pin_name] = pin.attributes["function"]
+        else:
+            raise CellError(f"{name}: pin {pin_name} has direction {direction!r}")
+
+    for output in outputs:
+        for pin in block.find("pin", output):
+            for timing in pin.find("timing"):
+                related = timing.attributes.get("related_pin")
+                if related not in inputs:
+                    raise CellError(f"{name}: arc from unknown pin {related!r}")
+                sense = timing.attributes.get("timing_sense")
+                found = sensitising_states(functions[output], related, inputs)
+                states = tuple(state for state, s in found if s == sense)
+                if not states:
+                    raise CellError(f"{name}: no state makes {related} to {output} {sense}")
+                arcs.append(Arc(related, output, sense, states))
+        for related in inputs:
+            declared = {arc.sense for arc in arcs if arc.related == related and arc.output == output}
+            senses = {s for _, s in sensitising_states(functions[output], related, inputs)}
+            if senses - declared:
+                raise CellError(f"{name}: Liberty declares no {sorted(senses - declared)} arc "
+                                f"from {related} to {output}")
+
+    for port in ports:
+        if port not in inputs and port not in outputs and port not in SUPPLY_PINS:
+            raise CellError(f"{name}: port {port} is neither a pin nor a supply")
+    return Cell(name, ports, tuple(inputs), tuple(outputs), functions, tuple(arcs),
+                lef_area(paths["lef"], name))

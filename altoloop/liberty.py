@@ -1,0 +1,310 @@
+# ----------------------------------------------------------------------------
+# liberty.py: Liberty group reader and library writer
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups
+                if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+    def one(self, kind, name=None):
+        found = self.find(kind, name)
+        if len(found) != 1:
+            label = f"{kind} ({name})" if name else kind
+            raise LibertyError(f"{self.kind} {self.args}: {len(found)} groups {label}, expected one")
+        return found[0]
+
+
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^*\[\]\']+|[(){}:;,]|\\\n|/\*.*?\*/|//[^\n]*|\S',
+                   re.DOTALL)
+
+
+def tokens(text, source):
+    for match in TOKEN.finditer(text):
+        token = match.group(0)
+        if token.startswith("/*") or token.startswith("//") or token == "\\\n":
+            continue
+        if token == "\\":
+            continue
+        yield token, match.start()
+
+
+def parse(text, source="<text>"):
+    """Parse Liberty text into a tree of Groups; the top group is returned."""
+    stream = list(tokens(text, source))
+    position = 0
+
+    def fail(message, index):
+        offset = stream[index][1] if index < len(stream) else len(text)
+        line = text.count("\n", 0, offset) + 1
+        raise LibertyError(f"{source}:{line}: {message}")
+
+    def value(token):
+        return token[1:-1] if token.startswith('"') else token
+
+    def body(group, index):
+        while index < len(stream):
+            token = stream[index][0]
+            if token == "}":
+                return index + 1
+            if token in "(){}:;,":
+                fail(f"unexpected {token!r}", index)
+            name = token
+            index += 1
+            if index >= len(stream):
+                fail(f"{name}: cut short", index)
+            mark = stream[index][0]
+            if mark == ":":
+                if index + 2 >= len(stream) or stream[index + 2][0] != ";":
+                    fail(f"{name}: attribute without ';'", index)
+                group.attributes[name] = value(stream[index + 1][0])
+                index += 3
+            elif mark == "(":
+                args, index = arguments(index + 1)
+                if index < len(stream) and stream[index][0] == "{":
+                    child = Group(name, args)
+                    group.groups.append(child)
+                    index = body(child, index + 1)
+                    if index > len(stream) or stream[index - 1][0] != "}":
+                        fail(f"{name}: group not closed", index - 1)
+                else:
+                    if index < len(stream) and stream[index][0] == ";":
+                        index += 1
+                    group.complex.setdefault(name, []).append(args)
+            else:
+                fail(f"{name}: expected ':' or '('", index)
+        if group.kind != "":
+            fail(f"{group.kind} {group.args}: group not closed", index)
+        return index
+
+    def arguments(index):
+        args = []
+        while index < len(stream) and stream[index][0] != ")":
+            token = stream[index][0]
+            if token != ",":
+                args.append(value(token))
+            index += 1
+        if index >= len(stream):
+            fail("argument list not closed", index)
+        return args, index + 1
+
+    top = Group("", [])
+    end = body(top, 0)
+    if end != len(stream):
+        fail("text after the last group", end)
+    if len(top.groups) != 1:
+        raise LibertyError(f"{source}: {len(top.groups)} top-level groups, expected one library")
+    return top.groups[0]
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such file")
+    return parse(path.read_text(), str(path))
+
+
+def cell_block(path, cell):
+    """The text of one cell group of a large library, found without parsing the rest."""
+    text = Path(path).read_text()
+    match = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    if not match:
+        raise LibertyError(f"{path}: no cell {cell}")
+    depth, index = 0, match.end() - 1
+    while index < len(text):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return "library (block) {\n" + text[match.start():index + 1] + "\n}\n"
+        index += 1
+    raise LibertyError(f"{path}: cell {cell} is not closed")
+
+
+def numbers(text):
+    return [float(v) for v in text.replace("\\", " ").replace(",", " ").split()]
+
+
+def table_values(group):
+    """index_1, index_2 and values of a timing or power table group."""
+    index_1 = numbers(group.complex["index_1"][0][0])
+    index_2 = numbers(group.complex["index_2"][0][0]) if "index_2" in group.complex else None
+    rows = [numbers(row) for row in group.complex["values"][0]]
+    return index_1, index_2, rows
+
+
+# ----------------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------------
+
+TIME = 1e-9
+CAPACITANCE = 1e-12
+LEAKAGE = 1e-9
+ENERGY = 1e-12
+SUPPLIES = (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"),
+            ("VPB", "nwell", None), ("VNB", "pwell", None))
+
+
+def quoted_list(values, scale):
+    return '"' + ", ".join(f"{v / scale:.7g}" for v in values) + '"'
+
+
+def table_lines(kind, template, grid, values, scale, indent):
+    pad = " " * indent
+    rows = [quoted_list(row, scale) for row in np.asarray(values)]
+    joint = ", \\\n" + pad + "            "
+    return [f"{pad}{kind} (\"{template}\") {{",
+            f"{pad}    index_1 ({quoted_list(grid.slews, TIME)});",
+            f"{pad}    index_2 ({quoted_list(grid.loads, CAPACITANCE)});",
+            f"{pad}    values ({joint.join(rows)});",
+            f"{pad}}}"]
+
+
+def library_text(library):
+    corner, thresholds, grid = library.corner, library.thresholds, library.grid
+    slews, loads = len(grid.slews), len(grid.loads)
+    delay_template = f"delay_{slews}x{loads}"
+    power_template = f"energy_{slews}x{loads}"
+    header = [
+        f"/* {library.name}: generated by alto-loop, do not edit",
+        f"   command: {library.command}",
+        "   every value below comes from the project's own ngspice runs of the",
+        "   sky130_fd_sc_hd SPICE netlists with the combined sky130A models */",
+        f"library (\"{library.name}\") {{",
+        "    technology (\"cmos\");",
+        "    delay_model : \"table_lookup\";",
+        "    time_unit : \"1ns\";",
+        "    voltage_unit : \"1V\";",
+        "    current_unit : \"1mA\";",
+        "    leakage_power_unit : \"1nW\";",
+        "    pulling_resistance_unit : \"1kohm\";",
+        "    capacitive_load_unit (1, \"pf\");",
+        f"    nom_process : 1;",
+        f"    nom_temperature : {corner.temp:g};",
+        f"    nom_voltage : {corner.vdd:g};",
+        f"    default_operating_conditions : \"{corner.name}\";",
+        f"    operating_conditions (\"{corner.name}\") {{",
+        f"        process : 1;",
+        f"        temperature : {corner.temp:g};",
+        f"        voltage : {corner.vdd:g};",
+        "    }",
+        f"    voltage_map (\"VPWR\", {corner.vdd:g});",
+        f"    voltage_map (\"VPB\", {corner.vdd:g});",
+        "    voltage_map (\"VGND\", 0);",
+        "    voltage_map (\"VNB\", 0);",
+    ]
+    for edge in ("rise", "fall"):
+        header += [
+            f"    input_threshold_pct_{edge} : {100 * thresholds.input(edge):g};",
+            f"    output_threshold_pct_{edge} : {100 * thresholds.output(edge):g};",
+            f"    slew_lower_threshold_pct_{edge} : {100 * thresholds.slew_lower(edge):g};",
+            f"    slew_upper_threshold_pct_{edge} : {100 * thresholds.slew_upper(edge):g};",
+        ]
+    header += [
+        f"    slew_derate_from_library : {thresholds.slew_derate:g};",
+        "    default_max_transition : " + f"{grid.slews[-1] / TIME:.7g};",
+        f"    lu_table_template (\"{delay_template}\") {{",
+        "        variable_1 : input_net_transition;",
+        "        variable_2 : total_output_net_capacitance;",
+        f"        index_1 ({quoted_list(grid.slews, TIME)});",
+        f"        index_2 ({quoted_list(grid.loads, CAPACITANCE)});",
+        "    }",
+        f"    power_lut_template (\"{power_template}\") {{",
+        "        variable_1 : input_transition_time;",
+        "        variable_2 : total_output_net_capacitance;",
+        f"        index_1 ({quoted_list(grid.slews, TIME)});",
+        f"        index_2 ({quoted_list(grid.loads, CAPACITANCE)});",
+        "    }",
+    ]
+    body = []
+    for model in library.cells:
+        body += cell_lines(model, grid, delay_template, power_template)
+    return "\n".join(header + body + ["}", ""])
+
+
+def cell_lines(model, grid, delay_template, power_template):
+    cell = model.cell
+    leakage = model.leakage
+    lines = [f"    cell (\"{cell.name}\") {{",
+             f"        area : {cell.area:.6g};",
+             f"        cell_leakage_power : {np.mean(list(leakage.values())) / LEAKAGE:.6g};"]
+    for when, power in leakage.items():
+        lines += ["        leakage_power () {",
+                  f"            when : \"{when}\";",
+                  f"            value : {power / LEAKAGE:.6g};",
+                  "        }"]
+    for name, kind, bias in SUPPLIES:
+        if name not in cell.ports:
+            continue
+        lines += [f"        pg_pin (\"{name}\") {{",
+                  f"            pg_type : {kind};",
+                  f"            voltage_name : \"{name}\";"]
+        if bias and bias in cell.ports:
+            lines.append(f"            related_bias_pin : \"{bias}\";")
+        lines.append("        }")
+    for pin in cell.inputs:
+        rise, fall = model.rise_capacitance[pin], model.fall_capacitance[pin]
+        lines += [f"        pin (\"{pin}\") {{",
+                  "            direction : input;",
+                  "            related_power_pin : \"VPWR\";",
+                  "            related_ground_pin : \"VGND\";",
+                  f"            capacitance : {(rise + fall) / 2 / CAPACITANCE:.6g};",
+                  f"            rise_capacitance : {rise / CAPACITANCE:.6g};",
+                  f"            fall_capacitance : {fall / CAPACITANCE:.6g};",
+                  f"            max_transition : {grid.slews[-1] / TIME:.7g};",
+                  "        }"]
+    for output in cell.outputs:
+        lines += [f"        pin (\"{output}\") {{",
+                  "            direction : output;",
+                  f"            function : \"{cell.functions[output]}\";",
+                  "            related_power_pin : \"VPWR\";",
+                  "            related_ground_pin : \"VGND\";",
+                  f"            max_capacitance : {grid.loads[-1] / CAPACITANCE:.7g};",
+                  f"            max_transition : {grid.slews[-1] / TIME:.7g};"]
+        for arc in (a for a in model.arcs if a.output == output):
+            lines += ["            timing () {",
+                      f"                related_pin : \"{arc.related}\";",
+                      f"                timing_sense : {arc.sense};",
+                      "                timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table_lines(kind, delay_template, grid, arc.tables[kind], TIME, 16)
+            lines.append("            }")
+        for arc in (a for a in model.arcs if a.output == output):
+            lines += ["            internal_power () {",
+                      f"                related_pin : \"{arc.related}\";"]
+            for kind in ("rise_power", "fall_power"):
+                lines += table_lines(kind, power_template, grid, arc.tables[kind], ENERGY, 16)
+            lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def write_library(library, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(library_text(library))
+    return path

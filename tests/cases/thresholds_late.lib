@@ -1,0 +1,16 @@
+/* Header whose derate is placed after the first cell group */
+library ("thresholds_late") {
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_upper_threshold_pct_rise : 80.0;
+
+    cell ("thresholds_late_inv") {
+        area : 3.75;
+    }
+    slew_derate_from_library : 1.0;
+}
