@@ -12,6 +12,7 @@ import numpy as np
 
 from altoloop import cells as kit
 from altoloop import ngspice, waveform
+from altoloop.table import Table
 from altoloop.thresholds import read_thresholds
 
 
@@ -54,11 +55,6 @@ class Grid:
     slews: tuple
     loads: tuple
 
-    def midpoints(self):
-        """Geometric midpoints of every grid interval, in both axes."""
-        slews = np.sqrt(np.array(self.slews[:-1]) * np.array(self.slews[1:]))
-        loads = np.sqrt(np.array(self.loads[:-1]) * np.array(self.loads[1:]))
-        return Grid(tuple(slews), tuple(loads))
 
 
 # Input slews 10 ps to 1.5 ns and loads 0.5 fF to 180 fF, the range over which
@@ -145,24 +141,8 @@ class ArcPoint:
     run: ngspice.Run
 
 
-def arc_runs(cell, arc_index, corner, thresholds, grid, tag="g"):
-    arc = cell.arcs[arc_index]
-    points = []
-    for state_index, state in enumerate(arc.states):
-        for i, slew in enumerate(grid.slews):
-            for j, load in enumerate(grid.loads):
-                plan = edge_plan(slew, load, thresholds)
-                values = {f"@{source(pin)}[pwl]": level_pwl(level * corner.vdd)
-                          for pin, level in state.items()}
-                values[f"@{source(arc.related)}[pwl]"] = arc_pwl(plan, corner.vdd)
-                values["@cload[capacitance]"] = load
-                vectors = ("time", f"v({arc.related.lower()})", f"v({arc.output.lower()})",
-                           "i(vdd)", f"i({source(arc.related)})")
-                name = f"{tag}_{arc.related}_{arc.output}_{arc.sense[:3]}_{state_index}_{i}_{j}".lower()
-                run = ngspice.Run(name, ngspice.tran_line(plan.max_step, plan.stop, plan.max_step),
-                                  vectors, values, plan.stop)
-                points.append(ArcPoint(cell.name, arc_index, state_index, slew, load, plan, run))
-    return points
+def short_name(cell):
+    return cell.name.split("__")[-1]
 
 
 def leakage_runs(cell, corner):
@@ -170,7 +150,7 @@ def leakage_runs(cell, corner):
     for state in cell.states():
         values = {f"@{source(pin)}[pwl]": level_pwl(level * corner.vdd) for pin, level in state.items()}
         bits = "".join(str(v) for v in state.values())
-        runs.append((state, ngspice.Run(f"leak_{bits}", "op", ("i(vdd)",), values)))
+        runs.append((state, ngspice.Run(f"{short_name(cell)}_leak_{bits}", "op", ("i(vdd)",), values)))
     return runs
 
 
@@ -231,17 +211,19 @@ class ArcModel:
     sense: str
     tables: dict
     states: tuple
-    worst_state: dict
 
 
 @dataclass
 class CellModel:
     cell: object
+    grid: Grid
     arcs: list
     rise_capacitance: dict
     fall_capacitance: dict
     capacitance_spread: dict
     leakage: dict
+    between: dict
+    rounds: int
 
 
 @dataclass
@@ -249,97 +231,220 @@ class Library:
     name: str
     corner: Corner
     thresholds: object
-    grid: Grid
     cells: list
+    left_out: list
     command: str = ""
     sessions: list = field(default_factory=list)
 
 
-def worst_of(per_state, kind):
-    """Pointwise slowest state: index array and the picked tables.
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+GATED = TABLES[:4]
 
-    per_state[k][table] is an array over the grid. The state with the largest
-    delay of an edge gives that edge's delay, slew and energy."""
-    edge = "rise" if kind == "cell_rise" else "fall"
-    delays = np.stack([tables[f"cell_{edge}"] for tables in per_state])
-    pick = np.argmax(delays, axis=0)
+# The between-point bound is the sign-off's own arc bound, so that a table
+# that holds here also holds at the sign-off's point between grid points.
+BETWEEN_PCT = 5.0
+BETWEEN_PS = 2.0
+REFINE_ROUNDS = 3
+
+
+def worst_state(per_state):
+    """Tables of the pointwise slowest side state of each output edge.
+
+    per_state[k][table] is one value or an array over the grid. The state
+    with the largest delay of an edge gives that edge's delay, slew and
+    energy."""
     picked = {}
-    for table in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
-        stack = np.stack([tables[table] for tables in per_state])
-        picked[table] = np.take_along_axis(stack, pick[None], axis=0)[0]
-    return pick, picked
+    for edge in ("rise", "fall"):
+        delays = np.stack([np.asarray(tables[f"cell_{edge}"], float) for tables in per_state])
+        pick = np.argmax(delays, axis=0)
+        for table in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+            stack = np.stack([np.asarray(tables[table], float) for tables in per_state])
+            picked[table] = np.take_along_axis(stack, pick[None], axis=0)[0]
+    return picked
+
+
+def between_error(value, predicted, kind):
+    """Error of an interpolated value as a share of the bound (1.0 is at it).
+
+    Energy tables have no absolute floor, so theirs is the share of 5%."""
+    error = abs(predicted - value)
+    relative = error / (BETWEEN_PCT / 100 * abs(value))
+    if kind not in GATED:
+        return relative
+    return min(relative, error / (BETWEEN_PS * 1e-12))
+
+
+# ----------------------------------------------------------------------------
+# Characterisation with grid refinement
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CellWork:
+    cell: object
+    deck: object
+    grid: Grid
+    measured: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+    between: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+    counter: int = 0
+
+
+def arithmetic_midpoints(axis):
+    return tuple((a + b) / 2 for a, b in zip(axis[:-1], axis[1:]))
+
+
+def wanted_points(grid):
+    on_grid = {(s, l) for s in grid.slews for l in grid.loads}
+    middle = {(s, l) for s in arithmetic_midpoints(grid.slews)
+              for l in arithmetic_midpoints(grid.loads)}
+    return sorted(on_grid | middle)
 
 
 def characterize(cell_names, corner_name="tt_025C_1v80", grid=DEFAULT_GRID, folder="build/runs",
-                 workers=None, runs_per_session=64, name=None, command=""):
+                 workers=None, runs_per_session=64, name=None, command="", rounds=REFINE_ROUNDS):
     corner = Corner.from_name(corner_name)
     paths = kit.kit_paths(corner_name)
     thresholds = read_thresholds(paths["liberty"])
     folder = Path(folder) / corner_name
-
-    # plan every run
-    plans = []
+    works = []
     for cell_name in cell_names:
         cell = kit.kit_cell(cell_name, corner_name)
-        deck = cell_deck(cell, corner, paths)
-        points = [p for index in range(len(cell.arcs))
-                  for p in arc_runs(cell, index, corner, thresholds, grid)]
-        leaks = leakage_runs(cell, corner)
-        plans.append((cell, deck, points, leaks))
+        works.append(CellWork(cell, cell_deck(cell, corner, paths), grid))
 
-    jobs = []
-    for cell, deck, points, leaks in plans:
-        runs = [run for _, run in leaks] + [p.run for p in points]
-        for k, chunk in enumerate(ngspice.chunks(runs, runs_per_session)):
-            jobs.append((deck, chunk, folder / f"{cell.name}.{k:03d}"))
-    sessions = ngspice.run_all(jobs, workers)
+    sessions = []
+    for round_index in range(rounds + 1):
+        jobs, pending = [], []
+        for work in works:
+            runs = []
+            if round_index == 0:
+                leaks = leakage_runs(work.cell, corner)
+                runs += [run for _, run in leaks]
+                pending.append(("leak", work, leaks))
+            points = []
+            for slew, load in wanted_points(work.grid):
+                for index, arc in enumerate(work.cell.arcs):
+                    for state in range(len(arc.states)):
+                        if (index, state, slew, load) in work.measured:
+                            continue
+                        work.counter += 1
+                        points.append(arc_point(work.cell, index, state, slew, load, corner,
+                                                thresholds, f"{short_name(work.cell)}_p{work.counter}"))
+            runs += [p.run for p in points]
+            pending.append(("arcs", work, points))
+            for k, chunk in enumerate(ngspice.chunks(runs, runs_per_session)):
+                jobs.append((work.deck, chunk, folder / f"{work.cell.name}.r{round_index}.{k:03d}"))
+        if not jobs:
+            break
+        done = ngspice.run_all(jobs, workers)
+        sessions += done
+        plots = ngspice.accepted_plots(done)
 
-    models = []
-    for (cell, deck, points, leaks), plots in zip(plans, plots_by_cell(plans, jobs, sessions)):
-        models.append(cell_model(cell, corner, thresholds, grid, points, leaks, plots))
-    return Library(name or f"alto_loop_{corner_name}", corner, thresholds, grid, models, command,
-                   sessions)
+        for kind, work, items in pending:
+            if kind == "leak":
+                for state, run in items:
+                    current = -float(plots[run.name]["i(vdd)"][0])
+                    work.leakage[work.cell.when(state)] = current * corner.vdd
+        for kind, work, items in pending:
+            if kind == "arcs":
+                for point in items:
+                    work.measured[(point.arc, point.state, point.slew, point.load)] = measure_arc(
+                        point, plots[point.run.name], work.cell, corner, thresholds, work.leakage)
+
+        for work in works:
+            check_between(work)
+            if work.misses and round_index < rounds:
+                slews = set(work.grid.slews) | {s for s, _, _ in work.misses}
+                loads = set(work.grid.loads) | {l for _, l, _ in work.misses}
+                work.grid = Grid(tuple(sorted(slews)), tuple(sorted(loads)))
+        if not any(work.misses for work in works):
+            break
+
+    models, left_out = [], []
+    for work in works:
+        model = cell_model(work, round_index)
+        (left_out if work.misses else models).append(model)
+    return Library(name or f"alto_loop_{corner_name}", corner, thresholds, models, left_out,
+                   command, sessions)
 
 
-def plots_by_cell(plans, jobs, sessions):
-    by_deck = {}
-    for (deck, _, _), session in zip(jobs, sessions):
-        by_deck.setdefault(deck.name, []).append(session)
-    return [ngspice.accepted_plots(by_deck[cell.name]) for cell, _, _, _ in plans]
+def arc_point(cell, index, state_index, slew, load, corner, thresholds, tag):
+    arc = cell.arcs[index]
+    plan = edge_plan(slew, load, thresholds)
+    values = {f"@{source(pin)}[pwl]": level_pwl(level * corner.vdd)
+              for pin, level in arc.states[state_index].items()}
+    values[f"@{source(arc.related)}[pwl]"] = arc_pwl(plan, corner.vdd)
+    values["@cload[capacitance]"] = load
+    vectors = ("time", f"v({arc.related.lower()})", f"v({arc.output.lower()})",
+               "i(vdd)", f"i({source(arc.related)})")
+    run = ngspice.Run(tag, ngspice.tran_line(plan.max_step, plan.stop, plan.max_step),
+                      vectors, values, plan.stop)
+    return ArcPoint(cell.name, index, state_index, slew, load, plan, run)
 
 
-def cell_model(cell, corner, thresholds, grid, points, leaks, plots):
-    leakage = {}
-    for state, run in leaks:
-        current = -float(plots[run.name]["i(vdd)"][0])
-        leakage[cell.when(state)] = current * corner.vdd
+def point_tables(work, index, slew, load):
+    arc = work.cell.arcs[index]
+    per_state = []
+    for state in range(len(arc.states)):
+        measured = work.measured[(index, state, slew, load)]
+        tables = {}
+        for edge in ("rise", "fall"):
+            tables[f"cell_{edge}"] = measured[edge]["delay"]
+            tables[f"{edge}_transition"] = measured[edge]["slew"]
+            tables[f"{edge}_power"] = measured[edge]["energy"]
+        per_state.append(tables)
+    return worst_state(per_state)
 
-    shape = (len(grid.slews), len(grid.loads))
-    arcs, pins_rise, pins_fall = [], {}, {}
+
+def grid_tables(work, index):
+    grid = work.grid
+    tables = {kind: np.zeros((len(grid.slews), len(grid.loads))) for kind in TABLES}
+    for i, slew in enumerate(grid.slews):
+        for j, load in enumerate(grid.loads):
+            for kind, value in point_tables(work, index, slew, load).items():
+                tables[kind][i, j] = value
+    return tables
+
+
+def check_between(work):
+    """Worst error of each table at the middle of every grid interval."""
+    grid = work.grid
+    work.misses, work.between = [], {}
+    mid_slews = arithmetic_midpoints(grid.slews)
+    mid_loads = arithmetic_midpoints(grid.loads)
+    for index, arc in enumerate(work.cell.arcs):
+        tables = grid_tables(work, index)
+        for kind in TABLES:
+            table = Table(grid.slews, grid.loads, values=tables[kind],
+                          variables=("input_net_transition", "total_output_net_capacitance"))
+            worst = None
+            for slew in mid_slews:
+                for load in mid_loads:
+                    value = point_tables(work, index, slew, load)[kind]
+                    predicted = table.at(slew, load)
+                    score = between_error(value, predicted, kind)
+                    if kind in GATED and score > 1.0:
+                        work.misses.append((slew, load, f"{arc.related}-{arc.output} {kind}"))
+                    if worst is None or score > worst[0]:
+                        worst = (score, slew, load, value, predicted)
+            work.between[(arc.related, arc.output, arc.sense, kind)] = worst
+
+
+def cell_model(work, rounds):
+    cell, grid = work.cell, work.grid
+    arcs, rise, fall = [], {}, {}
     for index, arc in enumerate(cell.arcs):
-        per_state = [{key: np.zeros(shape) for key in
-                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                       "rise_power", "fall_power")} for _ in arc.states]
-        for point in (p for p in points if p.arc == index):
-            i = grid.slews.index(point.slew)
-            j = grid.loads.index(point.load)
-            measured = measure_arc(point, plots[point.run.name], cell, corner, thresholds, leakage)
-            tables = per_state[point.state]
-            for edge in ("rise", "fall"):
-                tables[f"cell_{edge}"][i, j] = measured[edge]["delay"]
-                tables[f"{edge}_transition"][i, j] = measured[edge]["slew"]
-                tables[f"{edge}_power"][i, j] = measured[edge]["energy"]
-            pins_rise.setdefault(arc.related, []).append(measured["pin_rise"])
-            pins_fall.setdefault(arc.related, []).append(measured["pin_fall"])
-        tables, worst = {}, {}
-        for kind in ("cell_rise", "cell_fall"):
-            pick, picked = worst_of(per_state, kind)
-            tables.update(picked)
-            worst[kind] = pick
-        arcs.append(ArcModel(arc.related, arc.output, arc.sense, tables, arc.states, worst))
-
-    rise = {pin: float(np.median(values)) for pin, values in pins_rise.items()}
-    fall = {pin: float(np.median(values)) for pin, values in pins_fall.items()}
-    spread = {pin: (float(np.min(pins_rise[pin] + pins_fall[pin])),
-                    float(np.max(pins_rise[pin] + pins_fall[pin]))) for pin in pins_rise}
-    return CellModel(cell, arcs, rise, fall, spread, leakage)
+        arcs.append(ArcModel(arc.related, arc.output, arc.sense, grid_tables(work, index), arc.states))
+        for state in range(len(arc.states)):
+            for slew in grid.slews:
+                for load in grid.loads:
+                    measured = work.measured[(index, state, slew, load)]
+                    rise.setdefault(arc.related, []).append(measured["pin_rise"])
+                    fall.setdefault(arc.related, []).append(measured["pin_fall"])
+    spread = {pin: (float(min(rise[pin] + fall[pin])), float(max(rise[pin] + fall[pin])))
+              for pin in rise}
+    return CellModel(cell, grid, arcs,
+                     {pin: float(np.median(values)) for pin, values in rise.items()},
+                     {pin: float(np.median(values)) for pin, values in fall.items()},
+                     spread, dict(work.leakage), dict(work.between), rounds)

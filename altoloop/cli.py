@@ -30,7 +30,16 @@ def run_characterize(args):
     runs = sum(len(s.results) for s in library.sessions)
     print(f"{out}: {len(library.cells)} cells, {runs} runs in {len(library.sessions)} sessions, "
           f"{time.monotonic() - started:.1f} s")
-    return 0
+    for model in library.cells + library.left_out:
+        grid = model.grid
+        worst = max(model.between.items(), key=lambda item: item[1][0] if item[0][3] in
+                    chars.GATED else -1)
+        print(f"  {model.cell.name}: grid {len(grid.slews)} slews x {len(grid.loads)} loads "
+              f"after {model.rounds} refinements, worst between points {worst[0][3]} "
+              f"{worst[0][0]}-{worst[0][1]} at {worst[1][0]:.2f} of the bound")
+    for model in library.left_out:
+        print(f"left out: {model.cell.name}, between-point error over the bound", file=sys.stderr)
+    return 3 if library.left_out else 0
 
 
 def run_all(args):

@@ -189,7 +189,9 @@ def accept(run, folder, segment):
     if not segment["ended"]:
         return RunResult(run, error=f"run {run.name}: did not finish in {folder}/session.log")
     for line in segment["lines"]:
-        if ABORT.search(line):
+        # Leave out the raw file name first, because a run name may hold a
+        # word such as "error".
+        if ABORT.search(line.replace(f"{run.name}.raw", "")):
             return RunResult(run, error=f"run {run.name}: {line.strip()}")
     try:
         plot = read_plot(raw, required=run.vectors)
@@ -230,13 +232,16 @@ def run_all(jobs, workers=None):
 
 def accepted_plots(sessions):
     """Every run's plot, or an error that lists every failed run."""
-    plots, failures = {}, []
+    plots, failures, seen = {}, [], set()
     for session in sessions:
         for name, result in session.results.items():
-            if result.accepted:
+            if name in seen:
+                failures.append(f"run {name}: repeated in {session.folder}")
+            elif result.accepted:
                 plots[name] = result.plot
             else:
                 failures.append(result.error)
+            seen.add(name)
     if failures:
         shown = "\n  ".join(failures[:10])
         raise NgspiceError(f"{len(failures)} runs failed:\n  {shown}")
