@@ -74,8 +74,9 @@ def evaluate(expression, values):
         elif token == "(":
             take()
             result = either()
-            if take() != ")":
+            if peek() != ")":
                 raise CellError(f"function {expression!r}: unbalanced parentheses")
+            take()
         elif token in ("0", "1"):
             take()
             result = int(token)
@@ -162,7 +163,10 @@ class Cell:
 
 def subckt_ports(spice, name):
     pattern = re.compile(r"^\.subckt\s+" + re.escape(name) + r"\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-    match = pattern.search(Path(spice).read_text())
+    # Continuation lines are joined first, because a long port list goes on
+    # to a line that starts with '+'.
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    match = pattern.search(text)
     if not match:
         raise CellError(f"{spice}: no subckt {name}")
     return tuple(match.group(1).split())

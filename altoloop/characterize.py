@@ -56,17 +56,17 @@ class Grid:
     loads: tuple
 
 
-
 # Input slews 10 ps to 1.5 ns and loads 0.5 fF to 180 fF, the range over which
 # sky130_fd_sc_hd inputs and x1 outputs are used.
 DEFAULT_GRID = Grid(geometric(10e-12, 1.5e-9, 8), geometric(0.5e-15, 180e-15, 8))
 
-SETTLE_FIXED = 200e-12
+# run timing
+FIRST_EDGE       = 50e-12
+SETTLE_FIXED     = 200e-12
 SETTLE_PER_FARAD = 40e3
 OUTPUT_PER_FARAD = 8e3
-POINTS_PER_EDGE = 50
-FIRST_EDGE = 50e-12
-SETTLED_SHARE = 0.02
+POINTS_PER_EDGE  = 50
+SETTLED_SHARE    = 0.02
 
 
 # ----------------------------------------------------------------------------
@@ -159,6 +159,11 @@ def leakage_runs(cell, corner):
 # ----------------------------------------------------------------------------
 
 def integral(t, y, start, end):
+    # The last point may sit a rounding step short of the stop time.
+    reach = t[-1] + ngspice.STOP_TOLERANCE * abs(t[-1])
+    if not (t[0] <= start <= end <= reach):
+        raise CharacterizeError(f"integral from {start:.6g} to {end:.6g} s leaves the run's "
+                                f"{t[0]:.6g} to {t[-1]:.6g} s")
     inside = (t > start) & (t < end)
     times = np.concatenate(([start], t[inside], [end]))
     values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
@@ -193,8 +198,12 @@ def measure_arc(point, plot, cell, corner, thresholds, leakage):
         charge = integral(t, pin, start, end)
         energy = vdd * integral(t, supply, start, end)
         energy -= leakage[cell.when({**state, arc.related: in_level})] * (end - start)
+        # The load's own charge comes from the supply on an output rise. The
+        # swing is taken as simulated, because a large load is still a few
+        # tenths of a mV short of the rail at the end of its window.
         if out_edge == "rise":
-            energy -= point.load * vdd * vdd
+            swing = np.interp(end, t, v_out) - np.interp(start, t, v_out)
+            energy -= point.load * vdd * swing
         results[out_edge] = {"delay": delay, "slew": slew, "energy": energy}
         results[f"pin_{in_edge}"] = abs(charge) / vdd
     return results
@@ -268,7 +277,8 @@ def between_error(value, predicted, kind):
 
     Energy tables have no absolute floor, so theirs is the share of 5%."""
     error = abs(predicted - value)
-    relative = error / (BETWEEN_PCT / 100 * abs(value))
+    scale = BETWEEN_PCT / 100 * abs(value)
+    relative = error / scale if scale > 0 else float("inf")
     if kind not in GATED:
         return relative
     return min(relative, error / (BETWEEN_PS * 1e-12))

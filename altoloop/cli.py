@@ -3,43 +3,62 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import shlex
+import json
+import resource
 import sys
 import time
 from pathlib import Path
 
 from altoloop import characterize as chars
-from altoloop import liberty
+from altoloop import liberty, report
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 DEFAULT_CORNER = "tt_025C_1v80"
 
 
-def library_path(corner):
-    return Path("build") / "lib" / corner / "alto_loop.lib"
+def library_folder(corner):
+    return Path("build") / "lib" / corner
 
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def characterize_once(cells, corner, runs, workers, runs_per_session):
+    command = "alto-loop characterize --corner " + corner + " --cells " + " ".join(cells)
+    started, cpu = time.monotonic(), child_cpu()
+    library = chars.characterize(cells, corner, folder=runs, workers=workers,
+                                 runs_per_session=runs_per_session, command=command)
+    return library, time.monotonic() - started, child_cpu() - cpu
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
 
 def run_characterize(args):
-    command = "alto-loop characterize " + " ".join(
-        ["--corner", args.corner, "--cells", *args.cells])
-    started = time.monotonic()
-    library = chars.characterize(args.cells, args.corner, folder=args.runs, workers=args.workers,
-                                 runs_per_session=args.runs_per_session, command=command)
-    out = Path(args.out or library_path(args.corner))
+    library, seconds, _ = characterize_once(args.cells, args.corner, args.runs, args.workers,
+                                            args.runs_per_session)
+    folder = Path(args.out).parent if args.out else library_folder(args.corner)
+    out = Path(args.out) if args.out else folder / "alto_loop.lib"
     liberty.write_library(library, out)
-    runs = sum(len(s.results) for s in library.sessions)
-    print(f"{out}: {len(library.cells)} cells, {runs} runs in {len(library.sessions)} sessions, "
-          f"{time.monotonic() - started:.1f} s")
-    for model in library.cells + library.left_out:
-        grid = model.grid
-        worst = max(model.between.items(), key=lambda item: item[1][0] if item[0][3] in
-                    chars.GATED else -1)
-        print(f"  {model.cell.name}: grid {len(grid.slews)} slews x {len(grid.loads)} loads "
-              f"after {model.rounds} refinements, worst between points {worst[0][3]} "
-              f"{worst[0][0]}-{worst[0][1]} at {worst[1][0]:.2f} of the bound")
+    data = report.summary(library, seconds)
+    (folder / "summary.json").write_text(json.dumps(data, indent=1))
+
+    print(f"{out}: {len(library.cells)} cells, {data['runs']} runs in {data['sessions']} "
+          f"sessions, {seconds:.1f} s")
+    for name, cell in data["cells"].items():
+        gated = {k: v for k, v in cell["between"].items() if "power" not in k}
+        worst_name, worst = max(gated.items(), key=lambda item: item[1]["share_of_bound"])
+        print(f"  {name}: {cell['slews']} slews x {cell['loads']} loads after "
+              f"{cell['refinements']} refinements, worst between points {worst_name} at "
+              f"{worst['share_of_bound']:.2f} of the bound")
+    # A cell left out fails sign-off by name until signoff/pending lists it
+    # with its measured error.
     for model in library.left_out:
-        print(f"left out: {model.cell.name}, between-point error over the bound", file=sys.stderr)
-    return 3 if library.left_out else 0
+        print(f"left out: {model.cell.name} misses the between-point bound", file=sys.stderr)
+    return 0
 
 
 def run_all(args):
@@ -47,6 +66,44 @@ def run_all(args):
     args.out = None
     return run_characterize(args)
 
+
+def run_report(args):
+    folder = library_folder(args.corner)
+    text = report.library_report(
+        folder / "summary.json", Path("build/signoff/alto_loop/report.json"),
+        Path(f"build/signoff/alto_loop/models/reference.{args.corner}.csv"), args.label)
+    out = Path("reports") / f"library_{args.corner}.md"
+    out.write_text(text)
+    print(out)
+    return 0
+
+
+def run_benchmark(args):
+    runs = Path(args.runs) / "benchmark"
+    session, session_wall, session_cpu = characterize_once(
+        list(FIRST_CELLS), args.corner, runs / "sessions", args.workers, args.runs_per_session)
+    single, single_wall, single_cpu = characterize_once(
+        list(FIRST_CELLS), args.corner, runs / "single", args.workers, 1)
+    identical = (liberty.library_text(session).split("*/", 1)[1]
+                 == liberty.library_text(single).split("*/", 1)[1])
+    results = {
+        "cells": list(FIRST_CELLS), "corner": args.corner,
+        "workers": args.workers or chars.ngspice.default_workers(),
+        "runs_per_session": args.runs_per_session, "identical": identical,
+        "sessions": {"runs": sum(len(s.results) for s in session.sessions),
+                     "sessions": len(session.sessions), "wall": session_wall, "cpu": session_cpu},
+        "single": {"runs": sum(len(s.results) for s in single.sessions),
+                   "sessions": len(single.sessions), "wall": single_wall, "cpu": single_cpu},
+    }
+    out = Path("reports") / "benchmark_sessions.md"
+    out.write_text(report.benchmark_report(results, args.label))
+    print(out)
+    return 0 if identical else 1
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
 
 def parser():
     top = argparse.ArgumentParser(prog="alto-loop")
@@ -68,6 +125,16 @@ def parser():
     sub = steps.add_parser("all", help="the embedded default: the tt library")
     common(sub)
     sub.set_defaults(func=run_all)
+
+    sub = steps.add_parser("report", help="write the library report from the last runs")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--label", required=True, help="names the run, e.g. '.ci/run of 2026-12-19'")
+    sub.set_defaults(func=run_report)
+
+    sub = steps.add_parser("benchmark", help="sessions against one ngspice process a run")
+    common(sub)
+    sub.add_argument("--label", required=True)
+    sub.set_defaults(func=run_benchmark)
     return top
 
 

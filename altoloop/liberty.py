@@ -67,7 +67,13 @@ def parse(text, source="<text>"):
     def body(group, index):
         while index < len(stream):
             token = stream[index][0]
+            # The file holds one library group and nothing after it, so a
+            # stray brace, attribute or second group fails at its own line.
+            if group.kind == "" and group.groups:
+                fail(f"text after the {group.groups[0].kind} group", index)
             if token == "}":
+                if group.kind == "":
+                    fail("unexpected '}' outside any group", index)
                 return index + 1
             if token in "(){}:;,":
                 fail(f"unexpected {token!r}", index)
@@ -76,6 +82,8 @@ def parse(text, source="<text>"):
             if index >= len(stream):
                 fail(f"{name}: cut short", index)
             mark = stream[index][0]
+            if group.kind == "" and mark != "(":
+                fail(f"{name}: outside any group", index - 1)
             if mark == ":":
                 if index + 2 >= len(stream) or stream[index + 2][0] != ";":
                     fail(f"{name}: attribute without ';'", index)
@@ -90,6 +98,8 @@ def parse(text, source="<text>"):
                     if index > len(stream) or stream[index - 1][0] != "}":
                         fail(f"{name}: group not closed", index - 1)
                 else:
+                    if group.kind == "":
+                        fail(f"{name}: outside any group", index - 1)
                     if index < len(stream) and stream[index][0] == ";":
                         index += 1
                     group.complex.setdefault(name, []).append(args)
@@ -111,11 +121,9 @@ def parse(text, source="<text>"):
         return args, index + 1
 
     top = Group("", [])
-    end = body(top, 0)
-    if end != len(stream):
-        fail("text after the last group", end)
-    if len(top.groups) != 1:
-        raise LibertyError(f"{source}: {len(top.groups)} top-level groups, expected one library")
+    body(top, 0)
+    if not top.groups:
+        raise LibertyError(f"{source}: no library group")
     return top.groups[0]
 
 

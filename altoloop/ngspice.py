@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -148,20 +149,50 @@ def run_session(deck, runs, folder, ngspice="ngspice"):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "session.sp").write_text(session_text(deck, runs))
 
-    if shutil.which(ngspice) is None:
-        raise NgspiceError(f"{ngspice} is not on PATH")
-    process = subprocess.Popen(
-        [ngspice, "-b", "-o", "session.log", "session.sp"], cwd=folder,
-        stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    exit_code, peak_rss_kb = run_ngspice(folder, ngspice)
 
     log = folder / "session.log"
     if not log.exists():
-        raise NgspiceError(f"{folder}: ngspice wrote no log (exit {process.returncode})")
+        raise NgspiceError(f"{folder}: ngspice wrote no log (exit {exit_code})")
     segments = split_log(log.read_text(errors="replace"))
     results = {run.name: accept(run, folder, segments.get(run.name)) for run in runs}
-    return SessionResult(folder, results, usage.ru_maxrss, process.returncode)
+    return SessionResult(folder, results, peak_rss_kb, exit_code)
+
+
+# ngspice is started from a small launcher. On Linux a process takes on the
+# peak RSS of the image it replaces at exec, so a direct child of this
+# process, or of a pool worker, would report the Python peak when larger.
+LAUNCHER = """\
+import os, sys
+pid = os.fork()
+if pid == 0:
+    null = os.open(os.devnull, os.O_RDWR)
+    for fd in (0, 1, 2):
+        os.dup2(null, fd)
+    try:
+        os.execv(sys.argv[1], sys.argv[1:])
+    finally:
+        os._exit(127)
+_, status, usage = os.wait4(pid, 0)
+print(status, usage.ru_maxrss)
+"""
+
+
+def run_ngspice(folder, ngspice="ngspice"):
+    """Run session.sp in folder; return the exit code and peak RSS (kB) of ngspice."""
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise NgspiceError(f"{ngspice} is not on PATH")
+    process = subprocess.run(
+        [sys.executable, "-I", "-S", "-c", LAUNCHER, os.path.abspath(executable),
+         "-b", "-o", "session.log", "session.sp"],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    words = process.stdout.split()
+    if process.returncode != 0 or len(words) != 2 or not all(word.isdigit() for word in words):
+        raise NgspiceError(f"{folder}: ngspice launcher failed (exit {process.returncode}): "
+                           f"{process.stderr.strip()[-300:]}")
+    status, peak_rss_kb = (int(word) for word in words)
+    return os.waitstatus_to_exitcode(status), peak_rss_kb
 
 
 def split_log(text):

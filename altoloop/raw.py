@@ -1,34 +1,11 @@
 # ----------------------------------------------------------------------------
-# altoloop.raw: reader of ngspice raw files (binary and ASCII) into NumPy
+# raw.py: ngspice binary and ASCII raw file reader
 # ----------------------------------------------------------------------------
-"""Read ngspice raw files.
-
-What ngspice 45 writes (found by experiment, see tests/test_raw.py):
-
-* A file is one or more plots back to back.  Each plot is a text header
-  (``Title:``, ``Date:``, ``Command:``, ``Plotname:``, ``Flags:``,
-  ``No. Variables:``, ``No. Points:``, ``Variables:`` and one line per
-  vector) closed by ``Binary:`` or ``Values:``, then its data.  Several plots
-  come from ``set appendwrite`` + ``write`` or from ``ngspice -b -r f.raw``
-  on a deck with several analyses (batch mode pads ``No. Points:`` with
-  trailing blanks).
-* Binary data: little-endian float64, point by point, every vector of the
-  point in order.  In a ``complex`` plot every value, the real scale too, is
-  a (re, im) pair of float64.
-* ASCII data: per point `` <index>\\t<value>`` then ``\\t<value>`` per
-  vector, one per line, with ``%.15e`` (16 significant digits); complex
-  values are ``re,im``.
-* ``Flags:`` is ``real`` or ``complex``, followed by `` unpadded`` when
-  ``set nopadding`` is in force (``set padding`` does not undo it; only
-  ``unset nopadding`` does).  A vector shorter than the plot carries
-  ``dims=N`` on its variable line.  Padded, ngspice writes 0.0 for such a
-  vector past its end; unpadded, it writes nothing there.  When all vectors
-  have the plot's length the two forms differ only in the ``Flags:`` line.
-
-This reader gives each vector its own length (``dims``), so the padded and
-unpadded forms of the same plot read to the same arrays.  It is strict: any
-inconsistency raises :class:`RawFileError`, whose message names the file.
-"""
+# ngspice 45 writes "unpadded" in the Flags line after `set nopadding`, and a
+# vector shorter than its plot carries dims=N on its variable line. Padded,
+# such a vector is filled with zeros past its end; unpadded, nothing is
+# written there. Each vector is read to its own length, so both forms give
+# the same arrays. In a complex plot every value, the scale too, is a pair.
 
 from __future__ import annotations
 

@@ -2,18 +2,16 @@
 # test_ngspice.py: session runner acceptance and memory
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from altoloop.ngspice import (SPICEINIT, Deck, NgspiceError, Run, accept, accepted_plots, chunks,
-                              format_value, run_all, run_session, session_text, split_log,
-                              tran_line)
+                              format_value, run_all, run_ngspice, run_session, session_text,
+                              split_log, tran_line)
 from altoloop.raw import read_plot
 
 CASES = Path(__file__).parent / "cases"
@@ -56,9 +54,9 @@ TARGET = Run("target", TRAN, ORDER_VECTORS,
 
 LADDER = deck("ladder", {"@cload[capacitance]": 50e-15})
 
-# Measured on ngspice 45 with the 50 runs below: 29 480 kB peak with
-# destroy all, 153 436 kB without it.
-RSS_BOUND_KB = 45_000
+# Measured on ngspice 45 with the 50 ladder runs: 14 988 kB peak with
+# destroy all (14 660 kB for one run alone), 153 676 kB without it.
+RSS_BOUND_KB = 22_000
 
 
 def abort_run(name, values=None):
@@ -73,25 +71,12 @@ def blocks(text):
 
 def run_text(text, folder):
     """Run ngspice on a session text of our own; return its log and peak RSS."""
-    process = start_text(text, folder)
-    return finish(process, folder)
-
-
-def start_text(text, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "session.sp").write_text(text)
-    return subprocess.Popen(
-        ["ngspice", "-b", "-o", "session.log", "session.sp"], cwd=folder,
-        stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-
-
-def finish(process, folder):
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    assert process.returncode == 0, f"ngspice exit {process.returncode} in {folder}"
-    return (folder / "session.log").read_text(), usage.ru_maxrss
+    exit_code, peak_rss_kb = run_ngspice(folder)
+    assert exit_code == 0, f"ngspice exit {exit_code} in {folder}"
+    return (folder / "session.log").read_text(), peak_rss_kb
 
 
 def same_vectors(first, second):
@@ -173,17 +158,7 @@ def test_stop_time_tolerance(tmp_path, offset, accepted):
 # Log segments and raw files
 # ----------------------------------------------------------------------------
 
-LOG = """\
-Circuit: * session runner: two PWL sources, a load and a mixer
-
-@@alto begin done
-No. of Data Rows : 311
-binary raw file "done.raw"
-@@alto end done
-@@alto begin cut
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-@@alto end other
-"""
+LOG = (CASES / "session_cut.txt").read_text()
 
 
 def test_split_log():
@@ -256,8 +231,8 @@ def test_run_named_after_a_failure_word(tmp_path):
 
 @pytest.mark.ngspice
 def test_peak_memory_with_and_without_destroy(tmp_path):
-    # Kept plots would hold 50 runs x 10k points x 36 vectors x 8 bytes,
-    # about 145 MB.
+    # Kept plots would hold 50 runs x 10k points x 35 vectors x 8 bytes,
+    # about 140 MB.
     stop = 10e-9
     runs = [Run(f"load_{index}", tran_line(1e-12, stop, 1e-12), ("v(n1)", "v(n16)", "v(n32)"),
                 {"@cload[capacitance]": (50 + index) * 1e-15}, stop)
@@ -267,17 +242,30 @@ def test_peak_memory_with_and_without_destroy(tmp_path):
     text = session_text(LADDER, runs)
     kept_text, destroys = re.subn(r"^destroy all\n", "", text, flags=re.M)
     assert destroys == 50
-    kept_folder = tmp_path / "kept"
-    kept = start_text(kept_text, kept_folder)
-    session = run_session(LADDER, runs, tmp_path / "destroyed")
-    kept_log, kept_rss = finish(kept, kept_folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        kept = pool.submit(run_text, kept_text, tmp_path / "kept")
+        session = run_session(LADDER, runs, tmp_path / "destroyed")
+        kept_log, kept_rss = kept.result()
 
     assert all(result.accepted for result in session.results.values())
     assert len(session.results["load_0"].plot.time) > 10_000
     assert session.peak_rss_kb < RSS_BOUND_KB
 
-    assert set(split_log(kept_log)) == {run.name for run in runs}
-    assert kept_rss > 2 * RSS_BOUND_KB
+    kept_segments = split_log(kept_log)
+    assert set(kept_segments) == {run.name for run in runs}
+    assert all(segment["ended"] for segment in kept_segments.values())
+    assert kept_rss > RSS_BOUND_KB
+    assert kept_rss - session.peak_rss_kb > 100_000
+
+
+@pytest.mark.ngspice
+def test_peak_memory_leaves_out_the_caller(tmp_path):
+    # A child started straight from this process would report this peak.
+    ballast = np.ones(150_000_000 // 8)
+    session = run_session(ORDER, [TARGET], tmp_path / "order")
+    assert ballast.sum() == ballast.size
+    assert session.results["target"].accepted
+    assert 5_000 < session.peak_rss_kb < RSS_BOUND_KB
 
 
 # ----------------------------------------------------------------------------

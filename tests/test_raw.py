@@ -94,7 +94,7 @@ def test_tran_binary_and_ascii_agree(tran: Path):
     # the scale, case-insensitive access
     assert b.time is b["time"]
     np.testing.assert_array_equal(b["V(OUT)"], b["v(out)"])
-    assert b.time[0] == 0.0 and b.time[-1] == pytest.approx(20e-9)
+    assert b.time[0] == 0.0 and b.time[-1] == pytest.approx(20e-9, rel=1e-12, abs=0)
     assert np.all(np.diff(b.time) > 0)
     # the RC charges towards 1 V while the pulse is high
     assert 0.9 < b["v(out)"].max() <= 1.0
@@ -194,7 +194,7 @@ def _check_multi(plots: list[Plot]):
     assert tran["v(out)"].dtype == np.float64 and ac["v(out)"].dtype == np.complex128
     # the DC divider 0.5 V * 3k / 4k
     assert op["v(out)"][0] == pytest.approx(0.375, rel=1e-9)
-    assert tran.time[-1] == pytest.approx(5e-9)
+    assert tran.time[-1] == pytest.approx(5e-9, rel=1e-12, abs=0)
     assert ac["frequency"].real[0] == pytest.approx(1e6)
     return tran, ac, op
 

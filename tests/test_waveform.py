@@ -60,29 +60,29 @@ def corners(points, stop=12.0, step=0.05):
 
 def test_ramp_delay_at_half_thresholds():
     t, v_in, v_out = ramp_pair()
-    assert crossing(t, v_in, 0.9, "rise") == pytest.approx(IN_HALF * NS, rel=1e-12)
-    assert crossing(t, v_out, 0.9, "fall") == pytest.approx(OUT_HALF * NS, rel=1e-12)
-    assert delay(t, v_in, v_out, VDD, "rise", "fall", HALF) == pytest.approx(DELAY_HALF * NS, rel=1e-12)
+    assert crossing(t, v_in, 0.9, "rise") == pytest.approx(IN_HALF * NS, rel=1e-12, abs=0)
+    assert crossing(t, v_out, 0.9, "fall") == pytest.approx(OUT_HALF * NS, rel=1e-12, abs=0)
+    assert delay(t, v_in, v_out, VDD, "rise", "fall", HALF) == pytest.approx(DELAY_HALF * NS, rel=1e-12, abs=0)
 
 
 def test_unequal_thresholds_move_the_delay():
     t, v_in, v_out = ramp_pair()
     half = delay(t, v_in, v_out, VDD, "rise", "fall", HALF)
     unequal = delay(t, v_in, v_out, VDD, "rise", "fall", UNEQUAL)
-    assert unequal == pytest.approx(DELAY_UNEQUAL * NS, rel=1e-12)
-    assert unequal - half == pytest.approx(DELAY_SHIFT * NS, rel=1e-9)
+    assert unequal == pytest.approx(DELAY_UNEQUAL * NS, rel=1e-12, abs=0)
+    assert unequal - half == pytest.approx(DELAY_SHIFT * NS, rel=1e-9, abs=0)
 
     # Mirrored edges use the fall input (60 %) and rise output (30 %) levels.
     mirrored = delay(t, VDD - v_in, VDD - v_out, VDD, "fall", "rise", UNEQUAL)
-    assert mirrored == pytest.approx((OUT_FALL_70 - IN_RISE_40) * NS, rel=1e-12)
+    assert mirrored == pytest.approx((OUT_FALL_70 - IN_RISE_40) * NS, rel=1e-12, abs=0)
 
 
 def test_ramp_slew():
     t, v_in, v_out = ramp_pair()
-    assert slew(t, v_in, VDD, "rise", HALF) == pytest.approx(IN_SLEW_HALF * NS, rel=1e-12)
-    assert slew(t, v_out, VDD, "fall", HALF) == pytest.approx(OUT_SLEW_HALF * NS, rel=1e-12)
-    assert slew(t, v_in, VDD, "rise", UNEQUAL) == pytest.approx(IN_SLEW_UNEQUAL * NS, rel=1e-12)
-    assert slew(t, v_out, VDD, "fall", UNEQUAL) == pytest.approx(OUT_SLEW_UNEQUAL * NS, rel=1e-12)
+    assert slew(t, v_in, VDD, "rise", HALF) == pytest.approx(IN_SLEW_HALF * NS, rel=1e-12, abs=0)
+    assert slew(t, v_out, VDD, "fall", HALF) == pytest.approx(OUT_SLEW_HALF * NS, rel=1e-12, abs=0)
+    assert slew(t, v_in, VDD, "rise", UNEQUAL) == pytest.approx(IN_SLEW_UNEQUAL * NS, rel=1e-12, abs=0)
+    assert slew(t, v_out, VDD, "fall", UNEQUAL) == pytest.approx(OUT_SLEW_UNEQUAL * NS, rel=1e-12, abs=0)
 
 
 def test_output_searched_from_after_gives_negative_delay():
@@ -90,8 +90,8 @@ def test_output_searched_from_after_gives_negative_delay():
     # 2.6..3.4 (50 % at 3.0). The input crosses 50 % at 1.0 ns.
     t, v_in, _ = ramp_pair()
     v_out = np.interp(t / NS, [0.0, 0.8, 1.6, 2.0, 2.6, 3.4], [VDD, 0.0, 0.0, VDD, VDD, 0.0])
-    assert delay(t, v_in, v_out, VDD, "rise", "fall", HALF) == pytest.approx(-0.6 * NS, rel=1e-12)
-    assert delay(t, v_in, v_out, VDD, "rise", "fall", HALF, after=0.8 * NS) == pytest.approx(2.0 * NS, rel=1e-12)
+    assert delay(t, v_in, v_out, VDD, "rise", "fall", HALF) == pytest.approx(-0.6 * NS, rel=1e-12, abs=0)
+    assert delay(t, v_in, v_out, VDD, "rise", "fall", HALF, after=0.8 * NS) == pytest.approx(2.0 * NS, rel=1e-12, abs=0)
 
 
 def test_missing_output_crossing_names_output():
@@ -106,9 +106,9 @@ def test_missing_output_crossing_names_output():
 
 def test_crossing_in_last_and_first_interval():
     t = np.array([0.0, 1.0, 2.0, 3.0]) * NS
-    assert crossing(t, [0.0, 0.0, 0.0, 1.8], 0.9, "rise") == pytest.approx(2.5 * NS, rel=1e-12)
-    assert crossing(t, [1.8, 1.8, 1.8, 0.0], 0.9, "fall") == pytest.approx(2.5 * NS, rel=1e-12)
-    assert crossing(t, [0.0, 1.8, 1.8, 1.8], 0.45, "rise") == pytest.approx(0.25 * NS, rel=1e-12)
+    assert crossing(t, [0.0, 0.0, 0.0, 1.8], 0.9, "rise") == pytest.approx(2.5 * NS, rel=1e-12, abs=0)
+    assert crossing(t, [1.8, 1.8, 1.8, 0.0], 0.9, "fall") == pytest.approx(2.5 * NS, rel=1e-12, abs=0)
+    assert crossing(t, [0.0, 1.8, 1.8, 1.8], 0.45, "rise") == pytest.approx(0.25 * NS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("edge, values", [("rise", [0.0, 0.9, 1.8]), ("rise", [0.0, 0.9, 0.9, 1.8]),
@@ -141,9 +141,9 @@ def test_crossing_picks_first_at_or_after(points, first, second):
     # Steep edge then slow edge, and the reverse.
     t, v = corners(points)
     found = crossing(t, v, 0.9, "rise")
-    assert found == pytest.approx(first * NS, rel=1e-9)
+    assert found == pytest.approx(first * NS, rel=1e-9, abs=0)
     assert crossing(t, v, 0.9, "rise", after=found) == found
-    assert crossing(t, v, 0.9, "rise", after=first * NS * 1.001) == pytest.approx(second * NS, rel=1e-9)
+    assert crossing(t, v, 0.9, "rise", after=first * NS * 1.001) == pytest.approx(second * NS, rel=1e-9, abs=0)
 
 
 def test_never_crosses_fails():
@@ -167,7 +167,7 @@ def test_slew_starting_inside_transition_fails():
     t, v = corners([(0.0, 1.0), (0.5, 1.8), (2.0, 1.8), (2.5, 0.0), (4.0, 0.0), (5.0, 1.8)])
     with pytest.raises(WaveformError, match=r"v\(y\): rise crosses 1.44 V .* before 0.36 V"):
         slew(t, v, VDD, "rise", HALF, name="v(y)")
-    assert slew(t, v, VDD, "rise", HALF, after=3.0 * NS) == pytest.approx(0.6 * NS, rel=1e-9)
+    assert slew(t, v, VDD, "rise", HALF, after=3.0 * NS) == pytest.approx(0.6 * NS, rel=1e-9, abs=0)
 
 
 def test_slew_across_two_transitions_fails():
@@ -176,7 +176,7 @@ def test_slew_across_two_transitions_fails():
     t, v = corners([(0.0, 0.0), (1.0, 1.0), (2.0, 0.0), (4.0, 0.0), (5.0, 1.8)])
     with pytest.raises(WaveformError, match=r"v\(y\): rise crosses 0.36 V more than once"):
         slew(t, v, VDD, "rise", HALF, name="v(y)")
-    assert slew(t, v, VDD, "rise", HALF, after=3.0 * NS) == pytest.approx(0.6 * NS, rel=1e-9)
+    assert slew(t, v, VDD, "rise", HALF, after=3.0 * NS) == pytest.approx(0.6 * NS, rel=1e-9, abs=0)
     with pytest.raises(WaveformError, match=r"v\(y\): fall crosses 1.44 V more than once"):
         slew(t, VDD - v, VDD, "fall", HALF, name="v(y)")
 
@@ -189,7 +189,7 @@ def test_sine_period():
     length = 1.7 * NS
     t = np.arange(400) * length / 40 + 0.013 * NS
     v = 0.9 + 0.9 * np.sin(2 * math.pi * t / length)
-    assert period(t, v, 0.9, settle=2, count=5, name="v(osc)") == pytest.approx(length, rel=1e-9)
+    assert period(t, v, 0.9, settle=2, count=5, name="v(osc)") == pytest.approx(length, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first_rise, first_period", [(1.5, 2.75), (0.5, 1.25)])
@@ -198,15 +198,15 @@ def test_triangle_period_leaves_out_settle_cycles(first_rise, first_period):
     points = [(0.0, 0.0), (first_rise, 1.8), (2 * first_rise, 0.0)]
     points += [(2 * first_rise + k, 1.8 * (k % 2)) for k in range(1, 10)]
     t, v = corners(points, stop=2 * first_rise + 9.0)
-    assert period(t, v, 0.9, settle=1, count=3) == pytest.approx(2.0 * NS, rel=1e-9)
-    assert period(t, v, 0.9, settle=0, count=3) == pytest.approx((first_period + 4.0) / 3 * NS, rel=1e-9)
+    assert period(t, v, 0.9, settle=1, count=3) == pytest.approx(2.0 * NS, rel=1e-9, abs=0)
+    assert period(t, v, 0.9, settle=0, count=3) == pytest.approx((first_period + 4.0) / 3 * NS, rel=1e-9, abs=0)
 
 
 def test_period_needs_enough_crossings():
     # Three full cycles give four rising crossings (at 0.5, 2.5, 4.5, 6.5 ns).
     t, v = corners([(0.0, 0.0), (1.0, 1.8), (2.0, 0.0), (3.0, 1.8), (4.0, 0.0),
                     (5.0, 1.8), (6.0, 0.0), (7.0, 1.8), (8.0, 0.0)])
-    assert period(t, v, 0.9, settle=1, count=2) == pytest.approx(2.0 * NS, rel=1e-9)
+    assert period(t, v, 0.9, settle=1, count=2) == pytest.approx(2.0 * NS, rel=1e-9, abs=0)
     with pytest.raises(WaveformError, match=r"v\(osc\): stopped after 4"):
         period(t, v, 0.9, settle=1, count=3, name="v(osc)")
     with pytest.raises(WaveformError, match=r"v\(osc\): stopped after 4"):

@@ -1,0 +1,212 @@
+# ----------------------------------------------------------------------------
+# report.py: short committed reports from run outputs
+# ----------------------------------------------------------------------------
+
+import csv
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class ReportError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Characterisation summary
+# ----------------------------------------------------------------------------
+
+def summary(library, seconds):
+    """What a characterisation run measured, for the report."""
+    cells = {}
+    for model in library.cells + library.left_out:
+        between = {}
+        for (related, output, sense, kind), worst in model.between.items():
+            score, slew, load, value, predicted = worst
+            between[f"{related}-{output} {sense} {kind}"] = {
+                "share_of_bound": score, "slew_ps": slew * 1e12, "load_ff": load * 1e15,
+                "ngspice": value, "table": predicted}
+        cells[model.cell.name] = {
+            "written": model in library.cells,
+            "slews": len(model.grid.slews), "loads": len(model.grid.loads),
+            "refinements": model.rounds,
+            "rise_capacitance_ff": {p: c * 1e15 for p, c in model.rise_capacitance.items()},
+            "fall_capacitance_ff": {p: c * 1e15 for p, c in model.fall_capacitance.items()},
+            "capacitance_spread_ff": {p: [c * 1e15 for c in v]
+                                      for p, v in model.capacitance_spread.items()},
+            "leakage_pw": {w: p * 1e12 for w, p in model.leakage.items()},
+            "between": between,
+        }
+    return {
+        "library": library.name, "corner": library.corner.name, "command": library.command,
+        "runs": sum(len(s.results) for s in library.sessions),
+        "sessions": len(library.sessions),
+        "peak_rss_mb": max(s.peak_rss_kb for s in library.sessions) / 1024,
+        "seconds": seconds, "cells": cells,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Kit median error by cell
+# ----------------------------------------------------------------------------
+
+def kit_errors(reference_csv):
+    path = Path(reference_csv)
+    if not path.is_file():
+        raise ReportError(f"{path}: no reference table from signoff")
+    by_cell = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        needed = {"cell", "own_ps", "kit_ps"}
+        if not reader.fieldnames or needed - set(reader.fieldnames):
+            raise ReportError(f"{path}: columns {sorted(needed)} expected")
+        for line, row in enumerate(reader, start=2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{line}: unreadable figures") from None
+            if not (math.isfinite(own) and math.isfinite(kit)):
+                raise ReportError(f"{path}:{line}: figures {own} and {kit} are not both finite")
+            if kit == 0:
+                raise ReportError(f"{path}:{line}: kit value {kit} can't scale an error")
+            by_cell.setdefault(row["cell"], []).append(abs(own - kit) / abs(kit))
+    if not by_cell:
+        raise ReportError(f"{path}: no entries")
+    every = [e for errors in by_cell.values() for e in errors]
+    medians = {cell: 100 * float(np.median(e)) for cell, e in sorted(by_cell.items())}
+    counts = {cell: len(e) for cell, e in by_cell.items()}
+    return medians, counts, 100 * float(np.median(every))
+
+
+def signoff_figure(report, figure):
+    figures = report.get("figures", {})
+    if figure not in figures:
+        raise ReportError(f"signoff report has no figure {figure}")
+    value = figures[figure]
+    return value["value"] if isinstance(value, dict) else value
+
+
+def git_revision():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+# ----------------------------------------------------------------------------
+# Library report
+# ----------------------------------------------------------------------------
+
+def library_report(summary_path, signoff_report_path, reference_csv, run_label):
+    data = json.loads(Path(summary_path).read_text())
+    signoff = json.loads(Path(signoff_report_path).read_text())
+    corner = data["corner"]
+    medians, counts, overall = kit_errors(reference_csv)
+    stated = signoff_figure(signoff, f"kit_median_error_{corner}_plain_pct")
+    if abs(stated - overall) > 0.01:
+        raise ReportError(f"median of the reference table {overall:.3f}% is not signoff's "
+                          f"{stated:.3f}%: the table was not read as signoff reads it")
+
+    lines = [
+        f"# {data['library']}: characterisation report",
+        "",
+        f"Generated by `alto-loop report` from the run `{data['command']}` "
+        f"and `signoff run signoff/alto_loop.toml` ({signoff.get('version', 'signoff')}, "
+        f"verdict {signoff.get('verdict', 'unknown')}), {run_label}, at revision "
+        f"{git_revision()}.",
+        "",
+        "## 1 Runs",
+        "",
+        f"The characterisation took {data['runs']} ngspice runs in {data['sessions']} sessions "
+        f"and {data['seconds']:.0f} s, with a peak of {data['peak_rss_mb']:.0f} MB in one "
+        "session.",
+        "",
+        "## 2 Error against the kit's tables",
+        "",
+        "The median error of every delay and slew entry against the kit's own tables of the "
+        "same corner is below, from signoff's reference comparison of plain netlists "
+        "(bound 25%).",
+        "",
+        "| Cell | Entries | Median error |",
+        "|---|---:|---:|",
+    ]
+    for cell, median in medians.items():
+        lines.append(f"| {cell} | {counts[cell]} | {median:.1f}% |")
+    lines.append(f"| all | {sum(counts.values())} | {overall:.1f}% |")
+    lines += [
+        "",
+        "## 3 Grids and error between grid points",
+        "",
+        "Each cell starts on a geometric grid of 8 slews (10 ps to 1.5 ns) and 8 loads "
+        "(0.5 fF to 180 fF). Wherever a table misses 5% or 2 ps at the middle of a grid "
+        "interval, that interval is split in both axes and the middles are simulated again. "
+        "The worst remaining error of each cell is given as a share of that bound.",
+        "",
+        "| Cell | Slews | Loads | Refinements | Worst table | Share of bound |",
+        "|---|---:|---:|---:|---|---:|",
+    ]
+    for cell, figures in data["cells"].items():
+        gated = {k: v for k, v in figures["between"].items() if "power" not in k}
+        name, worst = max(gated.items(), key=lambda item: item[1]["share_of_bound"])
+        lines.append(f"| {cell} | {figures['slews']} | {figures['loads']} | "
+                     f"{figures['refinements']} | {name} | {worst['share_of_bound']:.2f} |")
+    lines += [
+        "",
+        "## 4 Capacitance and leakage",
+        "",
+        "Pin capacitance is the median over the grid of the charge drawn from the input's "
+        "source over each edge, divided by VDD. Leakage is taken at a gmin of 1e-15 S.",
+        "",
+        "| Cell | Pin | Rise (fF) | Fall (fF) | Grid range (fF) |",
+        "|---|---|---:|---:|---|",
+    ]
+    for cell, figures in data["cells"].items():
+        for pin, rise in figures["rise_capacitance_ff"].items():
+            low, high = figures["capacitance_spread_ff"][pin]
+            lines.append(f"| {cell} | {pin} | {rise:.3f} | "
+                         f"{figures['fall_capacitance_ff'][pin]:.3f} | {low:.3f} to {high:.3f} |")
+    lines += ["", "| Cell | State | Leakage (pW) |", "|---|---|---:|"]
+    for cell, figures in data["cells"].items():
+        for state, power in figures["leakage_pw"].items():
+            lines.append(f"| {cell} | {state} | {power:.4g} |")
+    left = [cell for cell, figures in data["cells"].items() if not figures["written"]]
+    if left:
+        lines += ["", "Left out of the library for a between-point miss: " + ", ".join(left) + "."]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Benchmark
+# ----------------------------------------------------------------------------
+
+def benchmark_report(results, run_label):
+    session, single = results["sessions"], results["single"]
+    lines = [
+        "# Sessions against one process a run",
+        "",
+        f"Generated by `alto-loop benchmark` ({run_label}, revision {git_revision()}). Both "
+        f"modes characterised {', '.join(results['cells'])} at {results['corner']} with "
+        f"{results['workers']} workers, one after the other in the same run.",
+        "",
+        "The times below are wall time and the CPU time of every ngspice process.",
+        "",
+        "| Mode | Runs | ngspice processes | Wall (s) | CPU (s) |",
+        "|---|---:|---:|---:|---:|",
+        f"| sessions of {results['runs_per_session']} runs | {session['runs']} | "
+        f"{session['sessions']} | {session['wall']:.1f} | {session['cpu']:.1f} |",
+        f"| one process a run | {single['runs']} | {single['sessions']} | {single['wall']:.1f} | "
+        f"{single['cpu']:.1f} |",
+        "",
+        f"One process a run took {single['cpu'] / session['cpu']:.1f} times the CPU time and "
+        f"{single['wall'] / session['wall']:.1f} times the wall time of the sessions. The two "
+        f"libraries were {'identical' if results['identical'] else 'NOT identical'} in every "
+        "figure written.",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,140 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: the project's review table
+.. ---------------------------------------------------------------------------
+
+==================
+Design review
+==================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work, and each finding below names
+the failing case, its severity, the fix that the plan took, and the test or
+run that covers it. Where the part is not built yet, the build step that will
+cover it is named and the part stands on signoff/pending. Findings DR-1 to
+DR-10 come from the review of the plan. Findings R2-1 and R2-2 come from a
+second reading of the plan and its specification, and R3-1 onwards from the
+review of the change that R2-1 made to the stage requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the pass-gates driving the pull-down's gate, every N topology
+       sees the same weighted sum of thresholds. The N-c row of S was about
+       0.37 times the sum of the other two, the condition number was 79 to
+       130, and injected shifts of (+20, -15, +25) mV came back as
+       (82, 47, -31) mV. Four further families stayed between 5.5 and 13,700
+       or leaked several mV per mV.
+     - blocks the mission
+     - The stage is stated as requirements (doc/stage.rst, section 2) and
+       its schematic is fixed by an identifiability study before any chip
+       work.
+     - The identifiability report of build step 2 (not built, on
+       signoff/pending as ``plan:step2:loops``).
+   * - DR-2
+     - The n-side completer conducts only in H, so a 30 mV shift on it moved
+       every dD by 1.06 ps, which became (+14, +14, -15) mV of error. Three
+       more devices each added 3 to 5 mV per 30 mV.
+     - blocks the mission
+     - Every device outside the solve gets a row in the leak table, with a
+       bound on the root sum of squares at 1 sigma (0.35 mV since R2-1).
+     - The identifiability report of step 2 and the fixed corner chips of
+       the estimator tests of step 3 (not built).
+   * - DR-3
+     - The opened plain inv_1 loop timed 17% above ngspice with the shipped
+       tt Liberty, because the shipped tables carry layout parasitics.
+     - costs a gate
+     - The shipped Liberty is held to 10% on extracted netlists and to a
+       class bound of 20% on plain ones. The project's own library is held
+       to 10% everywhere.
+     - The correlation report of step 4 (not built). The plain-netlist
+       offset that the bound rests on is measured now by signoff's reference
+       check: a median of 8.5% over both cells, 12.0% for inv_1
+       (reports/library_tt_025C_1v80.md).
+   * - DR-4
+     - A sigma from 100 plain samples has 7.1% error, so some 300
+       comparisons at a 10% bound would give chance misses.
+     - costs a gate
+     - Moment-matched Monte Carlo, with the plain sample sigma reported
+       beside it.
+     - A unit test of a linear response and the LVF report of step 5 (not
+       built).
+   * - DR-5
+     - The pass-gates got the pull-down's sigma, so an arc with pass-gate
+       and pull-down sensitivities of 0.52 and 0.57 ps/mV was 20% low.
+     - costs a gate
+     - Each role has its own estimated spread, scaled by Pelgrom's law.
+     - The LVF report of step 5 (not built).
+   * - DR-6
+     - A seven-stage loop run took 0.6 s to 3.1 s on one core, so the
+       50-chip proof needed about 200 core-minutes, more than CI allows.
+     - costs a gate
+     - Fixed counts of settling and measured periods, a fixed CI sample of
+       chips, and the proof as a run of its own.
+     - The time of each part printed by .ci/run, and the budget table of
+       step 2 (not built).
+   * - DR-7
+     - A mux2i_1 loop session grew by about 20 MB a run.
+     - costs time
+     - ``destroy all`` after each run's ``write``, and a fixed count of
+       runs a session (64 by default).
+     - ``test_peak_memory_with_and_without_destroy`` in
+       tests/test_ngspice.py: 50 runs of about 10,000 points stay under
+       22 MB with ``destroy all`` (15 MB measured) and reach 154 MB without
+       it.
+   * - DR-8
+     - A transient that hit "Timestep too small" still wrote a well-formed
+       short raw file, and ngspice exited 0.
+     - costs time
+     - Every run prints its last time point, and a run is accepted only when
+       its log segment is complete and has no abort line and its raw file
+       ends at the stop time.
+     - ``test_abort_refused_between_good_runs`` and
+       ``test_abort_raw_reads_so_log_and_stop_catch_it`` (a forced abort in
+       a session), ``test_stop_time_tolerance`` (just past the tolerance)
+       in tests/test_ngspice.py, and ``test_truncated_binary`` in
+       tests/test_raw.py.
+   * - DR-9
+     - Along the weak direction of S, 3 mV was only 25 fs of dD, so the
+       precision rule allowed 70 times too much period noise.
+     - costs a gate
+     - Period noise times the 2-norm of S inverse must stay under 0.1 mV,
+       and sensitivities are central differences with a 2 mV step.
+     - The precision study of step 2 (not built).
+   * - DR-10
+     - At 1.2 V the N-a period was 13 ns against 1.7 ns for H, so the N
+       topologies were in subthreshold.
+     - next release
+     - The supplies are chosen by a measured rule at ss with 30 mV shifts.
+     - The supply study of the next release (not built).
+   * - R2-1
+     - The leak bound of 1 mV at 1 sigma is a random error of 1 mV sigma.
+       Over the 750 shifts of the 50-chip proof, about two would exceed
+       3 mV with no other error, and at a corner of the cube, with 1.5 mV of
+       update error allowed, only 1.5 sigma would remain. Computed, not
+       simulated.
+     - costs a gate
+     - The leak bound is tightened to 0.35 mV, with the error of the
+       estimated global shifts counted within it (doc/stage.rst, section 2).
+     - The identifiability report of step 2 (not built, on
+       signoff/pending as ``plan:stage:leak_bound``).
+   * - R2-2
+     - Values set by ``alter`` stay in force for the rest of a session. A run
+       that leaves a value at its default in its text simulates whatever the
+       run before it set, and would be cached under the wrong key.
+     - costs a gate
+     - Every run writes every alterable value of its deck, defaults
+       included, so the run's text is its whole state.
+     - ``test_same_run_after_different_predecessors`` (bit-identical after
+       two different predecessors) and ``test_omitted_alter_keeps_earlier_value``
+       (the hazard shown in ngspice 45 when an alter line is left out) in
+       tests/test_ngspice.py. The session benchmark also gave identical
+       libraries with 64 runs a session and with one run a process.

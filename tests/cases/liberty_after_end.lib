@@ -1,0 +1,4 @@
+library ("liberty_after_end") {
+    time_unit : "1ns";
+}
+}

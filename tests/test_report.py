@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------------
+# test_report.py: kit error medians, summary and library report
+# ----------------------------------------------------------------------------
+
+import json
+import pathlib
+from types import SimpleNamespace
+
+import pytest
+
+from altoloop import report
+from altoloop.cells import Cell
+from altoloop.characterize import CellModel, Corner, Grid, Library
+from altoloop.report import ReportError, kit_errors, library_report
+
+CASES = pathlib.Path(__file__).parent / "cases"
+REFERENCE = CASES / "report_reference.csv"
+SUMMARY = CASES / "report_summary.json"
+INV = "sky130_fd_sc_hd__inv_1"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+FIGURE = "kit_median_error_tt_025C_1v80_plain_pct"
+
+
+def near(expected, rel=1e-9):
+    # No absolute floor: pytest's default of 1e-12 would pass any
+    # figure in seconds, farads or joules.
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+# Hand-computed errors of the reference rows:
+#   inv_1:   12/100, 2/50, 6/20           -> 4, 12, 30 %, median 12 %
+#   nand2_1: 2/40, 3/30, 15/60, 10/25     -> 5, 10, 25, 40 %, median 17.5 %
+#   all:     4, 5, 10, 12, 25, 30, 40 %   -> median 12 %
+OVERALL = 12.0
+
+
+# ----------------------------------------------------------------------------
+# Kit error medians
+# ----------------------------------------------------------------------------
+
+def test_kit_errors_per_cell_medians():
+    medians, counts, overall = kit_errors(REFERENCE)
+    assert list(medians) == [INV, NAND2]
+    assert medians[INV] == near(12.0, rel=1e-12)
+    assert medians[NAND2] == near(17.5, rel=1e-12)
+    assert counts == {INV: 3, NAND2: 4}
+    assert overall == near(OVERALL, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("report_nokit.csv", "no reference table from signoff"),
+    ("report_no_kit_column.csv", r"columns \['cell', 'kit_ps', 'own_ps'\] expected"),
+    ("report_garbled.csv", ":3: unreadable figures"),
+    ("report_short_row.csv", ":3: unreadable figures"),
+    ("report_zero_kit.csv", ":4: kit value 0.0 can't scale an error"),
+    ("report_header_only.csv", "no entries"),
+])
+def test_kit_errors_bad_input_fails(name, message):
+    with pytest.raises(ReportError, match=message):
+        kit_errors(CASES / name)
+
+
+@pytest.mark.parametrize("own, kit", [("nan", "20"), ("42", "inf")])
+def test_kit_errors_not_finite_fails(tmp_path, own, kit):
+    path = tmp_path / "reference.csv"
+    lines = REFERENCE.read_text().splitlines()
+    lines.append(f"{INV},A-Y,combinational,cell_rise,1:0,{own},{kit}")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ReportError, match=":9: figures .* are not both finite"):
+        kit_errors(path)
+
+
+# ----------------------------------------------------------------------------
+# Library report
+# ----------------------------------------------------------------------------
+
+def signoff_report(tmp_path, stated, boxed=True):
+    path = tmp_path / "report.json"
+    figure = {"value": stated} if boxed else stated
+    path.write_text(json.dumps({"verdict": "pass", "figures": {FIGURE: figure}}))
+    return path
+
+
+@pytest.mark.parametrize("offset", [0.009, -0.009, 0.0])
+def test_library_report_matching_figure(tmp_path, offset):
+    text = library_report(SUMMARY, signoff_report(tmp_path, OVERALL + offset), REFERENCE, "case run")
+    lines = text.splitlines()
+    assert lines[0] == "# alto_loop_tt_025C_1v80: characterisation report"
+    assert f"| {INV} | 3 | 12.0% |" in lines
+    assert f"| {NAND2} | 4 | 17.5% |" in lines
+    assert "| all | 7 | 12.0% |" in lines
+
+    # The energy table is above its bound but is not gated.
+    assert f"| {INV} | 8 | 9 | 1 | A-Y negative_unate fall_transition | 0.71 |" in lines
+    assert f"| {NAND2} | 10 | 8 | 3 | A-Y negative_unate cell_fall | 1.15 |" in lines
+    assert f"| {NAND2} | B | 2.750 | 2.625 | 2.500 to 3.125 |" in lines
+    assert f"| {INV} | !A | 12.25 |" in lines
+    assert lines[-1] == f"Left out of the library for a between-point miss: {NAND2}."
+    assert "412 ngspice runs in 9 sessions" in text
+
+
+def test_library_report_bare_figure(tmp_path):
+    text = library_report(SUMMARY, signoff_report(tmp_path, OVERALL, boxed=False), REFERENCE, "case")
+    assert "| all | 7 | 12.0% |" in text
+
+
+@pytest.mark.parametrize("offset", [0.011, -0.011])
+def test_library_report_other_figure_fails(tmp_path, offset):
+    with pytest.raises(ReportError, match="not signoff's"):
+        library_report(SUMMARY, signoff_report(tmp_path, OVERALL + offset), REFERENCE, "case")
+
+
+def test_library_report_missing_figure_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"kit_median_error_nokit_plain_pct": OVERALL}}))
+    with pytest.raises(ReportError, match=f"no figure {FIGURE}"):
+        library_report(SUMMARY, path, REFERENCE, "case")
+
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+def test_summary_units():
+    cell = Cell("report_inv", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",),
+                {"Y": "!A"}, (), 1.0)
+    between = {("A", "Y", "negative_unate", "cell_rise"): (0.5, 20e-12, 2e-15, 1e-11, 1.01e-11)}
+    model = CellModel(cell, Grid((1e-11, 2e-11, 4e-11), (1e-15, 2e-15)), [], {"A": 2.5e-15},
+                      {"A": 2.25e-15}, {"A": (2e-15, 3e-15)}, {"A": 3.5e-11, "!A": 1.5e-11},
+                      between, 2)
+    sessions = [SimpleNamespace(results={"r1": None, "r2": None}, peak_rss_kb=40960),
+                SimpleNamespace(results={"r3": None}, peak_rss_kb=61440)]
+    library = Library("report_case", Corner.from_name("tt_025C_1v80"), None, [], [model],
+                      "alto-loop characterize", sessions)
+
+    data = report.summary(library, 12.5)
+    assert (data["runs"], data["sessions"], data["peak_rss_mb"]) == (3, 2, 60.0)
+    figures = data["cells"]["report_inv"]
+    assert figures["written"] is False
+    assert (figures["slews"], figures["loads"], figures["refinements"]) == (3, 2, 2)
+    assert figures["rise_capacitance_ff"]["A"] == near(2.5)
+    assert figures["fall_capacitance_ff"]["A"] == near(2.25)
+    assert figures["capacitance_spread_ff"]["A"] == near([2.0, 3.0])
+    assert figures["leakage_pw"] == near({"A": 35.0, "!A": 15.0})
+    worst = figures["between"]["A-Y negative_unate cell_rise"]
+    assert worst == near({"share_of_bound": 0.5, "slew_ps": 20.0, "load_ff": 2.0,
+                                   "ngspice": 1e-11, "table": 1.01e-11})
