@@ -1,8 +1,6 @@
-"""Tests of altoloop.raw, the ngspice raw file reader.
-
-Each ngspice test runs a small deck from tests/cases/raw_*.sp in tmp_path and
-reads what ngspice 45 wrote; the failure cases damage such a good file.
-"""
+# ----------------------------------------------------------------------------
+# test_raw.py: raw reader against ngspice 45 and damaged files
+# ----------------------------------------------------------------------------
 
 from __future__ import annotations
 

@@ -1,0 +1,5 @@
+* crosscheck_inverter.spice: inv_1 connectivity for charge bookkeeping
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1
+.ends
