@@ -38,12 +38,13 @@ def characterize_once(cells, corner, runs, workers, runs_per_session):
 # ----------------------------------------------------------------------------
 
 def run_characterize(args):
+    revision = report.git_revision()
     library, seconds, _ = characterize_once(args.cells, args.corner, args.runs, args.workers,
                                             args.runs_per_session)
     folder = Path(args.out).parent if args.out else library_folder(args.corner)
     out = Path(args.out) if args.out else folder / "alto_loop.lib"
     liberty.write_library(library, out)
-    data = report.summary(library, seconds)
+    data = report.summary(library, seconds, revision)
     (folder / "summary.json").write_text(json.dumps(data, indent=1))
 
     print(f"{out}: {len(library.cells)} cells, {data['runs']} runs in {data['sessions']} "
@@ -79,6 +80,7 @@ def run_report(args):
 
 
 def run_benchmark(args):
+    revision = report.git_revision()
     runs = Path(args.runs) / "benchmark"
     session, session_wall, session_cpu = characterize_once(
         list(FIRST_CELLS), args.corner, runs / "sessions", args.workers, args.runs_per_session)
@@ -96,7 +98,7 @@ def run_benchmark(args):
                    "sessions": len(single.sessions), "wall": single_wall, "cpu": single_cpu},
     }
     out = Path("reports") / "benchmark_sessions.md"
-    out.write_text(report.benchmark_report(results, args.label))
+    out.write_text(report.benchmark_report(results, args.label, revision))
     print(out)
     return 0 if identical else 1
 

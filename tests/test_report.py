@@ -133,8 +133,9 @@ def test_summary_units():
     library = Library("report_case", Corner.from_name("tt_025C_1v80"), None, [], [model],
                       "alto-loop characterize", sessions)
 
-    data = report.summary(library, 12.5)
+    data = report.summary(library, 12.5, "abc1234")
     assert (data["runs"], data["sessions"], data["peak_rss_mb"]) == (3, 2, 60.0)
+    assert data["revision"] == "abc1234"
     figures = data["cells"]["report_inv"]
     assert figures["written"] is False
     assert (figures["slews"], figures["loads"], figures["refinements"]) == (3, 2, 2)
