@@ -176,6 +176,24 @@ def library_report(summary_path, signoff_report_path, reference_csv, run_label):
     for cell, figures in data["cells"].items():
         for state, power in figures["leakage_pw"].items():
             lines.append(f"| {cell} | {state} | {power:.4g} |")
+    lines += [
+        "",
+        "## 5 Sign-off",
+        "",
+        "signoff's checks of this library are listed below, with the items that failed.",
+        "",
+        "| Check | Status | Items passed | Items failed |",
+        "|---|---|---:|---|",
+    ]
+    checks = signoff.get("checks")
+    if not isinstance(checks, dict) or not checks:
+        raise ReportError(f"{signoff_report_path}: no checks in the signoff report")
+    for name, check in checks.items():
+        items = check.get("items", [])
+        passed = sum(1 for item in items if item.get("status") == "pass")
+        failed = [item["name"] for item in items if item.get("status") not in ("pass", None)]
+        lines.append(f"| {name} | {check.get('status', 'unknown')} | {passed} of {len(items)} | "
+                     f"{', '.join(failed)} |")
     left = [cell for cell, figures in data["cells"].items() if not figures["written"]]
     if left:
         lines += ["", "Left out of the library for a between-point miss: " + ", ".join(left) + "."]

@@ -45,7 +45,8 @@ review of the change that R2-1 made to the stage requirements.
        more devices each added 3 to 5 mV per 30 mV.
      - blocks the mission
      - Every device outside the solve gets a row in the leak table, with a
-       bound on the root sum of squares at 1 sigma (0.35 mV since R2-1).
+       bound on the root sum of squares at 1 sigma (within the random error
+       of 0.35 mV since R2-1).
      - The identifiability report of step 2 and the fixed corner chips of
        the estimator tests of step 3 (not built).
    * - DR-3
@@ -122,10 +123,12 @@ review of the change that R2-1 made to the stage requirements.
        update error allowed, only 1.5 sigma would remain. Computed, not
        simulated.
      - costs a gate
-     - The leak bound is tightened to 0.35 mV, with the error of the
-       estimated global shifts counted within it (doc/stage.rst, section 2).
+     - The leak bound gives way to a budget: 1.5 mV at the corners plus four
+       times a random error of 0.35 mV (leak, global-shift coupling and
+       noise) at 1 sigma, after the review rows R3 (doc/stage.rst, section
+       2).
      - The identifiability report of step 2 (not built, on
-       signoff/pending as ``plan:stage:leak_bound``).
+       signoff/pending as ``plan:stage:error_budget``).
    * - R2-2
      - Values set by ``alter`` stay in force for the rest of a session. A run
        that leaves a value at its default in its text simulates whatever the
@@ -138,3 +141,71 @@ review of the change that R2-1 made to the stage requirements.
        (the hazard shown in ngspice 45 when an alter line is left out) in
        tests/test_ngspice.py. The session benchmark also gave identical
        libraries with 64 runs a session and with one run a process.
+   * - R3-1
+     - Counting the error of the estimated global shifts within the stage's
+       bound, as the plan's step 1 of the estimator stands: five homogeneous
+       loops (``inv_1`` in place of the stage) gave a 5-by-2 solve of
+       condition number 8.9 and a global-shift error of 15.6 mV (nMOS) and
+       12.2 mV (pMOS) at 1 sigma from local shifts alone. Simulated.
+     - blocks the mission
+     - Step 1 must be conditioned better (rows of another n-to-p weighting)
+       and its coupling into each estimate measured and budgeted
+       (doc/stage.rst, section 3).
+     - The identifiability study of step 2 and the estimator of step 3 (not
+       built, ``plan:stage:error_budget`` on signoff/pending).
+   * - R3-2
+     - 0.35 mV is far below every measured family: a leak of 0.6 to 3.8 mV
+       per mV is 6.5 to 41 mV at the kit's 1-sigma of 10.75 mV for a
+       0.65/0.15 nfet. Computed.
+     - blocks the mission
+     - The study first measures the floor with an ideal three-device stage.
+       A stage that misses stands on signoff/pending with its measured
+       value, as a design requirement of the stage, not as an accuracy gate
+       of a model.
+     - The identifiability study of step 2 (not built).
+   * - R3-3
+     - The budget left out period noise: 1.5 + 4 x RSS(0.35, 0.2) mV is
+       3.11 mV. Computed.
+     - costs a gate
+     - The noise is one of the terms within the 0.35 mV total.
+     - doc/stage.rst, section 2, and the precision study of step 2 (not
+       built).
+   * - R3-4
+     - At the precision rule's limit each leak carries up to 0.2 mV of noise,
+       so the RSS of 19 devices has a floor of 0.87 mV. Computed.
+     - costs a gate
+     - The study subtracts the noise variance of every device from the
+       squared RSS.
+     - doc/stage.rst, section 3, and the study of step 2 (not built).
+   * - R3-5
+     - The update starts from the estimated global state, so the stage's
+       deviation has a sigma of about 17.5 mV and about 65 of 750 shifts fall
+       outside the plus or minus 30 mV cube. Computed from the R3-1
+       simulation.
+     - costs a gate
+     - The corner cube is run with the global shifts at their plus or minus
+       10 mV corners.
+     - doc/stage.rst, section 2, and the study of step 2 (not built).
+   * - R3-6
+     - The pilot's "1-sigma shifts elsewhere" have no signs, so it is either
+       trivial or fails a stage that meets the bound (1.53 mV of leak in the
+       ``inv_1`` loop with aligned signs). Computed.
+     - costs a gate
+     - Shifts outside the solve lie along each transistor's direction of
+       largest leak, scaled to four times the random error, with global
+       corners added.
+     - doc/stage.rst, section 3, and the pilot of step 3 (not built).
+   * - R3-7
+     - The study's sigma and the chips' truncated sigma differ: the kit's
+       sigmas lose 4% (nfet) and 11% (hvt pfet) to the plus or minus 30 mV
+       truncation. Computed.
+     - note
+     - One sigma, the injected one of the virtual chips, is named for every
+       term.
+     - doc/stage.rst, section 2.
+   * - R3-8
+     - The plan's sections 3.2 and 11.2 still state 1 mV on the leak alone.
+     - costs time
+     - doc/stage.rst states the bound once for the project, and the study
+       report gains columns for each term.
+     - The study report of step 2 (not built).

@@ -77,7 +77,10 @@ def test_kit_errors_not_finite_fails(tmp_path, own, kit):
 def signoff_report(tmp_path, stated, boxed=True):
     path = tmp_path / "report.json"
     figure = {"value": stated} if boxed else stated
-    path.write_text(json.dumps({"verdict": "pass", "figures": {FIGURE: figure}}))
+    checks = {"arcs": {"status": "pass", "items": [{"name": "a", "status": "pass"}]},
+              "liberty": {"status": "open", "items": [{"name": "b", "status": "pass"},
+                                                      {"name": "c/present", "status": "fail"}]}}
+    path.write_text(json.dumps({"verdict": "pass", "figures": {FIGURE: figure}, "checks": checks}))
     return path
 
 
@@ -97,6 +100,15 @@ def test_library_report_matching_figure(tmp_path, offset):
     assert f"| {INV} | !A | 12.25 |" in lines
     assert lines[-1] == f"Left out of the library for a between-point miss: {NAND2}."
     assert "412 ngspice runs in 9 sessions" in text
+    assert "| arcs | pass | 1 of 1 |  |" in lines
+    assert "| liberty | open | 1 of 2 | c/present |" in lines
+
+
+def test_library_report_without_checks_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {FIGURE: OVERALL}}))
+    with pytest.raises(ReportError, match="no checks"):
+        library_report(SUMMARY, path, REFERENCE, "case")
 
 
 def test_library_report_bare_figure(tmp_path):
