@@ -134,21 +134,24 @@ def read(path):
     return parse(path.read_text(), str(path))
 
 
+# Braces inside comments and strings do not count.
+BRACE = re.compile(r'/\*.*?\*/|//[^\n]*|"(?:[^"\\]|\\.)*"|[{}]', re.DOTALL)
+
+
 def cell_block(path, cell):
     """The text of one cell group of a large library, found without parsing the rest."""
     text = Path(path).read_text()
     match = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not match:
         raise LibertyError(f"{path}: no cell {cell}")
-    depth, index = 0, match.end() - 1
-    while index < len(text):
-        if text[index] == "{":
+    depth = 0
+    for mark in BRACE.finditer(text, match.end() - 1):
+        if mark.group(0) == "{":
             depth += 1
-        elif text[index] == "}":
+        elif mark.group(0) == "}":
             depth -= 1
             if depth == 0:
-                return "library (block) {\n" + text[match.start():index + 1] + "\n}\n"
-        index += 1
+                return "library (block) {\n" + text[match.start():mark.end()] + "\n}\n"
     raise LibertyError(f"{path}: cell {cell} is not closed")
 
 

@@ -71,10 +71,10 @@ class Run:
         kind = self.analysis.split()[0].lower() if self.analysis.split() else ""
         if kind not in ("tran", "op"):
             raise NgspiceError(f"run {self.name}: analysis {self.analysis!r} is not tran or op")
-        if kind == "tran" and not (self.stop and self.stop > 0):
-            raise NgspiceError(f"run {self.name}: a transient needs its stop time")
-        if not self.vectors:
-            raise NgspiceError(f"run {self.name}: no vectors to write")
+        if kind == "tran" and not (self.stop and 0 < self.stop < math.inf):
+            raise NgspiceError(f"run {self.name}: a transient needs a finite stop time")
+        if isinstance(self.vectors, str) or not self.vectors:
+            raise NgspiceError(f"run {self.name}: vectors must be a non-empty list of names")
 
     @property
     def transient(self):
@@ -254,7 +254,7 @@ def run_all(jobs, workers=None):
 
     Returns the list of SessionResult in job order."""
     workers = workers or default_workers()
-    if workers == 1 or len(jobs) == 1:
+    if workers == 1 or len(jobs) <= 1:
         return [run_session(*job) for job in jobs]
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         futures = [pool.submit(run_session, *job) for job in jobs]
@@ -262,7 +262,7 @@ def run_all(jobs, workers=None):
 
 
 def accepted_plots(sessions):
-    """Every run's plot, or an error that lists every failed run."""
+    """Every run's plot, or an error that counts the failed runs and shows ten."""
     plots, failures, seen = {}, [], set()
     for session in sessions:
         for name, result in session.results.items():

@@ -9,13 +9,14 @@ Design review
 1 Findings
 ==========
 
-The plan was reviewed before any design work, and each finding below names
-the failing case, its severity, the fix that the plan took, and the test or
-run that covers it. Where the part is not built yet, the build step that will
-cover it is named and the part stands on signoff/pending. Findings DR-1 to
-DR-10 come from the review of the plan. Findings R2-1 and R2-2 come from a
-second reading of the plan and its specification, and R3-1 onwards from the
-review of the change that R2-1 made to the stage requirements.
+Each finding below names the failing case, its severity, the fix that the
+plan took, and the test or run that covers it. Where the part is not built
+yet, the build step that will cover it is named and the part stands on
+signoff/pending. Findings DR-1 to DR-10 are those of "Design review of the
+alto-loop plan". Findings R2-1 and R2-2 come from a second reading of the plan
+and its specification, which simulated nothing, and R3-1 onwards from the
+design review of the change that R2-1 made to the stage requirements
+(doc/stage.rst).
 
 .. list-table::
    :header-rows: 1

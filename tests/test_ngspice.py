@@ -357,10 +357,20 @@ def test_unknown_analysis(analysis):
         Run("one", analysis, ("v(b)",), {}, STOP)
 
 
-@pytest.mark.parametrize("stop", [None, 0, -1e-9])
+@pytest.mark.parametrize("stop", [None, 0, -1e-9, float("inf"), float("nan")])
 def test_transient_needs_stop(stop):
     with pytest.raises(NgspiceError, match="stop time"):
         Run("one", TRAN, ("v(b)",), {}, stop)
+
+
+@pytest.mark.parametrize("vectors", ["v(b)", (), []])
+def test_vectors_must_be_a_list(vectors):
+    with pytest.raises(NgspiceError, match="vectors"):
+        Run("one", TRAN, vectors, {}, 1e-9)
+
+
+def test_run_all_without_jobs():
+    assert run_all([], workers=4) == []
 
 
 def test_operating_point_needs_no_stop():
