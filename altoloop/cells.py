@@ -150,6 +150,10 @@ class Cell:
     arcs: tuple
     area: float
 
+    @property
+    def short(self):
+        return self.name.split("__")[-1]
+
     def when(self, values):
         return when_string({pin: values[pin] for pin in self.inputs})
 

@@ -141,16 +141,12 @@ class ArcPoint:
     run: ngspice.Run
 
 
-def short_name(cell):
-    return cell.name.split("__")[-1]
-
-
 def leakage_runs(cell, corner):
     runs = []
     for state in cell.states():
         values = {f"@{source(pin)}[pwl]": level_pwl(level * corner.vdd) for pin, level in state.items()}
         bits = "".join(str(v) for v in state.values())
-        runs.append((state, ngspice.Run(f"{short_name(cell)}_leak_{bits}", "op", ("i(vdd)",), values)))
+        runs.append((state, ngspice.Run(f"{cell.short}_leak_{bits}", "op", ("i(vdd)",), values)))
     return runs
 
 
@@ -232,7 +228,7 @@ class CellModel:
     capacitance_spread: dict
     leakage: dict
     between: dict
-    rounds: int
+    refinements: int
 
 
 @dataclass
@@ -295,10 +291,10 @@ class CellWork:
     grid: Grid
     measured: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
-    pins: dict = field(default_factory=dict)
     between: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
     counter: int = 0
+    refinements: int = 0
 
 
 def arithmetic_midpoints(axis):
@@ -340,7 +336,7 @@ def characterize(cell_names, corner_name="tt_025C_1v80", grid=DEFAULT_GRID, fold
                             continue
                         work.counter += 1
                         points.append(arc_point(work.cell, index, state, slew, load, corner,
-                                                thresholds, f"{short_name(work.cell)}_p{work.counter}"))
+                                                thresholds, f"{work.cell.short}_p{work.counter}"))
             runs += [p.run for p in points]
             pending.append(("arcs", work, points))
             for k, chunk in enumerate(ngspice.chunks(runs, runs_per_session)):
@@ -368,12 +364,13 @@ def characterize(cell_names, corner_name="tt_025C_1v80", grid=DEFAULT_GRID, fold
                 slews = set(work.grid.slews) | {s for s, _, _ in work.misses}
                 loads = set(work.grid.loads) | {l for _, l, _ in work.misses}
                 work.grid = Grid(tuple(sorted(slews)), tuple(sorted(loads)))
+                work.refinements += 1
         if not any(work.misses for work in works):
             break
 
     models, left_out = [], []
     for work in works:
-        model = cell_model(work, round_index)
+        model = cell_model(work)
         (left_out if work.misses else models).append(model)
     return Library(name or f"alto_loop_{corner_name}", corner, thresholds, models, left_out,
                    command, sessions)
@@ -441,7 +438,7 @@ def check_between(work):
             work.between[(arc.related, arc.output, arc.sense, kind)] = worst
 
 
-def cell_model(work, rounds):
+def cell_model(work):
     cell, grid = work.cell, work.grid
     arcs, rise, fall = [], {}, {}
     for index, arc in enumerate(cell.arcs):
@@ -457,4 +454,4 @@ def cell_model(work, rounds):
     return CellModel(cell, grid, arcs,
                      {pin: float(np.median(values)) for pin, values in rise.items()},
                      {pin: float(np.median(values)) for pin, values in fall.items()},
-                     spread, dict(work.leakage), dict(work.between), rounds)
+                     spread, dict(work.leakage), dict(work.between), work.refinements)

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from altoloop import characterize as chars
-from altoloop import liberty, report
+from altoloop import liberty, ngspice, report
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -90,7 +90,7 @@ def run_benchmark(args):
                  == liberty.library_text(single).split("*/", 1)[1])
     results = {
         "cells": list(FIRST_CELLS), "corner": args.corner,
-        "workers": args.workers or chars.ngspice.default_workers(),
+        "workers": args.workers or ngspice.default_workers(),
         "runs_per_session": args.runs_per_session, "identical": identical,
         "sessions": {"runs": sum(len(s.results) for s in session.sessions),
                      "sessions": len(session.sessions), "wall": session_wall, "cpu": session_cpu},

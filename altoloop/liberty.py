@@ -2,6 +2,7 @@
 # liberty.py: Liberty group reader and library writer
 # ----------------------------------------------------------------------------
 
+import functools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -138,9 +139,14 @@ def read(path):
 BRACE = re.compile(r'/\*.*?\*/|//[^\n]*|"(?:[^"\\]|\\.)*"|[{}]', re.DOTALL)
 
 
+@functools.lru_cache(maxsize=4)
+def library_source(path):
+    return Path(path).read_text()
+
+
 def cell_block(path, cell):
     """The text of one cell group of a large library, found without parsing the rest."""
-    text = Path(path).read_text()
+    text = library_source(str(path))
     match = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not match:
         raise LibertyError(f"{path}: no cell {cell}")
@@ -195,8 +201,7 @@ def table_lines(kind, template, grid, values, scale, indent):
 
 
 def template_names(cell):
-    short = cell.name.split("__")[-1]
-    return f"delay_{short}", f"energy_{short}"
+    return f"delay_{cell.short}", f"energy_{cell.short}"
 
 
 def library_text(library):

@@ -32,7 +32,7 @@ def summary(library, seconds, revision):
         cells[model.cell.name] = {
             "written": model in library.cells,
             "slews": len(model.grid.slews), "loads": len(model.grid.loads),
-            "refinements": model.rounds,
+            "refinements": model.refinements,
             "rise_capacitance_ff": {p: c * 1e15 for p, c in model.rise_capacitance.items()},
             "fall_capacitance_ff": {p: c * 1e15 for p, c in model.fall_capacitance.items()},
             "capacitance_spread_ff": {p: [c * 1e15 for c in v]

@@ -434,7 +434,7 @@ def measured_point(slew, load):
 
 
 def inverter_work():
-    work = CellWork(INV, None, GRID, leakage={"A": P_HIGH, "!A": P_LOW})
+    work = CellWork(INV, None, GRID, leakage={"A": P_HIGH, "!A": P_LOW}, refinements=2)
     for slew, load in wanted_points(GRID):
         work.measured[(0, 0, slew, load)] = measured_point(slew, load)
     return work
@@ -463,14 +463,14 @@ def test_check_between_finds_the_bumped_middle():
 def test_cell_model_capacitance_over_grid_only():
     work = inverter_work()
     check_between(work)
-    model = chars.cell_model(work, 2)
+    model = chars.cell_model(work)
 
     # Hand-computed: the offsets over the 3 x 3 grid are 0.02, 0.04, 0.04,
     # 0.06, 0.08, 0.08, 0.10, 0.10 and 0.14 fF, median 0.08 fF.
     assert model.rise_capacitance["A"] == near(1.98 * FF)
     assert model.fall_capacitance["A"] == near(2.12 * FF)
     assert model.capacitance_spread["A"] == near((1.92 * FF, 2.18 * FF))
-    assert model.rounds == 2
+    assert model.refinements == 2
     assert model.leakage == {"A": P_HIGH, "!A": P_LOW}
 
     tables = model.arcs[0].tables
