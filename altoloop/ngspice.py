@@ -41,10 +41,25 @@ class Deck:
     """Circuit text with every value that a run may alter, and its default.
 
     Every run writes all of them, defaults included, so that no value left by
-    an earlier run of the session can reach a later one."""
+    an earlier run of the session can reach a later one. An alterable named
+    in bases is an offset: the session reads the deck's own value into the
+    named vector once after the load, and each run writes that value plus
+    its own."""
     name: str
     text: str
     alterables: dict = field(default_factory=dict)
+    bases: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        stray = sorted(set(self.bases) - set(self.alterables))
+        if stray:
+            raise NgspiceError(f"deck {self.name}: base of no alterable {', '.join(stray)}")
+        for vector in self.bases.values():
+            if not RUN_NAME.match(vector):
+                raise NgspiceError(f"deck {self.name}: base vector {vector!r} is not a plain identifier")
+
+    def prelude_lines(self):
+        return [f"let {vector} = {target}" for target, vector in self.bases.items()]
 
     def alter_lines(self, values):
         unknown = sorted(set(values) - set(self.alterables))
@@ -52,8 +67,10 @@ class Deck:
             raise NgspiceError(f"deck {self.name}: no alterable {', '.join(unknown)}")
         lines = []
         for target, default in self.alterables.items():
-            value = values.get(target, default)
-            lines.append(f"alter {target} = {format_value(value)}")
+            value = format_value(values.get(target, default))
+            if target in self.bases:
+                value = f"{self.bases[target]} + {value}"
+            lines.append(f"alter {target} = {value}")
         return lines
 
 
@@ -104,6 +121,7 @@ def session_text(deck, runs):
     if len(set(names)) != len(names):
         raise NgspiceError(f"deck {deck.name}: run names repeat in one session")
     lines = [deck.text.rstrip(), "", ".control", "set num_threads=1", "set filetype=binary"]
+    lines.extend(deck.prelude_lines())
     for run in runs:
         lines.append(f"echo {MARK} begin {run.name}")
         lines.extend(deck.alter_lines(run.values))
