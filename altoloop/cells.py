@@ -176,6 +176,107 @@ def subckt_ports(spice, name):
     return tuple(match.group(1).split())
 
 
+# ----------------------------------------------------------------------------
+# Transistors of a subcircuit
+# ----------------------------------------------------------------------------
+
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?$",
+                          re.IGNORECASE)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6, "g": 1e9, "t": 1e12}
+DEVICE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise CellError(f"{text!r} is not a SPICE number")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """One device line of a subcircuit; w and l in um, as the kit writes them."""
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: float
+    l: float
+
+    @property
+    def polarity(self):
+        return "n" if "nfet" in self.model else "p"
+
+
+def subckt_block(text, name, source="netlist"):
+    """Header and body lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    lines = joined.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            body = []
+            for inner in lines[index + 1:]:
+                first = inner.split()[0].lower() if inner.split() else ""
+                if first == ".ends":
+                    return words, body
+                if first == ".subckt":
+                    raise CellError(f"{source}: subckt {name} has no .ends before "
+                                    f"{' '.join(inner.split()[:2])}")
+                body.append(inner)
+            raise CellError(f"{source}: subckt {name} has no .ends")
+    raise CellError(f"{source}: no subckt {name}")
+
+
+def subckt_transistors(text, name, parameters=None, source="netlist"):
+    """The transistors of a subcircuit, sizes resolved from its parameters.
+
+    A size is a number or a bare parameter in braces; the subcircuit's own
+    defaults stand unless parameters overrides them."""
+    header, body = subckt_block(text, name, source)
+    defaults = {}
+    for word in header[2:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            defaults[key.lower()] = spice_number(value)
+    unknown = sorted({key.lower() for key in parameters or {}} - set(defaults))
+    if unknown:
+        raise CellError(f"{source}: subckt {name} has no parameter {', '.join(unknown)}")
+    values = {**defaults, **{k.lower(): float(v) for k, v in (parameters or {}).items()}}
+
+    def size(text, line):
+        braced = re.fullmatch(r"\{\s*(\w+)\s*\}", text)
+        if braced:
+            key = braced.group(1).lower()
+            if key not in values:
+                raise CellError(f"{source}: {name}: no parameter {key} in {line.strip()!r}")
+            return values[key]
+        return spice_number(text)
+
+    found = []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if not words[0].upper().startswith("X"):
+            raise CellError(f"{source}: {name}: {line.strip()!r} is not a transistor instance")
+        if len(words) < 6 or words[5] not in DEVICE_MODELS:
+            raise CellError(f"{source}: {name}: {line.strip()!r} is not a transistor of "
+                            f"{' or '.join(DEVICE_MODELS)}")
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise CellError(f"{source}: {name}: {words[0]} has no w or l")
+        found.append(Transistor(words[0], *words[1:5], words[5], size(sizes["w"], line),
+                                size(sizes["l"], line)))
+    if not found:
+        raise CellError(f"{source}: subckt {name} holds no transistor")
+    return tuple(found)
+
+
 def lef_area(lef, name):
     text = Path(lef).read_text()
     match = re.search(r"^MACRO\s+" + re.escape(name) + r"\s*$(.*?)^END\s+" + re.escape(name), text,

@@ -5,12 +5,13 @@
 import argparse
 import json
 import resource
+import shutil
 import sys
 import time
 from pathlib import Path
 
+from altoloop import budget, liberty, loops, ngspice, report
 from altoloop import characterize as chars
-from altoloop import liberty, ngspice, report
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -65,7 +66,9 @@ def run_characterize(args):
 def run_all(args):
     args.cells = list(FIRST_CELLS)
     args.out = None
-    return run_characterize(args)
+    status = run_characterize(args)
+    args.loops, args.calibrate, args.report = list(loops.KINDS), False, None
+    return status or run_loops(args)
 
 
 def run_report(args):
@@ -103,9 +106,76 @@ def run_benchmark(args):
     return 0 if identical else 1
 
 
+def loop_settings(args):
+    return loops.Settings(Path(args.runs) / "loops" / args.corner, ngspice.cache_folder(),
+                          args.workers, args.runs_per_session)
+
+
+def run_loops(args):
+    corner = chars.Corner.from_name(args.corner)
+    settings = loop_settings(args)
+    path = loops.table_path(args.corner)
+    if args.calibrate:
+        revision = report.git_revision()
+        found = loops.calibrate(args.loops, corner, settings)
+        data = loops.read_table(path) if path.exists() else {}
+        merged = dict(data.get("loops", {}))
+        merged.update(found)
+        loops.write_table({
+            "generator": f"alto-loop loops --calibrate --corner {args.corner} --loops "
+                         + " ".join(args.loops),
+            "note": "Generated file: levels and nominal rows of the reconfigurable stage",
+            "corner": args.corner, "revision": revision,
+            "loops": {name: merged[name] for name in loops.KINDS if name in merged},
+        }, path)
+        print(f"{path}: {len(found)} loops calibrated")
+
+    table = loops.read_table(path)
+    chosen = {name: table["loops"][name] for name in args.loops if name in table["loops"]}
+    absent = [name for name in args.loops if name not in chosen]
+    if absent:
+        raise loops.LoopError(f"{path}: no rows for loop {', '.join(absent)}")
+    measured = loops.run_rows(chosen, corner, settings)
+    print(loops.summary_lines(chosen, measured))
+    misses = loops.check_rows(chosen, measured)
+    listed = loops.listed_misses(misses, loops.pending_keys())
+    for key, text in misses:
+        print(f"{'listed' if key in listed else 'miss'}: {text}",
+              file=sys.stdout if key in listed else sys.stderr)
+    if args.report:
+        write_loops_report(args, {**table, "loops": chosen}, corner, measured)
+    return 1 if any(key not in listed for key, _ in misses) else 0
+
+
+def write_loops_report(args, table, corner, measured):
+    revision = report.git_revision()
+    bench = Path(args.runs) / "loops_bench" / args.corner
+    if bench.exists():
+        shutil.rmtree(bench)
+    times = budget.one_core_times(table, corner, bench / "times", args.workers)
+    session_bench = budget.session_benchmark(table, corner, "inv_1", bench / "sessions")
+    cache_bench = budget.cache_benchmark(table, corner, bench / "runs", bench / "cache",
+                                         args.workers)
+    text = report.loops_report(table, times, session_bench, cache_bench,
+                               budget.proof_budget(times), args.report, revision, measured)
+    out = Path("reports") / f"loops_{args.corner}.md"
+    out.write_text(text)
+    print(out)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
 
 def parser():
     top = argparse.ArgumentParser(prog="alto-loop")
@@ -113,9 +183,9 @@ def parser():
 
     def common(sub):
         sub.add_argument("--corner", default=DEFAULT_CORNER)
-        sub.add_argument("--workers", type=int, default=None,
+        sub.add_argument("--workers", type=count, default=None,
                          help="sessions at once (default: the cores)")
-        sub.add_argument("--runs-per-session", type=int, default=64)
+        sub.add_argument("--runs-per-session", type=count, default=64)
         sub.add_argument("--runs", default="build/runs", help="run folders go under this")
 
     sub = steps.add_parser("characterize", help="characterise kit cells into Liberty")
@@ -124,9 +194,18 @@ def parser():
     sub.add_argument("--out", default=None)
     sub.set_defaults(func=run_characterize)
 
-    sub = steps.add_parser("all", help="the embedded default: the tt library")
+    sub = steps.add_parser("all", help="the embedded default: the tt library and the five loops")
     common(sub)
     sub.set_defaults(func=run_all)
+
+    sub = steps.add_parser("loops", help="run the RO loops' rows and check them against the row table")
+    common(sub)
+    sub.add_argument("--loops", nargs="+", default=list(loops.KINDS), choices=list(loops.KINDS))
+    sub.add_argument("--calibrate", action="store_true",
+                     help="calibrate the bias levels first and rewrite the row table")
+    sub.add_argument("--report", metavar="LABEL", default=None,
+                     help="also time the loops and write reports/loops_CORNER.md, naming the run")
+    sub.set_defaults(func=run_loops)
 
     sub = steps.add_parser("report", help="write the library report from the last runs")
     sub.add_argument("--corner", default=DEFAULT_CORNER)

@@ -3,12 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
+import hashlib
+import json
 import math
+import numbers
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
+import time
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +28,7 @@ class NgspiceError(RuntimeError):
 # Written into every run folder, as the kit's own spinit does. HOME may be
 # empty, so nothing is read from there.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+CONTROL = ("set num_threads=1", "set filetype=binary")
 
 RUN_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 ABORT = re.compile(
@@ -30,6 +37,17 @@ ABORT = re.compile(
     re.IGNORECASE)
 MARK = "@@alto"
 STOP_TOLERANCE = 1e-9
+
+# A file written this recently can be written again within the same mtime
+# tick and keep its size, so its digest is not memoised until it settles.
+RACY_SECONDS = 2.0
+
+# progress lines start once a batch has run this long
+PROGRESS_DELAY = 2.0
+
+# .include, .inc and .lib, each matched as ngspice does on the prefix alone
+INCLUDE = re.compile(r"""^\s*\.(inc|lib)\S*\s+("[^"]*"|'[^']*'|\S+)(?:\s+(\S+))?""",
+                     re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
@@ -120,7 +138,7 @@ def session_text(deck, runs):
     names = [run.name for run in runs]
     if len(set(names)) != len(names):
         raise NgspiceError(f"deck {deck.name}: run names repeat in one session")
-    lines = [deck.text.rstrip(), "", ".control", "set num_threads=1", "set filetype=binary"]
+    lines = [deck.text.rstrip(), "", ".control", *CONTROL]
     lines.extend(deck.prelude_lines())
     for run in runs:
         lines.append(f"echo {MARK} begin {run.name}")
@@ -157,6 +175,7 @@ class SessionResult:
     results: dict
     peak_rss_kb: int
     exit_code: int
+    cpu_seconds: float
 
 
 def run_session(deck, runs, folder, ngspice="ngspice"):
@@ -167,14 +186,14 @@ def run_session(deck, runs, folder, ngspice="ngspice"):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "session.sp").write_text(session_text(deck, runs))
 
-    exit_code, peak_rss_kb = run_ngspice(folder, ngspice)
+    exit_code, peak_rss_kb, cpu_seconds = run_ngspice(folder, ngspice)
 
     log = folder / "session.log"
     if not log.exists():
         raise NgspiceError(f"{folder}: ngspice wrote no log (exit {exit_code})")
     segments = split_log(log.read_text(errors="replace"))
     results = {run.name: accept(run, folder, segments.get(run.name)) for run in runs}
-    return SessionResult(folder, results, peak_rss_kb, exit_code)
+    return SessionResult(folder, results, peak_rss_kb, exit_code, cpu_seconds)
 
 
 # ngspice is started from a small launcher. On Linux a process takes on the
@@ -192,12 +211,13 @@ if pid == 0:
     finally:
         os._exit(127)
 _, status, usage = os.wait4(pid, 0)
-print(status, usage.ru_maxrss)
+print(status, usage.ru_maxrss, repr(usage.ru_utime + usage.ru_stime))
 """
 
 
 def run_ngspice(folder, ngspice="ngspice"):
-    """Run session.sp in folder; return the exit code and peak RSS (kB) of ngspice."""
+    """Run session.sp in folder; return the exit code, peak RSS (kB) and CPU
+    seconds (user and system) of ngspice."""
     executable = shutil.which(ngspice)
     if executable is None:
         raise NgspiceError(f"{ngspice} is not on PATH")
@@ -206,11 +226,21 @@ def run_ngspice(folder, ngspice="ngspice"):
          "-b", "-o", "session.log", "session.sp"],
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     words = process.stdout.split()
-    if process.returncode != 0 or len(words) != 2 or not all(word.isdigit() for word in words):
+    cpu_seconds = parse_seconds(words[2]) if len(words) == 3 else None
+    if (process.returncode != 0 or len(words) != 3 or not all(word.isdigit() for word in words[:2])
+            or cpu_seconds is None):
         raise NgspiceError(f"{folder}: ngspice launcher failed (exit {process.returncode}): "
-                           f"{process.stderr.strip()[-300:]}")
-    status, peak_rss_kb = (int(word) for word in words)
-    return os.waitstatus_to_exitcode(status), peak_rss_kb
+                           f"{process.stdout.strip()[-100:]!r} {process.stderr.strip()[-300:]}")
+    status, peak_rss_kb = (int(word) for word in words[:2])
+    return os.waitstatus_to_exitcode(status), peak_rss_kb, cpu_seconds
+
+
+def parse_seconds(word):
+    try:
+        seconds = float(word)
+    except ValueError:
+        return None
+    return seconds if 0 <= seconds < math.inf else None
 
 
 def split_log(text):
@@ -246,11 +276,19 @@ def accept(run, folder, segment):
         plot = read_plot(raw, required=run.vectors)
     except RawFileError as exc:
         return RunResult(run, error=f"run {run.name}: {exc}")
-    if run.transient:
-        last = float(plot.time[-1])
-        if abs(last - run.stop) > STOP_TOLERANCE * run.stop:
-            return RunResult(run, error=f"run {run.name}: last point {last:.6g} s, stop {run.stop:.6g} s")
+    short = stop_error(run, plot)
+    if short:
+        return RunResult(run, error=f"run {run.name}: {short}")
     return RunResult(run, plot=plot)
+
+
+def stop_error(run, plot):
+    if not run.transient:
+        return ""
+    last = float(plot.time[-1])
+    if abs(last - run.stop) > STOP_TOLERANCE * run.stop:
+        return f"last point {last:.6g} s, stop {run.stop:.6g} s"
+    return ""
 
 
 # ----------------------------------------------------------------------------
@@ -267,16 +305,55 @@ def default_workers():
     return len(os.sched_getaffinity(0))
 
 
-def run_all(jobs, workers=None):
+def worker_count(workers):
+    if workers is None:
+        return default_workers()
+    if isinstance(workers, bool) or not isinstance(workers, numbers.Integral) or workers < 1:
+        raise NgspiceError(f"workers must be a whole number of at least 1, not {workers!r}")
+    return int(workers)
+
+
+def run_all(jobs, workers=None, progress=""):
     """Run (deck, runs, folder) jobs, one session each, one worker each.
 
     Returns the list of SessionResult in job order."""
-    workers = workers or default_workers()
+    sessions = [None] * len(jobs)
+    for index, session in finished_sessions(jobs, workers, progress):
+        sessions[index] = session
+    return sessions
+
+
+def finished_sessions(jobs, workers=None, progress=""):
+    """Yield (job index, SessionResult) as each session ends.
+
+    With a progress label, a line goes to stderr after every session once
+    the jobs have run for longer than PROGRESS_DELAY."""
+    workers = worker_count(workers)
+    planned = sum(len(runs) for _, runs, _ in jobs)
+    start = time.monotonic()
+    done = 0
+    for index, session in ended_sessions(jobs, workers):
+        done += len(session.results)
+        if progress and time.monotonic() - start > PROGRESS_DELAY:
+            print(f"{progress}: {done} of {planned} runs", file=sys.stderr, flush=True)
+        yield index, session
+
+
+def ended_sessions(jobs, workers):
     if workers == 1 or len(jobs) <= 1:
-        return [run_session(*job) for job in jobs]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futures = [pool.submit(run_session, *job) for job in jobs]
-        return [future.result() for future in futures]
+        for index, job in enumerate(jobs):
+            yield index, run_session(*job)
+        return
+
+    # Sessions not yet started are cancelled when the caller stops early or a
+    # session raises, so a failed batch does not wait for the whole queue.
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs)))
+    try:
+        futures = {pool.submit(run_session, *job): index for index, job in enumerate(jobs)}
+        for future in concurrent.futures.as_completed(futures):
+            yield futures[future], future.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
 
 
 def accepted_plots(sessions):
@@ -291,7 +368,225 @@ def accepted_plots(sessions):
             else:
                 failures.append(result.error)
             seen.add(name)
+    raise_failures(failures)
+    return plots
+
+
+def raise_failures(failures):
     if failures:
         shown = "\n  ".join(failures[:10])
         raise NgspiceError(f"{len(failures)} runs failed:\n  {shown}")
-    return plots
+
+
+# ----------------------------------------------------------------------------
+# Run keys
+# ----------------------------------------------------------------------------
+
+# per-process memos
+FILE_MEMO    = {}    # (resolved path, size, mtime_ns) -> (SHA-256, references)
+VERSION_MEMO = {}    # executable -> version line
+
+
+def ngspice_version(ngspice="ngspice"):
+    """First line of `ngspice -v` that holds more than the asterisk rule."""
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise NgspiceError(f"{ngspice} is not on PATH")
+    if executable not in VERSION_MEMO:
+        process = subprocess.run([executable, "-v"], stdin=subprocess.DEVNULL,
+                                 capture_output=True, text=True, errors="replace")
+        lines = [line.strip() for line in process.stdout.splitlines() if line.strip(" *\t")]
+        if process.returncode != 0 or not lines:
+            raise NgspiceError(f"{ngspice} -v printed no version (exit {process.returncode})")
+        VERSION_MEMO[executable] = lines[0]
+    return VERSION_MEMO[executable]
+
+
+def references(text):
+    """Paths named by the .include and .lib lines of a netlist text.
+
+    A .lib line with one word opens a library section and names no file."""
+    found = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match is None:
+            continue
+        keyword, path, section = match.groups()
+        if keyword.lower() == "lib" and section is None:
+            continue
+        if path[0] in "\"'":
+            path = path[1:-1]
+        found.append(path)
+    return found
+
+
+def file_entry(path):
+    status = path.stat()
+    memo_key = (str(path), status.st_size, status.st_mtime_ns)
+    if memo_key in FILE_MEMO:
+        return FILE_MEMO[memo_key]
+    settled = time.time_ns() - status.st_mtime_ns > RACY_SECONDS * 1e9
+    data = path.read_bytes()
+    entry = (hashlib.sha256(data).hexdigest(),
+             tuple(references(data.decode("utf-8", errors="surrogateescape"))))
+    if settled:
+        FILE_MEMO[memo_key] = entry
+    return entry
+
+
+def include_digests(deck):
+    """Content digest of every file the deck reaches, in the order first met.
+
+    Every reference of a library file is followed, in every section, so the
+    set can hold files that the selected section never reads."""
+    digests, seen = [], set()
+    pending = [(path, None) for path in reversed(references(deck.text))]
+    while pending:
+        written, parent = pending.pop()
+        path = Path(written)
+        where = f"deck {deck.name}" if parent is None else str(parent)
+        if not path.is_absolute():
+            # The deck is read from its session folder, which holds no netlist
+            # files, so only an included file may name a relative path.
+            if parent is None:
+                raise NgspiceError(f"{where}: included file {written} is not an absolute path")
+            path = parent.parent / path
+        if not path.is_file():
+            raise NgspiceError(f"{where}: included file {path} not found")
+        path = path.resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        digest, named = file_entry(path)
+        digests.append(digest)
+        pending.extend((name, path) for name in reversed(named))
+    return digests
+
+
+def run_key(deck, run, version):
+    """SHA-256 of everything that sets the run's result, its name aside."""
+    return keyed(deck, run, version, include_digests(deck))
+
+
+def keyed(deck, run, version, digests):
+    fields = {
+        "spiceinit": SPICEINIT,
+        "control":   list(CONTROL),
+        "deck":      deck.text,
+        "prelude":   deck.prelude_lines(),
+        "alters":    deck.alter_lines(run.values),
+        "analysis":  run.analysis,
+        "vectors":   list(run.vectors),
+        "stop":      None if run.stop is None else float(run.stop).hex(),
+        "includes":  digests,
+        "ngspice":   version,
+    }
+    return hashlib.sha256(json.dumps(fields).encode()).hexdigest()
+
+
+# ----------------------------------------------------------------------------
+# Run cache
+# ----------------------------------------------------------------------------
+
+def cache_folder():
+    return Path(os.environ.get("ALTO_LOOP_CACHE") or "build/cache")
+
+
+def cache_entry(cache, key):
+    return Path(cache) / key[:2] / f"{key}.raw"
+
+
+def store_entry(cache, key, raw):
+    """Copy a raw file into the cache under a temporary name, then rename it."""
+    entry = cache_entry(cache, key)
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{key}.", suffix=".part", dir=entry.parent)
+    try:
+        with os.fdopen(handle, "wb") as target, open(raw, "rb") as source:
+            shutil.copyfileobj(source, target)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, entry)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return entry
+
+
+def read_entry(entry, run):
+    try:
+        plot = read_plot(entry, required=run.vectors)
+    except RawFileError as exc:
+        raise NgspiceError(f"run {run.name}: cache entry {entry} cannot be read: "
+                           f"{exc.reason}") from None
+    short = stop_error(run, plot)
+    if short:
+        raise NgspiceError(f"run {run.name}: cache entry {entry} {short}")
+    return plot
+
+
+# ----------------------------------------------------------------------------
+# Batches
+# ----------------------------------------------------------------------------
+
+@dataclass
+class BatchResult:
+    plots: dict
+    sessions: list
+    planned: int
+    cached: int
+
+    @property
+    def simulated(self):
+        return sum(len(session.results) for session in self.sessions)
+
+    @property
+    def cpu_seconds(self):
+        return sum(session.cpu_seconds for session in self.sessions)
+
+
+def run_batch(batches, folder, cache=None, workers=None, runs_per_session=64, label="ngspice"):
+    """Run (deck, runs) pairs, each run read from the cache when its key is there.
+
+    Every accepted run is stored as soon as its session ends, and failures
+    are raised once the accepted runs are stored."""
+    workers = worker_count(workers)
+    names = Counter(run.name for _, runs in batches for run in runs)
+    repeated = sorted(name for name, count in names.items() if count > 1)
+    if repeated:
+        raise NgspiceError(f"run names repeat in the batch: {', '.join(repeated[:10])}")
+    folder = Path(folder)
+    version = ngspice_version() if cache is not None else ""
+
+    # cache lookup
+    plots, keys, jobs, deck_sessions = {}, {}, [], Counter()
+    for deck, runs in batches:
+        missing = list(runs)
+        if cache is not None:
+            digests = include_digests(deck)
+            missing = []
+            for run in runs:
+                key = keyed(deck, run, version, digests)
+                entry = cache_entry(cache, key)
+                if entry.exists():
+                    plots[run.name] = read_entry(entry, run)
+                else:
+                    keys[run.name] = key
+                    missing.append(run)
+        for chunk in chunks(missing, runs_per_session):
+            number = deck_sessions[deck.name]
+            deck_sessions[deck.name] += 1
+            jobs.append((deck, chunk, folder / f"{deck.name}.{number:03d}"))
+    result = BatchResult(plots, [None] * len(jobs), sum(names.values()), len(plots))
+
+    # sessions, stored as each one ends
+    for index, session in finished_sessions(jobs, workers, label):
+        result.sessions[index] = session
+        for name, outcome in session.results.items():
+            if outcome.accepted:
+                if cache is not None:
+                    store_entry(cache, keys[name], outcome.plot.path)
+                plots[name] = outcome.plot
+
+    raise_failures([outcome.error for session in result.sessions
+                    for outcome in session.results.values() if not outcome.accepted])
+    return result

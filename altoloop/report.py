@@ -228,3 +228,143 @@ def benchmark_report(results, run_label, revision):
         "figure written.",
     ]
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Loops report
+# ----------------------------------------------------------------------------
+
+def loops_report(table, times, session_bench, cache_bench, budget, run_label, revision,
+                 rows_measured):
+    entries = table.get("loops") if isinstance(table, dict) else None
+    if not isinstance(entries, dict) or not entries:
+        raise ReportError("the row table holds no loops")
+    for key in ("corner", "revision"):
+        if not table.get(key):
+            raise ReportError(f"the row table names no {key}")
+    corner = table["corner"]
+    if not isinstance(times, dict) or not isinstance(rows_measured, dict):
+        raise ReportError("one-core times and measured rows must map loop names to results")
+    for name, entry in entries.items():
+        if name not in times:
+            raise ReportError(f"no one-core time of loop {name}")
+        if not isinstance(entry, dict) or not isinstance(entry.get("rows"), dict):
+            raise ReportError(f"loop {name} of the row table has no rows")
+        for row in entry["rows"]:
+            if row not in rows_measured.get(name, {}):
+                raise ReportError(f"loop {name} row {row}: not measured in this run")
+    counts = list(budget.steps)
+    if counts != ["interpolated", "simulated"]:
+        raise ReportError(f"budget counts {', '.join(counts)}; interpolated and simulated expected")
+    interpolated, simulated = (sum(budget.steps[count]) for count in counts)
+    measured, coarse, estimate = budget.steps["interpolated"]
+    sensitivity = budget.steps["simulated"][1] - coarse
+
+    lines = [
+        f"# Ring-oscillator loops at {corner}",
+        "",
+        "Each loop closes the enable NAND, five kit cells and the reconfigurable stage "
+        "alto_loop__trinv_1 into a ring, and each row sets the stage's topology and its VB and "
+        f"VP levels. Generated from {run_label} at revision {revision}. That run simulated "
+        f"every row of {', '.join(entries)} at the levels of the row table (revision "
+        f"{table['revision']}), timed each loop's model load and runs, ran both "
+        "benchmarks and recounted the budget from those times.",
+        "",
+        "## 1 Rows",
+        "",
+        "The rows below were measured in this run. Z's rate is its discharge rate through the "
+        "buffer trip point, and G is its largest distance from VP at Z's trip crossings.",
+        "",
+        "| Loop | Row | VB (V) | VP (V) | Period (ps) | Z rate (V/ns) | Stage share | "
+        "G from VP (mV) |",
+        "|---|---|---:|---:|---:|---:|---:|---:|",
+    ]
+    for name, entry in entries.items():
+        for row, values in entry["rows"].items():
+            result = rows_measured[name][row]
+            lines.append(f"| {name} | {row} | {values['vb']:.5f} | {values['vp']:.5f} | "
+                         f"{result.period * 1e12:.3f} | {result.rate * 1e-9:.4f} | "
+                         f"{result.share:.3f} | {result.g_error * 1e3:.3f} |")
+    lines += [
+        "",
+        "## 2 One-core time",
+        "",
+        "Every time is the CPU time of one ngspice process, so it is one-core time. The model "
+        "load is a session that loads the deck and quits, and the time a run is the CPU time "
+        "of a session of the loop's rows less that load, divided by its runs.",
+        "",
+        "| Loop | Devices | Model load (s) | Time a run (s) | Runs timed |",
+        "|---|---:|---:|---:|---:|",
+    ]
+    for name in entries:
+        timing = times[name]
+        lines.append(f"| {name} | {timing.devices} | {timing.load_seconds:.2f} | "
+                     f"{timing.run_seconds:.3f} | {timing.runs} |")
+    lines += [
+        "",
+        "## 3 Run budget",
+        "",
+        f"Each stage of each chip takes {measured} measured runs (H and the six N rows), "
+        f"{coarse} predictions at the coarse global shifts and {estimate} runs at the first "
+        f"estimate, which hold the {sensitivity} runs of S. That is {interpolated} runs when S "
+        "at the coarse globals is interpolated from the committed grid of global shifts, and "
+        f"{simulated} when it is simulated. The grid costs {budget.grid_runs} runs a loop kind, "
+        "once.",
+        "",
+        "The budget below charges each loop kind its own time a run and one model load a "
+        f"session of {budget.runs_per_session} runs. The steps of a chip run one after "
+        "another, and the chips of a step share its sessions.",
+        "",
+        "| Part | Chips | S at the coarse globals | Runs | Sessions | Core hours |",
+        "|---|---:|---|---:|---:|---:|",
+    ]
+    for label, parts in (("proof", budget.proof), ("CI sample", budget.ci)):
+        for count in counts:
+            entry = parts[count]
+            lines.append(f"| {label} | {entry.chips} | {count} | {entry.runs:,} | "
+                         f"{entry.sessions:,} | {entry.core_hours:.2f} |")
+    lines += [
+        f"| grid of global shifts | | | {budget.grid.runs:,} | {budget.grid.sessions:,} | "
+        f"{budget.grid.core_hours:.2f} |",
+        "",
+        f"On {budget.cores} cores the CI sample takes "
+        f"{budget.ci['interpolated'].wall_seconds / 60:.1f} min with S interpolated and "
+        f"{budget.ci['simulated'].wall_seconds / 60:.1f} min with S simulated, when each step's "
+        "sessions are taken in loop order by the first free core.",
+        "",
+        "## 4 Sessions against one process a run",
+        "",
+        f"The rows of the {session_bench.loop} loop were run in one session and then with one "
+        f"ngspice process a run, both without the cache, on {session_bench.workers} "
+        f"worker{'s' if session_bench.workers != 1 else ''} in this run. The times are wall "
+        "time and the CPU time of every ngspice process.",
+        "",
+        "| Mode | Runs | ngspice processes | Wall (s) | CPU (s) |",
+        "|---|---:|---:|---:|---:|",
+    ]
+    for label, timing in (("one session", session_bench.session),
+                          ("one process a run", session_bench.single)):
+        lines.append(f"| {label} | {timing.runs} | {timing.processes} | "
+                     f"{timing.wall_seconds:.1f} | {timing.cpu_seconds:.1f} |")
+    lines += [
+        "",
+        f"One process a run took {session_bench.cpu_ratio:.1f} times the CPU time and "
+        f"{session_bench.wall_ratio:.1f} times the wall time of the session. The period of "
+        f"every row was {'bit-identical' if session_bench.identical else 'NOT identical'} in "
+        "both modes.",
+        "",
+        "## 5 Run cache",
+        "",
+        f"Every row of {', '.join(cache_bench.loops)} was run into an empty cache folder, and "
+        "the same batch was then run again from the filled cache.",
+        "",
+        "| Pass | Runs | Simulated | Wall (s) |",
+        "|---|---:|---:|---:|",
+        f"| empty cache | {cache_bench.runs} | {cache_bench.first_simulated} | "
+        f"{cache_bench.first_wall:.1f} |",
+        f"| filled cache | {cache_bench.runs} | {cache_bench.second_simulated} | "
+        f"{cache_bench.second_wall:.2f} |",
+        "",
+        f"The filled cache returned the batch {cache_bench.ratio:.1f} times faster in wall time.",
+    ]
+    return "\n".join(lines) + "\n"

@@ -13,9 +13,10 @@ Each finding below names the failing case, its severity, the fix that the
 plan took, and the test or run that covers it. Where the part is not built
 yet, the build step that will cover it is named and the part stands on
 signoff/pending. Findings DR-1 to DR-10 are those of "Design review of the
-alto-loop plan". Findings R2-1 and R2-2 come from a second reading of the plan
-and its specification, which simulated nothing, and R3-1 onwards from the
-design review of the change that R2-1 made to the stage requirements
+alto-loop plan", and DR-11 to DR-15 those of its section "Review of the stage
+change". Findings R2-1 and R2-2 come from a second reading of the plan and
+its specification, which simulated nothing, and R3-1 onwards from the design
+review of the change that R2-1 made to the stage requirements
 (doc/stage.rst).
 
 .. list-table::
@@ -82,7 +83,8 @@ design review of the change that R2-1 made to the stage requirements
      - Fixed counts of settling and measured periods, a fixed CI sample of
        chips, and the proof as a run of its own.
      - The time of each part printed by .ci/run, and the budget table of
-       step 2 (not built).
+       reports/loops_tt_025C_1v80.md, from the one-core times measured for
+       every loop kind with the starting stage.
    * - DR-7
      - A mux2i_1 loop session grew by about 20 MB a run.
      - costs time
@@ -210,3 +212,54 @@ design review of the change that R2-1 made to the stage requirements
      - doc/stage.rst states the bound once for the project, and the study
        report gains columns for each term.
      - The study report of step 2 (not built).
+   * - DR-11
+     - The pull-down's gate driver was an nMOS follower, which lifts G to
+       about 0.9 V at most, so the stage was no plain inverter in H and the
+       pass-gate rows sat on that ceiling.
+     - costs a gate
+     - A transmission gate (D.pass beside the pMOS D.passp, gate A) connects
+       G to VP at every level up to VDD (cells/alto_loop__trinv_1.spice).
+     - ``alto-loop loops`` checks G against VP at Z's trip crossing in every
+       row of every loop, to 1 mV (``check_rows``, and
+       ``test_g_reaches_vp`` in tests/test_loops.py). The N rows meet it.
+       In H, G is still charging through D.passp when Z trips, so H misses
+       in every loop and stands on signoff/pending as
+       ``plan:stage:g_level:LOOP:h`` with its value, for the stage study.
+   * - DR-12
+     - The solve in 1/T with a column of ones does not take up a common
+       time, so the buffer's trip-point shift moved each pass-gate estimate
+       by about 0.35 mV.
+     - costs a gate
+     - The offset column is -1/T^2 of each row, the frequency image of a
+       common time.
+     - The identifiability study of the next build step and its unit test
+       that a common time leaves the estimates in place (not built,
+       ``plan:step2:study`` on signoff/pending).
+   * - DR-13
+     - Six rows make a stage cost 55 to 91 runs a chip, so the old budget of
+       the 50-chip proof and of the CI chips was low.
+     - costs a gate
+     - The budget is recounted from the six-row solve with the one-core
+       times measured on the starting stage.
+     - The budget table of reports/loops_tt_025C_1v80.md. The CI chip sample
+       itself comes with the estimator (``plan:step3:estimate``).
+   * - DR-14
+     - With C1 and C2 wired straight to the pass-gates' gates, signoff would
+       drive them from the rails while the rows were made at VB.
+     - costs a gate
+     - Full-swing C1 and C2 switch each pass-gate's gate between ground and
+       the bias pin VB through a transmission gate and a pull-down inside
+       the cell, so the characteriser and signoff drive the same circuit.
+     - The stage netlist of this step. signoff's arcs check of the stage at
+       each bias corner comes with the stage's library (not built,
+       ``alto_loop:liberty:alto_loop__trinv_1/tt_025C_1v80/present`` on
+       signoff/pending).
+   * - DR-15
+     - In the N rows the stage carries most of the period, so a kit-table
+       error is diluted in the timed half-period.
+     - costs time
+     - Every loop is also timed in H, where the kit cells carry most of the
+       period.
+     - The correlation report of build step 5 (not built,
+       ``plan:step4:correlate``). The stage's share of each row is measured
+       now (reports/loops_tt_025C_1v80.md).

@@ -74,7 +74,7 @@ def run_text(text, folder):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "session.sp").write_text(text)
-    exit_code, peak_rss_kb = run_ngspice(folder)
+    exit_code, peak_rss_kb, _ = run_ngspice(folder)
     assert exit_code == 0, f"ngspice exit {exit_code} in {folder}"
     return (folder / "session.log").read_text(), peak_rss_kb
 

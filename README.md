@@ -2,16 +2,16 @@
 
 alto-loop tells a shuttle team how far OpenSTA's view of a ring-oscillator loop sits from transistor-level truth on sky130A, and which transistors explain the gap. It implements the in-situ method of "In-Situ Variability Characterization of Individual Transistors Using Topology-Reconfigurable Ring Oscillators" (Islam and Onodera), with configuration selection from "Extracting Device-Parameter Variations using a Single Sensitivity-Configurable Ring Oscillator" (Higuchi et al.). Every number comes from the project's own ngspice 45 batch runs, read from binary raw files with NumPy and SciPy.
 
-This release holds the measurement chain and the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`. The loops, the reconfigurable stage, the estimator, the STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
+This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, and the five ring-oscillator loops with the starting schematic of the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache. The stage's identifiability study, the estimator, the STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
 
 ## 1 Set-up
 
-On a fresh machine with the tools of section 2, the first command runs the main job on its embedded default (the tt library of this release, written to build/lib/tt_025C_1v80/alto_loop.lib). The second passes the tests.
+On a fresh machine with the tools of section 2, the first command runs the main job on its embedded default (the tt library of this release, written to build/lib/tt_025C_1v80/alto_loop.lib, then every row of the five loops, checked against the committed row table). The second passes the tests. Both are run from the clone's root, which holds the stage netlist and the row table.
 
     python3 -m pip install . && alto-loop all
     python3 -m pip install . && python3 -m pytest -q
 
-CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises both cells afresh and runs `signoff run signoff/alto_loop.toml` whole.
+CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises both cells afresh, runs the rows of the inv_1 loop afresh against the committed row table and runs `signoff run signoff/alto_loop.toml` whole.
 
 ## 2 Tools
 
@@ -48,19 +48,32 @@ At ngspice's default gmin of 1e-12 S the gmin conductances carry most of the lea
 
 The committed copy liberty/tt_025C_1v80/alto_loop.lib states the command that generated it, and signoff's `rebuilt` check holds it to the library built in CI. The kit-median error of each cell and the grid of each cell are in reports/library_tt_025C_1v80.md, and the session benchmark in reports/benchmark_sessions.md.
 
-## 4 Commands
+## 4 Loops
+
+Each loop is an odd ring of seven stages: the enable NAND `sky130_fd_sc_hd__nand2_1` (EN on pin A, the loop on pin B), five kit cells of one kind and the stage. The period is taken at the NAND's output as the mean of four periods after three settling periods, and every transient runs for 11 of the row's nominal periods with a maximum time step of a 400th of the loop's anchor period and a `reltol` of 1e-5. The stage's schematic, pins and rows are given in doc/stage.rst.
+
+The bias levels of each loop kind are calibrated once at the nominal state by `alto-loop loops --calibrate`, which writes the row table cells/rows/tt_025C_1v80.json. The anchor row (N-a, pass-gate group, VB and VP at 0.9 V) keeps its levels, and the level of every other N row is found by 12 bisection steps between 0.72 V and 0.92 V, so that Z falls through the output buffer's trip point at the anchor's rate. The rate is taken over the trip point plus and minus 50 mV. The table also holds each row's stop time, maximum step and measured period, so a later run of a row is exactly the calibrated one. reports/loops_tt_025C_1v80.md gives every row, the one-core time of a run, the model-load time, the budget of the 50-chip proof and two benchmarks.
+
+A threshold shift is added to the model's own `delvto`, in volts: the session reads every device's `delvto` once after the load, and each run writes that value plus its shift. A shift beyond 0.2 V is refused.
+
+Every run is keyed by the SHA-256 of its whole text (deck, alter lines, analysis, vectors, the content of every included file, followed through the model library, and the ngspice version). An accepted run's raw file is kept under that key in build/cache, or in the folder that `ALTO_LOOP_CACHE` names, and is never simulated again. A failed or aborted run stores nothing.
+
+## 5 Commands
 
 The command `alto-loop` has one subcommand a step. Those of this release are listed below.
 
 | Command | Does |
 |---|---|
-| `alto-loop all` | the embedded default: characterises the tt library |
+| `alto-loop all` | the embedded default: characterises the tt library and runs the five loops |
+| `alto-loop loops [--loops ...]` | runs every row of the loops at the committed levels, checks each period against the row table within 0.01% and G against VP within 1 mV |
+| `alto-loop loops --calibrate` | calibrates the bias levels first and rewrites the row table |
+| `alto-loop loops --report L` | also measures the one-core times and both benchmarks and writes reports/loops_C.md |
 | `alto-loop characterize --corner C --cells ...` | writes build/lib/C/alto_loop.lib and its summary |
 | `alto-loop report --label L` | writes reports/library_C.md from the last characterisation and sign-off |
 | `alto-loop benchmark --label L` | characterises both cells in sessions and one process a run |
 
-Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. Sessions run over a process pool of one worker a core (`--workers`).
+Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
 
-## 5 Verification
+## 6 Verification
 
-The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence) and the library's capacitance, leakage and energy against second simulations. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
+The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The planted fault `delvto_mv` (shifts written in mV) must fail the read-back test in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
