@@ -14,10 +14,170 @@ from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` devices. It
 holds two nMOS pass-gates and a pull-down, and its three nMOS-sensitive
 topologies N-a, N-b and N-c are those of Fig. 4 of "In-Situ Variability
 Characterization of Individual Transistors Using Topology-Reconfigurable Ring
-Oscillators" (Islam and Onodera). Its schematic and sizes are not fixed yet.
-They follow from the identifiability study of build step 2, which must show
-every bound of section 2 at tt, 1.8 V in all five loop kinds. The pins and the
-configuration table are added here once the study has fixed them.
+Oscillators" (Islam and Onodera). The netlist cells/alto_loop__trinv_1.spice
+holds the starting schematic, with every size a parameter. The identifiability
+study of build step 2 confirms or changes it, and must show every bound of
+section 2 at tt, 1.8 V in all five loop kinds.
+
+An inverter E makes H, the complement of A. The pull-down's gate G is pulled
+to ground by D.n while A is high, and is connected to VP by a transmission
+gate (D.pass, gate H, beside D.passp, gate A) while A is low. The pull-up PU
+(gate H) charges the internal node Z while A is high. While A is low, Z is
+discharged through PG1 or PG2 into node X and from X through PD to ground.
+Each pass-gate's gate is switched by its configuration pin between VB (a
+transmission gate) and ground (an nMOS), through a complement inverter inside
+the cell. The buffer B1 inverts Z onto Y, so the stage inverts.
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Kind
+     - Function
+   * - A
+     - input
+     - logic
+     - stage input
+   * - C1, C2
+     - input
+     - logic, full swing
+     - high turns pass-gate 1 or 2 on at VB
+   * - VB
+     - input
+     - bias
+     - gate level of a pass-gate that is on
+   * - VP
+     - input
+     - bias
+     - level of G while A is low
+   * - Y
+     - output
+     - logic
+     - ``!A``
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - power
+     - as the kit's cells
+
+The devices and their starting sizes (W/L in um) are below. The three
+measured devices are PG1, PG2 and PD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Type
+     - W/L
+     - Role
+   * - XEN, XEP
+     - nfet_01v8, pfet_01v8_hvt
+     - 1/0.3, 2/0.3
+     - inverter E, H from A
+   * - XDN
+     - nfet_01v8
+     - 2/0.5
+     - pulls G low while A is high
+   * - XDPASS, XDPASSP
+     - nfet_01v8, pfet_01v8_hvt
+     - 4/0.5, 4/0.5
+     - connect G to VP while A is low
+   * - XC1N, XC1P, XC2N, XC2P
+     - nfet_01v8, pfet_01v8_hvt
+     - 0.65/0.15, 1/0.15
+     - complements of C1 and C2
+   * - XS1N, XS1P, XS2N, XS2P
+     - nfet_01v8, pfet_01v8_hvt
+     - 1/0.15, 2/0.15
+     - connect a pass-gate's gate to VB
+   * - XS1OFF, XS2OFF
+     - nfet_01v8
+     - 1/0.15
+     - hold a pass-gate's gate at ground
+   * - XPU
+     - pfet_01v8_hvt
+     - 4/0.15
+     - charges Z
+   * - XPG1, XPG2
+     - nfet_01v8
+     - 1/1
+     - measured pass-gates
+   * - XPD
+     - nfet_01v8
+     - 2/0.5
+     - measured pull-down
+   * - XB1N, XB1P
+     - nfet_01v8, pfet_01v8_hvt
+     - 2/0.5, 4/0.5
+     - output buffer B1
+
+The rows below are those of the solve, with the homogeneous row H. A row is a
+topology at one bias pair. In the pass-gate rows the pass-gate limits the
+discharge of Z, and in the pull-down rows PD does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Topology
+     - C1
+     - C2
+     - VB
+     - VP
+   * - na_pg
+     - N-a
+     - 1
+     - 0
+     - 0.9 V (anchor)
+     - 0.9 V
+   * - nb_pg
+     - N-b
+     - 0
+     - 1
+     - as na_pg
+     - 0.9 V
+   * - nc_pg
+     - N-c
+     - 1
+     - 1
+     - calibrated
+     - 0.9 V
+   * - na_pd
+     - N-a
+     - 1
+     - 0
+     - VDD
+     - calibrated
+   * - nb_pd
+     - N-b
+     - 0
+     - 1
+     - VDD
+     - as na_pd
+   * - nc_pd
+     - N-c
+     - 1
+     - 1
+     - VDD
+     - calibrated
+   * - h
+     - H
+     - 1
+     - 1
+     - VDD
+     - VDD
+
+Each calibrated level is set so that Z falls through the trip point of B1 (its
+input tied to its output, 0.6832 V at tt) at the rate of the anchor row, over
+the trip point plus and minus 50 mV. The levels are calibrated for each loop
+kind at the nominal state by 12 bisection steps between 0.72 V and 0.92 V, and
+are then fixed. At tt, 1.8 V every loop kind gave the same levels, which are
+0.81729 V (nc_pg), 0.77520 V (na_pd and nb_pd) and 0.79732 V (nc_pd), with
+rates within 0.05% of the anchor's 0.3851 V/ns. The row table
+cells/rows/tt_025C_1v80.json holds the levels, the periods and each run's
+stop time and time step, and reports/loops_tt_025C_1v80.md lists them.
 
 2 Requirements
 ==============
@@ -77,3 +237,16 @@ a deviation, taken twice.
 The pilot chips place the shifts outside the solve along each transistor's
 direction of largest leak, scaled to four times the random error, and add
 global shifts at their plus or minus 10 mV corners.
+
+4 Measured at the starting schematic
+====================================
+
+The figures below come from the loops report run named in
+reports/loops_tt_025C_1v80.md. The stage carries 73% to 87% of the period in
+the N rows of the five loops, against the bound of 20%. G lies within
+0.36 mV of VP at Z's trip crossing in every N row. In H, G is still charging
+through D.passp when Z trips, and lies 26.6 mV to 39.7 mV short of VP, so
+G's own rise enters the H period. That misses the 1 mV bound of the driver
+check, which stands on signoff/pending for each loop, and D.passp is sized by
+the stage study. No bound of section 2 other than the share has been
+measured yet.
