@@ -14,7 +14,6 @@ import numpy as np
 
 from altoloop import cells as kit
 from altoloop import ngspice, trinv, waveform
-from altoloop.characterize import Corner
 
 
 class LoopError(RuntimeError):
@@ -106,13 +105,9 @@ class LoopDevice:
         return f"@m.{self.path}.m{self.transistor.model}[delvto]".lower()
 
 
-def kit_text(paths):
-    return Path(paths["spice"]).read_text()
-
-
 def loop_devices(loop, paths=None, stage_path=None):
     paths = paths or kit.kit_paths()
-    text = kit_text(paths)
+    text = Path(paths["spice"]).read_text()
     devices = []
 
     def add(instance, cell, transistors, roles=None):
@@ -156,15 +151,20 @@ def cell_lines(loop, paths):
                      for index in range(1, CELL_STAGES + 1))
 
 
+def ring_text(template, loop, corner, paths, stage_path, **values):
+    """A ring deck's text from its template, with the kit, stage and corner filled in."""
+    text = resources.files("altoloop").joinpath(f"decks/{template}").read_text()
+    return string.Template(text).substitute(
+        loop=loop.name, corner=corner.name, models=paths["models"], process=corner.process,
+        netlist=paths["spice"], stage=stage_path.resolve(), temp=f"{corner.temp:g}",
+        reltol=f"{RELTOL:g}", vdd=f"{corner.vdd:g}", cells=cell_lines(loop, paths), **values)
+
+
 def loop_deck(loop, corner, paths=None, stage_path=None):
     paths = paths or kit.kit_paths(corner.name)
     stage_path = Path(stage_path) if stage_path else trinv.netlist_path()
-    template = string.Template(resources.files("altoloop").joinpath("decks/loop.sp").read_text())
-    text = template.substitute(
-        loop=loop.name, corner=corner.name, models=paths["models"], process=corner.process,
-        netlist=paths["spice"], stage=stage_path.resolve(), temp=f"{corner.temp:g}",
-        reltol=f"{RELTOL:g}", vdd=f"{corner.vdd:g}", enable=f"{ENABLE_AT:g}",
-        enabled=f"{ENABLE_AT + ENABLE_RAMP:g}", cells=cell_lines(loop, paths))
+    text = ring_text("loop.sp", loop, corner, paths, stage_path, enable=f"{ENABLE_AT:g}",
+                     enabled=f"{ENABLE_AT + ENABLE_RAMP:g}")
     devices = loop_devices(loop, paths, stage_path)
     alterables = {"@vc1[dc]": 0.0, "@vc2[dc]": 0.0, "@vvb[dc]": 0.0, "@vvp[dc]": 0.0}
     bases = {}
@@ -354,17 +354,12 @@ class Settings:
     cache: object = None
     workers: object = None
     runs_per_session: int = 64
-    batches: list = field(default_factory=list)
 
 
 def simulate(batches, settings, label):
-    result = ngspice.run_batch(batches, settings.folder, cache=settings.cache,
-                               workers=settings.workers, runs_per_session=settings.runs_per_session,
-                               label=label)
-    settings.batches.append({"label": label, "planned": result.planned, "cached": result.cached,
-                             "simulated": result.simulated, "sessions": len(result.sessions),
-                             "cpu_seconds": result.cpu_seconds})
-    return result.plots
+    return ngspice.run_batch(batches, settings.folder, cache=settings.cache,
+                             workers=settings.workers, runs_per_session=settings.runs_per_session,
+                             label=label).plots
 
 
 def trip_level(corner, settings, paths=None, stage_path=None):
@@ -598,11 +593,7 @@ CHAIN_CYCLES = 4           # cycles of pin B; the last one is measured
 def chain_deck(loop, corner, paths=None, stage_path=None):
     paths = paths or kit.kit_paths(corner.name)
     stage_path = Path(stage_path) if stage_path else trinv.netlist_path()
-    template = string.Template(resources.files("altoloop").joinpath("decks/chain.sp").read_text())
-    text = template.substitute(
-        loop=loop.name, corner=corner.name, models=paths["models"], process=corner.process,
-        netlist=paths["spice"], stage=stage_path.resolve(), temp=f"{corner.temp:g}",
-        reltol=f"{RELTOL:g}", vdd=f"{corner.vdd:g}", cells=cell_lines(loop, paths))
+    text = ring_text("chain.sp", loop, corner, paths, stage_path)
     alterables = {"@vb_in[pwl]": [0.0, 0.0], "@vc1[dc]": 0.0, "@vc2[dc]": 0.0, "@vvb[dc]": 0.0,
                   "@vvp[dc]": 0.0}
     return ngspice.Deck(f"chain_{loop.name}_{corner.name}", text, alterables)

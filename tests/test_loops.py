@@ -931,3 +931,79 @@ def test_halved_stage_delays_fail_closure(chain):
     halved = [(source, sink, edge, delay / 2) for source, sink, edge, delay in chain.delays]
     with pytest.raises(LoopError, match="stage delays sum"):
         loops.closure_error("inv_1 na_pg", halved, chain.period)
+
+
+# ----------------------------------------------------------------------------
+# Calibration with a stand-in simulator
+# ----------------------------------------------------------------------------
+
+class LevelPlot:
+    """What the stand-in simulator returns: the run's own values."""
+
+    def __init__(self, run):
+        self.values = run.values
+
+    def __getitem__(self, name):
+        return np.array([0.68])
+
+
+def fake_simulator(monkeypatch, rate_of):
+    """Runs are not simulated; each row's rate is rate_of(row, VB, VP)."""
+    def simulate(batches, settings, label):
+        return {run.name: LevelPlot(run) for _, runs in batches for run in runs}
+
+    def measure(plot, vdd, trip, vp, label):
+        vb = plot.values["@vvb[dc]"]
+        c1, c2 = plot.values["@vc1[dc]"] > 0, plot.values["@vc2[dc]"] > 0
+        rate = rate_of(c1, c2, vb, vp)
+        return loops.RowMeasure(4e-9, rate, 3e-9, 0.2e-9, 0.0)
+
+    monkeypatch.setattr(loops, "simulate", simulate)
+    monkeypatch.setattr(loops, "measure_row", measure)
+
+
+def linear_rates(c1, c2, vb, vp):
+    # pass-gate rows follow VB, pull-down rows follow VP; N-c is faster
+    both = 1.3 if (c1 and c2) else 1.0
+    limit = vb if vp < 1.0 and vb < 1.0 else vp
+    return both * 1e9 * (limit - 0.5)
+
+
+def test_calibration_finds_the_anchor_rate(monkeypatch):
+    fake_simulator(monkeypatch, linear_rates)
+    table = loops.calibrate(["inv_1"], TT, loops.Settings())
+    rows = table["inv_1"]["rows"]
+    target = 1e9 * (trinv.ANCHOR_VB - 0.5)
+    resolution = (loops.BRACKET[1] - loops.BRACKET[0]) / 2 ** (loops.BISECTIONS + 1)
+    assert table["inv_1"]["target_rate"] == near(target)
+
+    # hand values: N-c at 1.3 times the rate, so its level sits at 0.5 + 0.4 / 1.3
+    assert rows["nc_pg"]["vb"] == pytest.approx(0.5 + 0.4 / 1.3, abs=resolution)
+    assert rows["nc_pg"]["vp"] == trinv.PASS_GATE_VP
+    assert rows["na_pd"]["vp"] == pytest.approx(0.9, abs=resolution)
+    assert rows["nc_pd"]["vp"] == pytest.approx(0.5 + 0.4 / 1.3, abs=resolution)
+    assert (rows["nb_pd"]["vb"], rows["nb_pd"]["vp"]) == (rows["na_pd"]["vb"], rows["na_pd"]["vp"])
+    assert (rows["nb_pg"]["vb"], rows["nb_pg"]["vp"]) == (trinv.ANCHOR_VB, trinv.ANCHOR_VP)
+    assert (rows["h"]["vb"], rows["h"]["vp"]) == (VDD, VDD)
+    assert rows["na_pd"]["stop"] == near(loops.TRAN_PERIODS * 4e-9)
+
+
+@pytest.mark.parametrize("scale", [0.5, 3.0])
+def test_calibration_refuses_a_bracket_that_misses(monkeypatch, scale):
+    # N-c pull-down rows too slow or too fast over the whole bracket
+    def rates(c1, c2, vb, vp):
+        base = linear_rates(c1, c2, vb, vp)
+        return base * scale if (c1 and c2 and vb > 1.0) else base
+
+    fake_simulator(monkeypatch, rates)
+    with pytest.raises(LoopError, match="loop inv_1 row nc_pd: the anchor's rate"):
+        loops.calibrate(["inv_1"], TT, loops.Settings())
+
+
+def test_calibration_refuses_a_falling_rate(monkeypatch):
+    def rates(c1, c2, vb, vp):
+        return 2e9 - linear_rates(c1, c2, vb, vp) if vb > 1.0 else linear_rates(c1, c2, vb, vp)
+
+    fake_simulator(monkeypatch, rates)
+    with pytest.raises(LoopError, match="row na_pd"):
+        loops.calibrate(["inv_1"], TT, loops.Settings())
