@@ -126,14 +126,12 @@ def whole(value, what):
 
 
 def table_loops(table):
-    entries = table.get("loops") if isinstance(table, dict) else None
-    if not isinstance(entries, dict) or not entries:
+    try:
+        entries = loops.check_table(table)["loops"]
+    except loops.LoopError as error:
+        raise BudgetError(str(error)) from None
+    if not entries:
         raise BudgetError("the row table holds no loops")
-    for name, entry in entries.items():
-        loops.kind(name)
-        if not isinstance(entry, dict) or not isinstance(entry.get("rows"), dict) \
-                or "trip" not in entry:
-            raise BudgetError(f"loop {name} of the row table has no rows or no trip level")
     return entries
 
 

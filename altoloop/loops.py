@@ -313,27 +313,32 @@ def read_table(path):
         raise LoopError(f"{path}: no row table; run alto-loop loops --calibrate") from None
     except (OSError, json.JSONDecodeError) as error:
         raise LoopError(f"{path}: cannot read the row table ({error})") from None
+    return check_table(data, path)
+
+
+def check_table(data, source="row table"):
+    """The row table as read, refused unless every loop holds every row in full."""
     if not isinstance(data, dict) or not isinstance(data.get("loops"), dict):
-        raise LoopError(f"{path}: no loops in the row table")
+        raise LoopError(f"{source}: no loops in the row table")
     for name, entry in data["loops"].items():
         kind(name)
         rows = entry.get("rows") if isinstance(entry, dict) else None
         trip = entry.get("trip") if isinstance(entry, dict) else None
         if isinstance(trip, bool) or not isinstance(trip, (int, float)) \
                 or not math.isfinite(trip) or trip <= 0:
-            raise LoopError(f"{path}: loop {name}: trip is {trip!r}, not a positive number")
+            raise LoopError(f"{source}: loop {name}: trip is {trip!r}, not a positive number")
         if not isinstance(rows, dict) or set(rows) != set(trinv.ROW_NAMES):
-            raise LoopError(f"{path}: loop {name} must hold exactly the rows "
+            raise LoopError(f"{source}: loop {name} has no rows, or not exactly the rows "
                             f"{', '.join(trinv.ROW_NAMES)}")
         for row_name, values in rows.items():
             for key in TABLE_KEYS:
                 value = values.get(key) if isinstance(values, dict) else None
                 if isinstance(value, bool) or not isinstance(value, (int, float)) \
                         or not math.isfinite(value):
-                    raise LoopError(f"{path}: loop {name} row {row_name}: {key} is {value!r}, "
+                    raise LoopError(f"{source}: loop {name} row {row_name}: {key} is {value!r}, "
                                     f"not a number")
             if values["stop"] <= 0 or values["max_step"] <= 0 or values["period"] <= 0:
-                raise LoopError(f"{path}: loop {name} row {row_name}: stop, max_step and "
+                raise LoopError(f"{source}: loop {name} row {row_name}: stop, max_step and "
                                 f"period must be positive")
     return data
 

@@ -2,6 +2,7 @@
 # test_budget.py: loop times, run budget and loops report
 # ----------------------------------------------------------------------------
 
+import json
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -379,3 +380,10 @@ def test_one_core_times_one_row(tmp_path):
     assert "@@alto" not in (tmp_path / "inv_1.load" / "session.sp").read_text()
     assert (tmp_path / "inv_1.rows" / "inv_1_na_pg.raw").is_file()
     assert sorted(path.name for path in tmp_path.iterdir()) == ["inv_1.load", "inv_1.rows"]
+
+
+def test_one_core_times_refuses_a_garbled_row(tmp_path):
+    table = json.loads(ROWS.read_text())
+    table["loops"]["inv_1"]["rows"]["nc_pd"]["max_step"] = "10p"
+    with pytest.raises(BudgetError, match="loop inv_1 row nc_pd: max_step is '10p'"):
+        one_core_times(table, CORNER, tmp_path, workers=1)
