@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from altoloop import budget, liberty, loops, ngspice, report
+from altoloop import budget, liberty, loops, ngspice, precision, report, study
 from altoloop import characterize as chars
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
@@ -163,6 +163,95 @@ def write_loops_report(args, table, corner, measured):
     print(out)
 
 
+def study_paths(corner):
+    return (Path("reports") / f"stage_study_{corner}.md",
+            Path("reports") / f"stage_study_{corner}.json")
+
+
+def run_study(args):
+    corner = chars.Corner.from_name(args.corner)
+    settings = loops.Settings(Path(args.runs) / "study" / args.corner, ngspice.cache_folder(),
+                              args.workers, args.runs_per_session)
+    table = loops.read_table(loops.table_path(args.corner))
+    keys = loops.pending_keys()
+    if args.sample:
+        return study_sample(args, corner, table, settings, keys)
+
+    revision = report.git_revision()
+    precision_found = precision.precision_study(
+        study.loop_case("inv_1", table, corner), corner, settings)
+    relative_noise, noise = precision.own_noise(precision_found.sweeps)
+    result = study.full_study(args.loops, table, corner, settings, relative_noise)
+    data = study.summary(result)
+    for name, entry in data["loops"].items():
+        random = entry.get("random", {}).get("total_mv")
+        print(f"{name}: condition {entry['condition']:.2f} (3 by 3 {entry['pass_gate_condition']:.1f}), "
+              f"random error {max(random) if random else float('nan'):.3f} mV, corner "
+              f"{entry['corners']['frequency']['largest_mv']:.3f} mV in 1/T, "
+              f"{entry['corners']['period']['largest_mv']:.3f} in T, "
+              f"{entry['corners']['log']['largest_mv']:.3f} in ln T")
+    status = report_misses(result.misses, keys)
+    if args.report:
+        text, summary_path = study_paths(args.corner)
+        data["generator"] = f"alto-loop study --corner {args.corner} --report"
+        data["note"] = "Generated file: figures of the stage study for its report"
+        data["revision"] = revision
+        summary_path.write_text(json.dumps(data, indent=1) + "\n")
+        own = {"noise_fs": noise * 1e15, "source": f"reports/precision_{args.corner}.md"}
+        text.write_text(report.stage_study_report(data, own, args.report, revision, keys))
+        precision_path = Path("reports") / f"precision_{args.corner}.md"
+        precision_path.write_text(precision.precision_report(precision_found, args.report,
+                                                             revision))
+        print(text, summary_path, precision_path)
+    return status
+
+
+def report_misses(misses, keys):
+    """Print each miss; only plan:stage rows of the pending list may stand."""
+    status = 0
+    for key, text in misses:
+        listed = key in keys and key.startswith("plan:stage:")
+        print(f"{'listed' if listed else 'miss'}: {text}",
+              file=sys.stdout if listed else sys.stderr)
+        status = status or (0 if listed else 1)
+    return status
+
+
+SAMPLE_CONDITION_RELATIVE = 0.01   # fresh condition number against the committed study
+
+
+def study_sample(args, corner, table, settings, keys):
+    _, summary_path = study_paths(args.corner)
+    try:
+        committed = json.loads(summary_path.read_text())["loops"]
+    except (OSError, ValueError, KeyError) as error:
+        raise study.StudyError(f"{summary_path}: no committed stage study to compare ({error})") \
+            from None
+    cases, found = study.sample(args.loops, table, corner, settings)
+    misses = []
+    for case in cases:
+        solve, pass_gate, period_solve = found[case.name]
+        print(f"{case.name}: S (ps/mV; PG1, PG2, PD)")
+        for row, values in zip(study.SOLVE_ROWS, period_solve.sensitivity * 1e9):
+            print(f"  {row:<6} " + " ".join(f"{value:9.4f}" for value in values))
+        condition = solve.condition
+        print(f"  condition number of P S {condition:.3f}, of the pass-gate 3 by 3 {pass_gate:.2f}")
+        if case.name not in committed:
+            raise study.StudyError(f"{summary_path}: no committed figures of loop {case.name}")
+        before = committed[case.name]["condition"]
+        error = abs(condition - before) / before
+        if not error <= SAMPLE_CONDITION_RELATIVE:
+            misses.append((f"study:sample:{case.name}",
+                           f"loop {case.name}: condition number {condition:.3f} against "
+                           f"{before:.3f} committed ({100 * error:.2f}%, bound "
+                           f"{100 * SAMPLE_CONDITION_RELATIVE:g}%)"))
+        if not condition <= study.CONDITION_BOUND:
+            misses.append((f"plan:stage:condition:{case.name}",
+                           f"condition number of P S is {condition:.2f} in the {case.name} loop "
+                           f"(bound {study.CONDITION_BOUND:g})"))
+    return report_misses(misses, keys)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -206,6 +295,15 @@ def parser():
     sub.add_argument("--report", metavar="LABEL", default=None,
                      help="also time the loops and write reports/loops_CORNER.md, naming the run")
     sub.set_defaults(func=run_loops)
+
+    sub = steps.add_parser("study", help="the stage's identifiability and precision studies")
+    common(sub)
+    sub.add_argument("--loops", nargs="+", default=list(loops.KINDS), choices=list(loops.KINDS))
+    sub.add_argument("--sample", action="store_true",
+                     help="S and the condition numbers only, against the committed study")
+    sub.add_argument("--report", metavar="LABEL", default=None,
+                     help="write reports/stage_study_CORNER.md and the precision report")
+    sub.set_defaults(func=run_study)
 
     sub = steps.add_parser("report", help="write the library report from the last runs")
     sub.add_argument("--corner", default=DEFAULT_CORNER)

@@ -151,20 +151,20 @@ def cell_lines(loop, paths):
                      for index in range(1, CELL_STAGES + 1))
 
 
-def ring_text(template, loop, corner, paths, stage_path, **values):
+def ring_text(template, loop, corner, paths, stage_path, reltol=RELTOL, **values):
     """A ring deck's text from its template, with the kit, stage and corner filled in."""
     text = resources.files("altoloop").joinpath(f"decks/{template}").read_text()
     return string.Template(text).substitute(
         loop=loop.name, corner=corner.name, models=paths["models"], process=corner.process,
         netlist=paths["spice"], stage=stage_path.resolve(), temp=f"{corner.temp:g}",
-        reltol=f"{RELTOL:g}", vdd=f"{corner.vdd:g}", cells=cell_lines(loop, paths), **values)
+        reltol=f"{reltol:g}", vdd=f"{corner.vdd:g}", cells=cell_lines(loop, paths), **values)
 
 
-def loop_deck(loop, corner, paths=None, stage_path=None):
+def loop_deck(loop, corner, paths=None, stage_path=None, reltol=RELTOL):
     paths = paths or kit.kit_paths(corner.name)
     stage_path = Path(stage_path) if stage_path else trinv.netlist_path()
-    text = ring_text("loop.sp", loop, corner, paths, stage_path, enable=f"{ENABLE_AT:g}",
-                     enabled=f"{ENABLE_AT + ENABLE_RAMP:g}")
+    text = ring_text("loop.sp", loop, corner, paths, stage_path, reltol=reltol,
+                     enable=f"{ENABLE_AT:g}", enabled=f"{ENABLE_AT + ENABLE_RAMP:g}")
     devices = loop_devices(loop, paths, stage_path)
     alterables = {"@vc1[dc]": 0.0, "@vc2[dc]": 0.0, "@vvb[dc]": 0.0, "@vvp[dc]": 0.0}
     bases = {}

@@ -368,3 +368,247 @@ def loops_report(table, times, session_bench, cache_bench, budget, run_label, re
         f"The filled cache returned the batch {cache_bench.ratio:.1f} times faster in wall time.",
     ]
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Stage study
+# ----------------------------------------------------------------------------
+
+# Families that failed in the design study of the design review (DR-1 and its
+# section "Stage study"), in the inv_1 loop at tt, 1.8 V. They were not run
+# again here.
+FAILED_FAMILIES = (
+    ("pass-gates drive the pull-down's gate", "78 to 13,700", "",
+     "the same sum of thresholds in every N topology"),
+    ("pass-gates in the discharge path at full gate voltage", "5.5 to 6.2", "",
+     "0.012 to 0.018 ps/mV, and the homogeneous bypass leaked 1 to 9 mV per mV"),
+    ("the same, pass-gates' gates at a 1.0 V to 1.3 V bias", "83 to 510", "",
+     "the pull-down works at full drive in H and N alike, so the difference against H loses it"),
+    ("long-channel series stack (0.5 to 2 um)", "5.7 to 120", "",
+     "the bypass, the pull-up and the NAND's pMOS leaked 0.6 to 3.8 mV per mV into the "
+     "pull-down's estimate"),
+    ("pass-gates drive the pull-down's gate, high and low times as two observables",
+     "81 to 160", "", "both edges see the same sum of thresholds"),
+    ("pull-down gate at A, pass-gates at VB in the discharge path, no buffer", "33.8",
+     "2.5 mV, 30 mV", "the NAND's B-input pMOS leaked 1.1 to 1.9 mV per mV into PD"),
+    ("the same with a two-inverter buffer, pass-gates above the pull-down", "13.3",
+     "0.87 mV, 3.7 mV", "PD's column is nearly constant and the offset takes it, and the "
+                        "Newton step diverged on corners with unequal pass-gates"),
+    ("the same with the pull-down above the pass-gates", "16.4", "0.8 mV, 0.75 mV",
+     "a global pMOS shift moves the buffer's trip point and every row's discharge time in "
+     "proportion, 0.066 mV per mV into the pass-gates"),
+)
+
+ESTIMATES = ("PG1", "PG2", "PD")
+DOMAIN_NAMES = {"frequency": "1/T", "period": "T", "log": "ln T"}
+
+
+def stage_study_report(data, precision, run_label, revision, listed):
+    """Markdown of the stage study from its summary; precision is the precision
+    study's figures at the study's own settings."""
+    entries = data.get("loops") if isinstance(data, dict) else None
+    if not isinstance(entries, dict) or not entries:
+        raise ReportError("the stage study summary holds no loops")
+    for name, entry in entries.items():
+        for key in ("condition", "pass_gate_condition", "random", "corners", "leak_check"):
+            if key not in entry:
+                raise ReportError(f"loop {name}: the stage study summary has no {key}")
+        for domain in DOMAIN_NAMES:
+            if domain not in entry["corners"]:
+                raise ReportError(f"loop {name}: no corner cube in the {domain} solve")
+    corner = data["corner"]
+    misses = data.get("misses", [])
+
+    def loop_misses(name):
+        return [text for key, text in misses if key.split(":")[-1] == name]
+
+    lines = [
+        f"# Stage identifiability study at {corner}",
+        "",
+        "The study takes the reconfigurable stage alto_loop__trinv_1 in each loop kind and asks "
+        "whether the six rows of the solve can tell the three measured devices (PG1, PG2, PD) "
+        "apart, how much every other transistor and the error of the refined global shifts "
+        "move their estimates, and whether one Newton update recovers shifts at the corners "
+        "of the plus or minus 30 mV cube. The solve is in frequency with an offset column of "
+        "-1/T^2, the image of a time common to every row. S is a central difference of "
+        "2 mV, leaks are central differences of plus and minus 1 sigma of the mismatch law, "
+        "and the common couplings are central differences of plus and minus 5 mV. "
+        f"Generated from {run_label} at revision {revision}.",
+        "",
+        "## 1 Families that failed",
+        "",
+        "The stage families below failed in the design study of the design review (DR-1 and "
+        "its section \"Stage study\"), in the inv_1 loop on scratch decks. Their figures are "
+        "that study's and were not run again here.",
+        "",
+        "| Family | Condition number | Random error (PG, PD) | Why it failed |",
+        "|---|---:|---:|---|",
+    ]
+    for family, condition, random, reason in FAILED_FAMILIES:
+        lines.append(f"| {family} | {condition} | {random or 'not taken'} | {reason} |")
+
+    lines += [
+        "",
+        "## 2 The stage in five loops",
+        "",
+        "Each figure below was measured in this run on the full cell, with the transmission "
+        "gates and the calibrated row levels of the row table. The random error is the largest "
+        "of the three estimates, and the corner figure the largest error after one update over "
+        "the eight corners at zero globals and the four global corners at the worst of them.",
+        "",
+        "| Loop | Cond. P S | Cond. 3 by 3 | Random error (mV) | Corner, 1/T (mV) | "
+        "Corner, T (mV) | Corner, ln T (mV) | Least share | Bounds |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    for name, entry in entries.items():
+        corners = entry["corners"]
+        share = min(value for row, value in entry["shares"].items() if row != "h")
+        state = "met" if not loop_misses(name) else "missed"
+        lines.append(
+            f"| {name} | {entry['condition']:.2f} | {entry['pass_gate_condition']:.1f} | "
+            f"{max(entry['random']['total_mv']):.3f} | "
+            f"{corners['frequency']['largest_mv']:.3f} | {corners['period']['largest_mv']:.3f} | "
+            f"{corners['log']['largest_mv']:.3f} | {share:.3f} | {state} |")
+    lines += [
+        "",
+        "The bounds are a condition number of 20, a random error of 0.35 mV at 1 sigma, "
+        "1.5 mV on the corner cube in the frequency solve, and a share of 0.20. The T and "
+        "ln T solves use the same corners with an offset column of 1 and 1/T, and are shown "
+        "for comparison only.",
+    ]
+    if misses:
+        lines += ["", "Missed in this run:", ""]
+        for key, text in misses:
+            state = "listed on signoff/pending" if key in listed else "not listed"
+            lines.append(f"- {text} ({state})")
+
+    lines += [
+        "",
+        "## 3 Sensitivities",
+        "",
+        "S is given in period for reading (ps/mV), though the solve uses it in frequency. The "
+        "columns are PG1, PG2 and PD.",
+        "",
+        "| Loop | Row | Period (ps) | PG1 | PG2 | PD |",
+        "|---|---|---:|---:|---:|---:|",
+    ]
+    rows = ("na_pg", "nb_pg", "nc_pg", "na_pd", "nb_pd", "nc_pd")
+    for name, entry in entries.items():
+        for row, period, values in zip(rows, entry["periods_ps"], entry["sensitivity_ps_per_mv"]):
+            lines.append(f"| {name} | {row} | {period:.1f} | "
+                         + " | ".join(f"{value:.3f}" for value in values) + " |")
+
+    globals_found = data.get("refined_globals", {})
+    lines += [
+        "",
+        "## 4 Random error",
+        "",
+        "Every local shift of every loop moves the estimates twice: through its leak into the "
+        "stage of its own loop, and through the refined global shifts. The nMOS global is the "
+        "mean of the fifteen measured totals and the pMOS global is solved from the five H "
+        "periods with the nMOS global held, so both are linear in the local shifts through the "
+        "loops' own H sensitivities. The two paths are summed device by device before the "
+        "root sum of squares. The period-noise term is the precision rule's 0.1 mV for each "
+        "of the two periods of a deviation. The leak noise of the central differences is "
+        "taken out as the device count times its variance, from the period noise of section 7.",
+        "",
+        f"The refined globals' error at 1 sigma is {globals_found.get('n_mv', float('nan')):.3f} mV "
+        f"(nMOS) and {globals_found.get('p_mv', float('nan')):.3f} mV (pMOS).",
+        "",
+        "| Loop | Estimate | Leaks (mV) | Global coupling (mV) | Noise (mV) | Total (mV) | "
+        "nMOS coupling (mV/mV) | pMOS coupling (mV/mV) | Largest terms |",
+        "|---|---|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    for name, entry in entries.items():
+        random = entry["random"]
+        for index, estimate in enumerate(ESTIMATES):
+            terms = ", ".join(f"{label} {share:.0%}" for label, share in random["largest"][index])
+            lines.append(
+                f"| {name} | {estimate} | {random['leak_mv'][index]:.3f} | "
+                f"{random['coupling_mv'][index]:.3f} | {random['noise_mv']:.3f} | "
+                f"{random['total_mv'][index]:.3f} | "
+                f"{entry['couplings_mv_per_mv']['n'][index]:+.4f} | "
+                f"{entry['couplings_mv_per_mv']['p'][index]:+.4f} | {terms} |")
+    lines += [
+        "",
+        "The largest single leaks at 1 sigma are below (mV on PG1, PG2 and PD).",
+        "",
+        "| Loop | Device | Sigma (mV) | PG1 | PG2 | PD |",
+        "|---|---|---:|---:|---:|---:|",
+    ]
+    for name, entry in entries.items():
+        for path, leak, sigma in entry["largest_leaks_mv"][:3]:
+            lines.append(f"| {name} | {path} | {sigma:.2f} | "
+                         + " | ".join(f"{value:+.4f}" for value in leak) + " |")
+
+    lines += [
+        "",
+        "## 5 Corner cube",
+        "",
+        "Each corner shifts PG1, PG2 and PD by plus or minus 30 mV on top of the global "
+        "shifts, which are zero for the eight corners and at their plus or minus 10 mV corners "
+        "for the worst of them. The prediction and S are simulated at the true global shifts, "
+        "so the cube tests the non-linearity of the update alone, and the error of the "
+        "globals stands in the random error. Each run of the cube is a transient of 14 nominal "
+        "periods. The figures are the largest of the three estimate errors.",
+        "",
+        "| Loop | Solve | Worst corner | First estimate (mV) | After one update (mV) | "
+        "Global corners (mV) |",
+        "|---|---|---|---:|---:|---:|",
+    ]
+    for name, entry in entries.items():
+        for domain, label in DOMAIN_NAMES.items():
+            found = entry["corners"][domain]
+            worst = found["worst"]
+            first = max(abs(value) for value in found["first_mv"][worst])
+            after = max(abs(value) for value in found["cube_mv"][worst])
+            at_globals = max(abs(value) for values in found["globals_mv"].values()
+                             for value in values)
+            lines.append(f"| {name} | {label} | {worst} | {first:.3f} | {after:.3f} | "
+                         f"{at_globals:.3f} |")
+
+    lines += [
+        "",
+        "## 6 Leak table against a second simulation",
+        "",
+        "Each loop was simulated once more with every device outside the solve at 1 sigma, "
+        "each signed to add to the estimate with the largest leak sum. The estimate of that "
+        "simulation is compared with the signed sum of the leak table (bound 10%).",
+        "",
+        "| Loop | Estimate | Simulated (mV) | Summed leaks (mV) | Error |",
+        "|---|---|---:|---:|---:|",
+    ]
+    for name, entry in entries.items():
+        check = entry["leak_check"]
+        index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(check["estimate"])
+        lines.append(f"| {name} | {ESTIMATES[index]} | {check['simulated_mv'][index]:.4f} | "
+                     f"{check['summed_mv'][index]:.4f} | {100 * check['error']:+.1f}% |")
+
+    lines += [
+        "",
+        "## 7 Period noise",
+        "",
+        f"The period noise at the study's settings is {precision['noise_fs']:.2f} fs "
+        f"({data['relative_noise']:.3g} of the period), from the precision study run of the "
+        f"same command ({precision['source']}). Carried into each estimate it gives the "
+        "resolutions below, and the precision rule's figure is that noise in frequency times "
+        "the 2-norm of the estimate rows of pinv([S | u]) (bound 0.1 mV).",
+        "",
+        "| Loop | Resolution PG1, PG2, PD (mV) | Rule figure (mV) |",
+        "|---|---|---:|",
+    ]
+    for name, entry in entries.items():
+        lines.append(f"| {name} | " + ", ".join(f"{v:.4f}" for v in entry["resolution_mv"])
+                     + f" | {entry['rule_mv']:.4f} |")
+    lines += [
+        "",
+        "## 8 Against the design study",
+        "",
+        "The design study gave, on scratch decks without the transmission gates and with a "
+        "column of ones, condition numbers of 7.67 to 7.79, total random errors of 0.238 to "
+        "0.286 mV with unrefined globals, worst corner errors of 0.18 to 0.32 mV in 1/T and "
+        "1.25 to 1.31 mV in T, and shares of 0.73 to 0.86. Those were starting points, and the "
+        "figures of section 2 replace them.",
+        "",
+    ]
+    return "\n".join(lines)

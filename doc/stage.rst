@@ -15,9 +15,10 @@ holds two nMOS pass-gates and a pull-down, and its three nMOS-sensitive
 topologies N-a, N-b and N-c are those of Fig. 4 of "In-Situ Variability
 Characterization of Individual Transistors Using Topology-Reconfigurable Ring
 Oscillators" (Islam and Onodera). The netlist cells/alto_loop__trinv_1.spice
-holds the starting schematic, with every size a parameter. The identifiability
-study of build step 2 confirms or changes it, and must show every bound of
-section 2 at tt, 1.8 V in all five loop kinds.
+holds the schematic of the identifiability study, with every size a
+parameter. It is the starting schematic of the plan with D.passp sized by the
+study (section 4), and the study must show every bound of section 2 at tt,
+1.8 V in all five loop kinds.
 
 An inverter E makes H, the complement of A. The pull-down's gate G is pulled
 to ground by D.n while A is high, and is connected to VP by a transmission
@@ -62,7 +63,7 @@ The pins are listed below.
      - power
      - as the kit's cells
 
-The devices and their starting sizes (W/L in um) are below. The three
+The devices and their sizes (W/L in um) are below. The three
 measured devices are PG1, PG2 and PD.
 
 .. list-table::
@@ -82,7 +83,7 @@ measured devices are PG1, PG2 and PD.
      - pulls G low while A is high
    * - XDPASS, XDPASSP
      - nfet_01v8, pfet_01v8_hvt
-     - 4/0.5, 4/0.5
+     - 4/0.5, 16/0.15
      - connect G to VP while A is low
    * - XC1N, XC1P, XC2N, XC2P
      - nfet_01v8, pfet_01v8_hvt

@@ -158,3 +158,52 @@ def test_summary_units():
     worst = figures["between"]["A-Y negative_unate cell_rise"]
     assert worst == near({"share_of_bound": 0.5, "slew_ps": 20.0, "load_ff": 2.0,
                                    "ngspice": 1e-11, "table": 1.01e-11})
+
+
+# ----------------------------------------------------------------------------
+# Stage study report
+# ----------------------------------------------------------------------------
+
+STUDY = CASES / "report_stage_study.json"
+PRECISION = {"noise_fs": 12.5, "source": "reports/precision_tt_025C_1v80.md"}
+
+
+def study_summary():
+    return json.loads(STUDY.read_text())
+
+
+def test_stage_study_report_names_the_run_and_starts_with_failed_families():
+    text = report.stage_study_report(study_summary(), PRECISION, "study run X", "abc1234", set())
+    assert "Generated from study run X at revision abc1234" in text
+    sections = [line for line in text.splitlines() if line.startswith("## ")]
+    assert sections[0] == "## 1 Families that failed"
+    assert sections[1] == "## 2 The stage in five loops"
+    assert text.count("| pass-gates drive the pull-down's gate |") == 1
+
+
+def test_stage_study_report_states_each_miss_and_whether_it_is_listed():
+    data = study_summary()
+    data["misses"] = [["plan:stage:corner:inv_1", "corner miss text"],
+                      ["plan:stage:random_error:inv_1", "random miss text"]]
+    text = report.stage_study_report(data, PRECISION, "run", "abc", {"plan:stage:corner:inv_1"})
+    assert "- corner miss text (listed on signoff/pending)" in text
+    assert "- random miss text (not listed)" in text
+    assert "| inv_1 |" in text and "| missed |" in text
+
+
+@pytest.mark.parametrize("missing", ["condition", "random", "corners", "leak_check"])
+def test_stage_study_report_refuses_a_summary_without_a_section(missing):
+    data = study_summary()
+    del data["loops"]["inv_1"][missing]
+    with pytest.raises(ReportError, match=missing):
+        report.stage_study_report(data, PRECISION, "run", "abc", set())
+
+
+def test_stage_study_report_refuses_a_missing_domain_and_no_loops():
+    data = study_summary()
+    del data["loops"]["inv_1"]["corners"]["log"]
+    with pytest.raises(ReportError, match="log"):
+        report.stage_study_report(data, PRECISION, "run", "abc", set())
+    with pytest.raises(ReportError, match="no loops"):
+        report.stage_study_report({"corner": "tt_025C_1v80", "loops": {}}, PRECISION, "run",
+                                  "abc", set())
