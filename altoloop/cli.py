@@ -181,15 +181,16 @@ def run_study(args):
     precision_found = precision.precision_study(
         study.loop_case("inv_1", table, corner), corner, settings)
     relative_noise, noise = precision.own_noise(precision_found.sweeps)
-    result = study.full_study(args.loops, table, corner, settings, relative_noise)
+    result = study.full_study(args.loops, table, corner, settings, relative_noise,
+                              args.compare)
     data = study.summary(result)
     for name, entry in data["loops"].items():
         random = entry.get("random", {}).get("total_mv")
-        print(f"{name}: condition {entry['condition']:.2f} (3 by 3 {entry['pass_gate_condition']:.1f}), "
-              f"random error {max(random) if random else float('nan'):.3f} mV, corner "
-              f"{entry['corners']['frequency']['largest_mv']:.3f} mV in 1/T, "
-              f"{entry['corners']['period']['largest_mv']:.3f} in T, "
-              f"{entry['corners']['log']['largest_mv']:.3f} in ln T")
+        corners = ", ".join(f"{found['largest_mv']:.3f} mV in {report.DOMAIN_NAMES[domain]}"
+                            for domain, found in entry["corners"].items())
+        print(f"{name}: condition {entry['condition']:.2f} (3 by 3 "
+              f"{entry['pass_gate_condition']:.1f}), random error "
+              f"{max(random) if random else float('nan'):.3f} mV, corner {corners}")
     status = report_misses(result.misses, keys)
     if args.report:
         text, summary_path = study_paths(args.corner)
@@ -299,6 +300,9 @@ def parser():
     sub = steps.add_parser("study", help="the stage's identifiability and precision studies")
     common(sub)
     sub.add_argument("--loops", nargs="+", default=list(loops.KINDS), choices=list(loops.KINDS))
+    sub.add_argument("--compare", nargs="*", default=None, choices=list(loops.KINDS),
+                     help="loops whose corner cube also runs in the T and ln T solves "
+                          "(default: every loop of --loops)")
     sub.add_argument("--sample", action="store_true",
                      help="S and the condition numbers only, against the committed study")
     sub.add_argument("--report", metavar="LABEL", default=None,

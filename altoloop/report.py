@@ -413,9 +413,8 @@ def stage_study_report(data, precision, run_label, revision, listed):
         for key in ("condition", "pass_gate_condition", "random", "corners", "leak_check"):
             if key not in entry:
                 raise ReportError(f"loop {name}: the stage study summary has no {key}")
-        for domain in DOMAIN_NAMES:
-            if domain not in entry["corners"]:
-                raise ReportError(f"loop {name}: no corner cube in the {domain} solve")
+        if "frequency" not in entry["corners"]:
+            raise ReportError(f"loop {name}: no corner cube in the frequency solve")
     corner = data["corner"]
     misses = data.get("misses", [])
 
@@ -460,15 +459,17 @@ def stage_study_report(data, precision, run_label, revision, listed):
         "Corner, T (mV) | Corner, ln T (mV) | Least share | Bounds |",
         "|---|---:|---:|---:|---:|---:|---:|---:|---|",
     ]
+    def largest(corners, domain):
+        return f"{corners[domain]['largest_mv']:.3f}" if domain in corners else "not run"
+
     for name, entry in entries.items():
         corners = entry["corners"]
         share = min(value for row, value in entry["shares"].items() if row != "h")
         state = "met" if not loop_misses(name) else "missed"
         lines.append(
             f"| {name} | {entry['condition']:.2f} | {entry['pass_gate_condition']:.1f} | "
-            f"{max(entry['random']['total_mv']):.3f} | "
-            f"{corners['frequency']['largest_mv']:.3f} | {corners['period']['largest_mv']:.3f} | "
-            f"{corners['log']['largest_mv']:.3f} | {share:.3f} | {state} |")
+            f"{max(entry['random']['total_mv']):.3f} | {largest(corners, 'frequency')} | "
+            f"{largest(corners, 'period')} | {largest(corners, 'log')} | {share:.3f} | {state} |")
     lines += [
         "",
         "The bounds are a condition number of 20, a random error of 0.35 mV at 1 sigma, "
@@ -558,6 +559,8 @@ def stage_study_report(data, precision, run_label, revision, listed):
     ]
     for name, entry in entries.items():
         for domain, label in DOMAIN_NAMES.items():
+            if domain not in entry["corners"]:
+                continue
             found = entry["corners"][domain]
             worst = found["worst"]
             first = max(abs(value) for value in found["first_mv"][worst])

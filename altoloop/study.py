@@ -595,38 +595,44 @@ class CornerResult:
         return float(max(np.max(np.abs(value)) for value in values))
 
 
-def corner_study(cases, corner, settings):
-    """The corner cube after one update, in every domain, for every case."""
+def corner_study(cases, corner, settings, compare=None):
+    """The corner cube after one update in the frequency solve for every case, then in the T
+    and ln T solves for the cases named in compare (all by default).
+
+    The solves run one after another, so the frequency solve of every loop is done and
+    cached before the comparison starts."""
+    compare = [case.name for case in cases] if compare is None else list(compare)
     run_states(cases, {case.name: corner_base_states(case) for case in cases}, corner, settings,
                "corner cube: truth and S")
     zero = (0.0, 0.0)
-    run_states(cases, {case.name: [state for domain in DOMAINS for signs in corner_signs()
-                                   for state in update_states(case, zero, signs, domain)]
-                       for case in cases}, corner, settings, "corner cube: one update")
-    cubes, firsts, worst = {}, {}, {}
-    for case in cases:
-        for domain in DOMAINS:
-            pairs = {signs: updated_error(case, zero, signs, domain) for signs in corner_signs()}
-            cubes[(case.name, domain)] = {signs: pair[0] for signs, pair in pairs.items()}
-            firsts[(case.name, domain)] = {signs: pair[1] for signs, pair in pairs.items()}
-            worst[(case.name, domain)] = worst_corner(cubes[(case.name, domain)])
-    run_states(cases, {case.name: list({state.tag: state for domain in DOMAINS
-                                        for pair in global_corners()
-                                        for state in [truth_state(case, pair,
-                                                                  worst[(case.name, domain)])]}.values())
-                       for case in cases}, corner, settings, "corner cube: global corners")
-    run_states(cases, {case.name: [state for domain in DOMAINS for pair in global_corners()
-                                   for state in update_states(case, pair, worst[(case.name, domain)],
-                                                              domain)]
-                       for case in cases}, corner, settings, "corner cube: global updates")
     found = {}
-    for case in cases:
-        for domain in DOMAINS:
-            signs = worst[(case.name, domain)]
-            at_globals = {pair: updated_error(case, pair, signs, domain)[0]
+    for domain in DOMAINS:
+        chosen = [case for case in cases if domain == "frequency" or case.name in compare]
+        if not chosen:
+            continue
+        label = f"corner cube in {domain}"
+        run_states(chosen, {case.name: [state for signs in corner_signs()
+                                        for state in update_states(case, zero, signs, domain)]
+                            for case in chosen}, corner, settings, f"{label}: one update")
+        cubes, firsts, worst = {}, {}, {}
+        for case in chosen:
+            pairs = {signs: updated_error(case, zero, signs, domain) for signs in corner_signs()}
+            cubes[case.name] = {signs: pair[0] for signs, pair in pairs.items()}
+            firsts[case.name] = {signs: pair[1] for signs, pair in pairs.items()}
+            worst[case.name] = worst_corner(cubes[case.name])
+        run_states(chosen, {case.name: [truth_state(case, pair, worst[case.name])
+                                        for pair in global_corners()]
+                            for case in chosen}, corner, settings, f"{label}: global corners")
+        run_states(chosen, {case.name: [state for pair in global_corners()
+                                        for state in update_states(case, pair, worst[case.name],
+                                                                   domain)]
+                            for case in chosen}, corner, settings, f"{label}: global updates")
+        for case in chosen:
+            at_globals = {pair: updated_error(case, pair, worst[case.name], domain)[0]
                           for pair in global_corners()}
-            found[(case.name, domain)] = CornerResult(case.name, domain, cubes[(case.name, domain)],
-                                                      firsts[(case.name, domain)], signs, at_globals)
+            found[(case.name, domain)] = CornerResult(case.name, domain, cubes[case.name],
+                                                      firsts[case.name], worst[case.name],
+                                                      at_globals)
     return found
 
 
@@ -726,7 +732,7 @@ def sample(names, table, corner, settings):
     return cases, found
 
 
-def full_study(names, table, corner, settings, relative_noise):
+def full_study(names, table, corner, settings, relative_noise, compare=None):
     """Every figure of the study for the named loops."""
     cases = [loop_case(name, table, corner) for name in names]
     result = StudyResult(corner.name, cases, relative_noise=relative_noise)
@@ -744,7 +750,12 @@ def full_study(names, table, corner, settings, relative_noise):
     if len(cases) > 1:
         result.random = {found.loop: found for found in
                          random_errors([result.small[case.name] for case in cases], relative_noise)}
-    result.corners = corner_study(cases, corner, settings)
+    result.corners = corner_study(cases, corner, settings, compare)
+    skipped = [case.name for case in cases if compare is not None and case.name not in compare]
+    if skipped:
+        result.misses.append(("plan:stage:solve_comparison",
+                              f"the corner cubes of the T and ln T solves were not run in the "
+                              f"{', '.join(skipped)} loops"))
     for case in cases:
         result.misses += misses(result.small[case.name], result.random.get(case.name),
                                 result.corners[(case.name, "frequency")])

@@ -17,7 +17,12 @@ alto-loop plan", and DR-11 to DR-15 those of its section "Review of the stage
 change". Findings R2-1 and R2-2 come from a second reading of the plan and
 its specification, which simulated nothing, and R3-1 onwards from the design
 review of the change that R2-1 made to the stage requirements
-(doc/stage.rst).
+(doc/stage.rst). R4-1 to R4-4 come from the design review of the stage
+study's sizing of D.passp (16/0.15 um in place of 4/0.5 um), by one reviewer
+who saw only the plan, doc/stage.rst and the stage netlist. The reviewer ran
+its own ngspice decks of the loops at tt, and approximated the ss and ff
+corners with the tt models at their supply and temperature and the
+``sw_vth0`` offsets of the corner files on every device.
 
 .. list-table::
    :header-rows: 1
@@ -221,10 +226,11 @@ review of the change that R2-1 made to the stage requirements
        G to VP at every level up to VDD (cells/alto_loop__trinv_1.spice).
      - ``alto-loop loops`` checks G against VP at Z's trip crossing in every
        row of every loop, to 1 mV (``check_rows``, and
-       ``test_g_reaches_vp`` in tests/test_loops.py). The N rows meet it.
-       In H, G is still charging through D.passp when Z trips, so H misses
-       in every loop and stands on signoff/pending as
-       ``plan:stage:g_level:LOOP:h`` with its value, for the stage study.
+       ``test_g_reaches_vp`` in tests/test_loops.py). With D.passp at its
+       first 4/0.5 um, H missed by 26.6 to 39.7 mV in every loop. The stage
+       study sized D.passp to 16/0.15 um, and every row of the five loops
+       now meets it at tt (0.014 to 0.62 mV in H, in the calibration run of
+       the row table). R4-1 to R4-3 qualify this.
    * - DR-12
      - The solve in 1/T with a column of ones does not take up a common
        time, so the buffer's trip-point shift moved each pass-gate estimate
@@ -232,9 +238,11 @@ review of the change that R2-1 made to the stage requirements
      - costs a gate
      - The offset column is -1/T^2 of each row, the frequency image of a
        common time.
-     - The identifiability study of the next build step and its unit test
-       that a common time leaves the estimates in place (not built,
-       ``plan:step2:study`` on signoff/pending).
+     - The stage study (``alto-loop study``, reports/stage_study_tt_025C_1v80.md)
+       solves with this column, and ``test_common_time_leaves_estimates_in_place``
+       with its companion test in tests/test_study.py show that 3 ps
+       added to every row moves no estimate by 0.2 uV while a column of ones
+       in frequency moves them by tens of uV.
    * - DR-13
      - Six rows make a stage cost 55 to 91 runs a chip, so the old budget of
        the 50-chip proof and of the CI chips was low.
@@ -263,3 +271,51 @@ review of the change that R2-1 made to the stage requirements
      - The correlation report of build step 5 (not built,
        ``plan:step4:correlate``). The stage's share of each row is measured
        now (reports/loops_tt_025C_1v80.md).
+   * - R4-1
+     - At tt, G no longer charges when Z trips, but swings around VP by 1.5
+       to 2 mV through two couplings: H's edge through D.pass's gate overlap
+       pushes G up, and PD's gate charge pulls it down as X and Z fall. Z's
+       trip crossing samples that swing near a zero, so the sign differs by
+       loop (inv_1 0.60 mV above, a21oi_1 0.004 mV below, simulated), and
+       cutting D.pass to 1 um moves inv_1 to 1.48 mV below. D.passp now
+       enters the H period through the load on A (+0.104 ps/mV in inv_1).
+     - note
+     - Report G signed, with its least and greatest value over Z's trip
+       level plus and minus 50 mV, for every row, loop and corner.
+     - The loops report (not built, ``plan:stage:g_signed`` on
+       signoff/pending).
+   * - R4-2
+     - At an ff-like point (1.95 V, -40 C, nMOS -15 mV, pMOS +20 mV), G
+       overshoots VP at Z's trip in H by 1.32 mV (inv_1), 1.08 mV (nor2_2)
+       and 0.93 mV (clkinv_4), and other D.passp sizes do not help (2.81 mV
+       at 4/0.15, 2.36 mV at 8/0.15). The residual is the same offset in the
+       measured and the predicted period, and the driver devices' leaks at
+       tt are 0.007 mV or less each (simulated).
+     - costs a gate
+     - D.passp is not resized again. The driver check is recast on what the
+       solve needs: the driver devices' rows of the leak table and the H
+       period's sensitivity to D.passp, D.pass, D.n and E at every corner,
+       with the signed G of R4-1 kept as a report.
+     - The stage study at ss_100C_1v60 and ff_n40C_1v95 in all five loops
+       (not built, ``plan:stage:driver_corners`` on signoff/pending).
+   * - R4-3
+     - At an ss-like point (1.6 V, 100 C, nMOS +15 mV, pMOS -20 mV) with the
+       tt row levels, G is 1.05 mV (na_pd) and 1.22 mV (nc_pd) short of VP
+       at Z's trip, against 1.38 and 1.88 mV at the old size, because
+       D.passp is off at a VP of 0.775 V and D.pass alone holds G against
+       PD's gate current (simulated).
+     - costs a gate
+     - As R4-2. Widening D.pass would raise the coupling of R4-1.
+     - The pull-down rows of the corner study of R4-2 (not built,
+       ``plan:stage:driver_corners``).
+   * - R4-4
+     - Pin A's capacitance rises from 21.3 fF to 26.8 fF in H and from 15.4
+       to 18.9 fF in na_pd, VP carries 26.7 fC a period in H with a peak of
+       570 uA, and the N-a pass-gate row's period rises by 87 ps. An ideal
+       capacitor of the same charge moves the timed half-period by 0.9%
+       (simulated), so the STA concern did not hold up.
+     - note
+     - Pin A is measured at each bias corner's VP, and VP's charge is
+       counted in the stage's power groups.
+     - The stage's library at its bias corners (not built,
+       ``alto_loop:liberty:alto_loop__trinv_1/tt_025C_1v80/present``).

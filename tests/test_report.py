@@ -199,10 +199,18 @@ def test_stage_study_report_refuses_a_summary_without_a_section(missing):
         report.stage_study_report(data, PRECISION, "run", "abc", set())
 
 
-def test_stage_study_report_refuses_a_missing_domain_and_no_loops():
+def test_stage_study_report_shows_a_comparison_solve_not_run():
     data = study_summary()
     del data["loops"]["inv_1"]["corners"]["log"]
-    with pytest.raises(ReportError, match="log"):
+    text = report.stage_study_report(data, PRECISION, "run", "abc", set())
+    assert "| not run |" in text
+    assert "| inv_1 | ln T |" not in text and "| inv_1 | T |" in text
+
+
+def test_stage_study_report_refuses_no_frequency_cube_and_no_loops():
+    data = study_summary()
+    del data["loops"]["inv_1"]["corners"]["frequency"]
+    with pytest.raises(ReportError, match="frequency"):
         report.stage_study_report(data, PRECISION, "run", "abc", set())
     with pytest.raises(ReportError, match="no loops"):
         report.stage_study_report({"corner": "tt_025C_1v80", "loops": {}}, PRECISION, "run",

@@ -705,6 +705,13 @@ def test_full_study_and_summary_with_stand_in_runs(monkeypatch):
     assert entry["random"]["total_mv"] == near(list(result.random["inv_1"].total * 1e3))
     assert found["misses"] == [list(miss) for miss in result.misses]
 
+    # the T and ln T cubes of one loop only; the other loop's gap is a listed row
+    result = study.full_study(list(models), None, TT, None, TINY_NOISE, compare=["nor2_2"])
+    assert set(result.corners) == {("inv_1", "frequency")} | {("nor2_2", domain)
+                                                             for domain in DOMAINS}
+    gaps = [text for key, text in result.misses if key == "plan:stage:solve_comparison"]
+    assert len(gaps) == 1 and "inv_1" in gaps[0] and "nor2_2" not in gaps[0]
+
 
 # ----------------------------------------------------------------------------
 # Runs and periods

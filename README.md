@@ -2,7 +2,7 @@
 
 alto-loop tells a shuttle team how far OpenSTA's view of a ring-oscillator loop sits from transistor-level truth on sky130A, and which transistors explain the gap. It implements the in-situ method of "In-Situ Variability Characterization of Individual Transistors Using Topology-Reconfigurable Ring Oscillators" (Islam and Onodera), with configuration selection from "Extracting Device-Parameter Variations using a Single Sensitivity-Configurable Ring Oscillator" (Higuchi et al.). Every number comes from the project's own ngspice 45 batch runs, read from binary raw files with NumPy and SciPy.
 
-This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, and the five ring-oscillator loops with the starting schematic of the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache. The stage's identifiability study, the estimator, the STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
+This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, and the stage's identifiability and precision studies. The estimator, the STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
 
 ## 1 Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools of section 2, the first command runs the main 
     python3 -m pip install . && alto-loop all
     python3 -m pip install . && python3 -m pytest -q
 
-CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises both cells afresh, runs the rows of the inv_1 loop afresh against the committed row table and runs `signoff run signoff/alto_loop.toml` whole.
+CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises both cells afresh, runs the rows of the inv_1 loop afresh against the committed row table, takes S and the condition numbers of the inv_1 loop afresh against the committed stage study, and runs `signoff run signoff/alto_loop.toml` whole.
 
 ## 2 Tools
 
@@ -58,7 +58,13 @@ A threshold shift is added to the model's own `delvto`, in volts: the session re
 
 Every run is keyed by the SHA-256 of its whole text (deck, alter lines, analysis, vectors, the content of every included file, followed through the model library, and the ngspice version). An accepted run's raw file is kept under that key in build/cache, or in the folder that `ALTO_LOOP_CACHE` names, and is never simulated again. A failed or aborted run stores nothing.
 
-## 5 Commands
+## 5 Stage study
+
+`alto-loop study` asks whether the six rows can tell the stage's three measured devices apart in every loop kind, and writes reports/stage_study_tt_025C_1v80.md with its figures in reports/stage_study_tt_025C_1v80.json. The solve is in frequency, with S a central difference of 2 mV and an offset column of -1/T^2 for a time common to every row. The study measures the condition number of P S and of the pass-gate rows' 3 by 3, the leak of every transistor outside the solve at plus and minus 1 sigma of the mismatch law, the common nMOS and pMOS couplings at plus and minus 5 mV, and the H sensitivity of every transistor. From those it computes the random error of each estimate with the refined globals of the estimator, every local shift of the five loops summed through its leak and through the globals. The corner cube runs one Newton update at the eight corners of plus or minus 30 mV and at the four global corners of the worst of them, in 1/T, T and ln T, each transient 14 nominal periods long. A second simulation with every outside device at 1 sigma, signed along the largest leak, checks the leak table within 10%. The study is about 13,000 runs, so it is a run of its own and not part of CI.
+
+The precision study sweeps the `delvto` of PG1 (row na_pg) and PD (row na_pd) of the inv_1 loop over plus and minus 1 mV in 0.1 mV steps at four run settings. The period noise is the residual of a quadratic fit, and the rule holds when that noise in frequency times the 2-norm of the estimate rows of pinv([S | u]) stays under 0.1 mV. `alto-loop study --report L` runs it first and writes reports/precision_tt_025C_1v80.md, and the study takes the noisiest sweep at its own settings for the noise of its leak table.
+
+## 6 Commands
 
 The command `alto-loop` has one subcommand a step. Those of this release are listed below.
 
@@ -68,12 +74,14 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | `alto-loop loops [--loops ...]` | runs every row of the loops at the committed levels, checks each period against the row table within 0.01% and G against VP within 1 mV |
 | `alto-loop loops --calibrate` | calibrates the bias levels first and rewrites the row table |
 | `alto-loop loops --report L` | also measures the one-core times and both benchmarks and writes reports/loops_C.md |
+| `alto-loop study [--loops ...] [--report L]` | runs the precision and stage studies, prints each loop's figures and misses, and with `--report` writes both reports |
+| `alto-loop study --loops inv_1 --sample` | S and the condition numbers of a loop afresh, against the committed study within 1% and the bound of 20 |
 | `alto-loop characterize --corner C --cells ...` | writes build/lib/C/alto_loop.lib and its summary |
 | `alto-loop report --label L` | writes reports/library_C.md from the last characterisation and sign-off |
 | `alto-loop benchmark --label L` | characterises both cells in sessions and one process a run |
 
 Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
 
-## 6 Verification
+## 7 Verification
 
 The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The planted fault `delvto_mv` (shifts written in mV) must fail the read-back test in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
