@@ -574,18 +574,23 @@ def stage_study_report(data, precision, run_label, revision, listed):
         "",
         "## 6 Leak table against a second simulation",
         "",
-        "Each loop was simulated once more with every device outside the solve at 1 sigma, "
-        "each signed to add to the estimate with the largest leak sum. The estimate of that "
-        "simulation is compared with the signed sum of the leak table (bound 10%).",
+        "Each loop was simulated twice more with every device outside the solve at 1 sigma, "
+        "each signed to add to the estimate with the largest leak sum, and then with every "
+        "sign reversed. The estimate of the first state, and half the difference of the two "
+        "(which drops the even-order terms as the leak table's central differences do), are "
+        "compared with the signed sum of the leak table (bound 10% for each). A miss of the "
+        "first alone is the stage's own non-linearity at a state where every device stands "
+        "at 1 sigma at once.",
         "",
-        "| Loop | Estimate | Simulated (mV) | Summed leaks (mV) | Error |",
-        "|---|---|---:|---:|---:|",
+        "| Loop | Estimate | Summed leaks (mV) | First state (mV) | Error | Central (mV) | Error |",
+        "|---|---|---:|---:|---:|---:|---:|",
     ]
     for name, entry in entries.items():
         check = entry["leak_check"]
         index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(check["estimate"])
-        lines.append(f"| {name} | {ESTIMATES[index]} | {check['simulated_mv'][index]:.4f} | "
-                     f"{check['summed_mv'][index]:.4f} | {100 * check['error']:+.1f}% |")
+        lines.append(f"| {name} | {ESTIMATES[index]} | {check['summed_mv'][index]:.4f} | "
+                     f"{check['simulated_mv'][index]:.4f} | {100 * check['error']:+.1f}% | "
+                     f"{check['central_mv'][index]:.4f} | {100 * check['central_error']:+.1f}% |")
 
     lines += [
         "",

@@ -676,13 +676,16 @@ def misses(result, random, corners):
 LEAK_CHECK_TOLERANCE = 0.10   # simulated against summed leaks, relative
 
 
-def leak_check_state(result):
-    """Every device outside the solve at 1 sigma, signed to add to the largest leak sum."""
+def leak_check_state(result, sign=1):
+    """Every device outside the solve at 1 sigma, signed to add to the largest leak sum, or
+    its mirror image for a sign of -1."""
     sums = np.sqrt(sum(leak ** 2 for leak in result.leaks.values()))
     estimate = int(np.argmax(sums))
     shifts = {path: math.copysign(result.sigmas[path], leak[estimate]) if leak[estimate] else 0.0
               for path, leak in result.leaks.items()}
-    return State("leakcheck", shifted({}, shifts), SOLVE_ROWS), estimate, shifts
+    mirrored = {path: sign * volts for path, volts in shifts.items()}
+    tag = "leakcheck" if sign > 0 else "leakcheck_m"
+    return State(tag, shifted({}, mirrored), SOLVE_ROWS), estimate, shifts
 
 
 def leak_check(case, result):
@@ -692,6 +695,14 @@ def leak_check(case, result):
     summed = sum(result.leaks[path] * (1 if volts > 0 else -1)
                  for path, volts in shifts.items() if volts)
     return simulated, summed, estimate
+
+
+def leak_check_central(case, result):
+    """Half the difference of the leak-check state and its mirror image, which drops the
+    even-order terms as the leak table's own central differences do (V)."""
+    plus = observe(case.vector("leakcheck"), result.solve.domain)
+    minus = observe(case.vector("leakcheck_m"), result.solve.domain)
+    return result.solve.inverse @ ((plus - minus) / 2)
 
 
 def leak_check_error(loop, simulated, summed, estimate, tolerance=LEAK_CHECK_TOLERANCE):
@@ -716,6 +727,7 @@ class StudyResult:
     random: dict = field(default_factory=dict)       # loop -> RandomError
     corners: dict = field(default_factory=dict)      # (loop, domain) -> CornerResult
     leak_checks: dict = field(default_factory=dict)  # loop -> (simulated, summed, estimate, error)
+    central_checks: dict = field(default_factory=dict)  # loop -> (simulated, error)
     relative_noise: float = 0.0
     misses: list = field(default_factory=list)
 
@@ -740,12 +752,15 @@ def full_study(names, table, corner, settings, relative_noise, compare=None):
                settings, "stage study: S, couplings and leaks")
     result.small = {case.name: small_signal(case) for case in cases}
 
-    run_states(cases, {case.name: [leak_check_state(result.small[case.name])[0]] for case in cases},
+    run_states(cases, {case.name: [leak_check_state(result.small[case.name], sign)[0]
+                                   for sign in (1, -1)] for case in cases},
                corner, settings, "stage study: leak check")
     for case in cases:
         simulated, summed, estimate = leak_check(case, result.small[case.name])
         error = simulated[estimate] / summed[estimate] - 1
         result.leak_checks[case.name] = (simulated, summed, estimate, error)
+        central = leak_check_central(case, result.small[case.name])
+        result.central_checks[case.name] = (central, central[estimate] / summed[estimate] - 1)
 
     if len(cases) > 1:
         result.random = {found.loop: found for found in
@@ -759,11 +774,18 @@ def full_study(names, table, corner, settings, relative_noise, compare=None):
     for case in cases:
         result.misses += misses(result.small[case.name], result.random.get(case.name),
                                 result.corners[(case.name, "frequency")])
+        # The one-sided state keeps the even-order terms of the stage's response, so
+        # its miss is a measured non-linearity and may stand on the pending list. The
+        # central one checks the table itself and may not.
         simulated, summed, estimate, _ = result.leak_checks[case.name]
         try:
             leak_check_error(case.name, simulated, summed, estimate)
         except StudyError as error:
-            result.misses.append((f"study:leak_check:{case.name}", str(error)))
+            result.misses.append((f"plan:stage:leak_check:{case.name}", str(error)))
+        try:
+            leak_check_error(case.name, result.central_checks[case.name][0], summed, estimate)
+        except StudyError as error:
+            result.misses.append((f"study:leak_check:{case.name}", f"central: {error}"))
     return result
 
 
@@ -797,9 +819,12 @@ def summary(result):
                                  for path, leak in largest_leaks[:5]],
         }
         simulated, summed, estimate, error = result.leak_checks[case.name]
+        central, central_error = result.central_checks[case.name]
         entry["leak_check"] = {"estimate": MEASURED_PATHS[estimate],
                                "simulated_mv": millivolts(simulated),
-                               "summed_mv": millivolts(summed), "error": float(error)}
+                               "summed_mv": millivolts(summed), "error": float(error),
+                               "central_mv": millivolts(central),
+                               "central_error": float(central_error)}
         random = result.random.get(case.name)
         if random is not None:
             entry["random"] = {"leak_mv": millivolts(random.leak),

@@ -18,11 +18,11 @@ change". Findings R2-1 and R2-2 come from a second reading of the plan and
 its specification, which simulated nothing, and R3-1 onwards from the design
 review of the change that R2-1 made to the stage requirements
 (doc/stage.rst). R4-1 to R4-4 come from the design review of the stage
-study's sizing of D.passp (16/0.15 um in place of 4/0.5 um), by one reviewer
-who saw only the plan, doc/stage.rst and the stage netlist. The reviewer ran
-its own ngspice decks of the loops at tt, and approximated the ss and ff
-corners with the tt models at their supply and temperature and the
-``sw_vth0`` offsets of the corner files on every device.
+study's sizing of D.passp (16/0.15 um in place of 4/0.5 um), which saw only
+the plan, doc/stage.rst and the stage netlist. That review simulated the
+loops at tt in decks of its own, and approximated the ss and ff corners with
+the tt models at their supply and temperature and the ``sw_vth0`` offsets of
+the corner files on every device.
 
 .. list-table::
    :header-rows: 1

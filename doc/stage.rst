@@ -223,14 +223,14 @@ root sum of squares (the study subtracts the number of devices times the
 noise variance), so that the table can resolve 0.35 mV.
 
 The coupling of the global shifts is the estimate moved by the 1-sigma error
-of the global shifts that step 1 of the estimator finds from the homogeneous
-periods. The review simulation of finding R3-1 of the design review, five
-homogeneous loops at tt, 1.8 V with ``inv_1`` in place of the stage, gave a condition number of 8.9 for that solve and a
-global-shift error of 12 to 16 mV at 1 sigma from the local shifts alone, so
-step 1 must be conditioned better (for example with rows of another n-to-p
-weighting) before this term can be small. The leak and the coupling come from
-the same local shifts, so they are summed per device over the five loops
-before the root sum of squares.
+of the refined global shifts of the estimator. The nMOS global is the mean of
+the fifteen measured totals of a chip, and the pMOS global is solved from the
+five H periods with the nMOS global held. Both are therefore linear in the
+local shifts of every loop, through the first estimates and through each
+transistor's H sensitivity, which the study measures beside its leak. The
+coarse globals of the first step enter only through the first estimates. The
+leak and the coupling come from the same local shifts, so they are summed per
+device over the five loops before the root sum of squares.
 
 The period noise is the precision rule's 0.1 mV for each measured period of
 a deviation, taken twice.
@@ -239,15 +239,61 @@ The pilot chips place the shifts outside the solve along each transistor's
 direction of largest leak, scaled to four times the random error, and add
 global shifts at their plus or minus 10 mV corners.
 
-4 Measured at the starting schematic
-====================================
+4 Measured by the stage study
+=============================
 
-The figures below come from the loops report run named in
-reports/loops_tt_025C_1v80.md. The stage carries 73% to 87% of the period in
-the N rows of the five loops, against the bound of 20%. G lies within
-0.36 mV of VP at Z's trip crossing in every N row. In H, G is still charging
-through D.passp when Z trips, and lies 26.6 mV to 39.7 mV short of VP, so
-G's own rise enters the H period. That misses the 1 mV bound of the driver
-check, which stands on signoff/pending for each loop, and D.passp is sized by
-the stage study. No bound of section 2 other than the share has been
-measured yet.
+The figures below come from the stage study run named in
+reports/stage_study_tt_025C_1v80.md, on the schematic of section 1 with the
+row table of cells/rows/tt_025C_1v80.json. D.passp was sized there from its
+first 4/0.5 um, at which G was still 26.6 mV to 39.7 mV short of VP when Z
+tripped in H. At 16/0.15 um G lies within 0.62 mV of VP at Z's trip crossing
+in every row of the five loops. Z's rate in the N rows did not move, so the
+calibrated levels held to the last bisection step but one (nc_pg).
+
+The results against the bounds of section 2 are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Requirement
+     - Bound
+     - Measured in the five loops
+     - Met
+   * - condition number of P S
+     - 20
+     - 8.70 to 8.99 (3 by 3 of the pass-gate rows 414 to 1579)
+     - yes
+   * - random error at 1 sigma
+     - 0.35 mV
+     - 0.431 to 0.442 mV (pass-gates), 0.302 to 0.335 mV (PD)
+     - no
+   * - error after one update on the corner cube (1/T solve)
+     - 1.5 mV
+     - 0.036 to 0.140 mV
+     - yes
+   * - share of the N-row period
+     - 0.20
+     - 0.72 to 0.83
+     - yes
+
+The random error misses in every loop, and two devices make most of it. The
+nMOS gate switches XS1N and XS2N (1/0.15 um, 8.67 mV at 1 sigma) pass VB to
+the pass-gates' gates, and their on-resistance sets how far each gate droops
+while Z and X fall. Their leaks are 0.31 to 0.35 mV into the other
+pass-gate's estimate, 0.14 to 0.17 mV into their own and 0.18 to 0.20 mV into
+PD. Together they make 74% to 80% of the variance of each pass-gate
+estimate and 87% to 92% of PD's. The output
+buffer's pMOS XB1P comes next, at 0.12 to 0.14 mV into each pass-gate. The
+refined globals carry 1.23 mV (nMOS) and 2.97 mV (pMOS) of error at 1 sigma,
+which adds 0.12 to 0.14 mV to each pass-gate estimate through the common
+pMOS coupling.
+
+The next candidate widens and lengthens the gate switches to 4/0.5 um
+(XS1N, XS2N) and 8/0.5 um (XS1P, XS2P). A probe of it in the inv_1 loop
+calibrated that loop's levels and measured its leak table, S and couplings
+with ``loops.calibrate`` and the study's functions, on a copy of the netlist
+at revision f8597c2 (the probe's script is not committed). There the switches' leaks fell to 0.03 mV or less, the
+leak sum to 0.156 mV (pass-gates) and 0.060 mV (PD), and the condition number
+stayed at 8.78. The study has not been run on that candidate in the five
+loops, so the netlist keeps the studied sizes and the misses stand on
+signoff/pending.

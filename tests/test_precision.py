@@ -291,6 +291,24 @@ def test_worst_sweep_keeps_the_first_of_equals():
         worst_sweep([])
 
 
+def noisy_sweep(noise, accuracy=(400, 1e-5), row="na_pg"):
+    figures = SweepFigures(PERIOD, SLOPE, noise, SHIFT_STEP, 0.01, 0.001)
+    return Sweep(row, "xstage.xpg1", accuracy, grid(), quadratic(grid()), figures, 1e-6, 2.5,
+                 SWEEP_POINTS)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (1, 0, 2)])
+def test_own_noise_is_the_noisiest_sweep_at_the_study_settings(order):
+    # the 200-step sweep is noisier still, but is not the study's setting
+    sweeps = [noisy_sweep(10 * FS, row="na_pg"), noisy_sweep(14 * FS, row="na_pd"),
+              noisy_sweep(30 * FS, (200, 1e-5))]
+    relative, noise = precision.own_noise([sweeps[index] for index in order])
+    assert noise == near(14 * FS)
+    assert relative == near(14 * FS / PERIOD)
+    with pytest.raises(PrecisionError, match="no sweep"):
+        precision.own_noise(sweeps[2:])
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_one_miss_fails_its_run_settings(order):
     sweeps = [made_sweep(0.2 * MV, row="na_pg"), made_sweep(0.05 * MV, row="na_pd"),

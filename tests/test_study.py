@@ -661,6 +661,21 @@ def test_leak_check_matches_the_table_on_a_straight_model():
     assert abs(summed[estimate]) == near(sum(abs(leak[estimate]) for leak in result.leaks.values()))
 
 
+def test_central_leak_check_drops_the_bend_that_the_first_state_keeps():
+    model = curved(40.0)
+    case = synthetic_case(model, study.small_signal_states(DEVICES))
+    result = study.small_signal(case)
+    fill(case, [study.leak_check_state(result, sign)[0] for sign in (1, -1)], model)
+    assert {"leakcheck", "leakcheck_m"} <= set(case.periods)
+
+    simulated, summed, estimate = study.leak_check(case, result)
+    central = study.leak_check_central(case, result)
+    one_sided = abs(simulated[estimate] / summed[estimate] - 1)
+    mirrored = abs(central[estimate] / summed[estimate] - 1)
+    assert one_sided > 0.01
+    assert mirrored < 0.1 * one_sided
+
+
 @pytest.mark.parametrize("ratio, refused", [(1.0999, False), (0.9001, False), (1.1001, True),
                                             (0.8999, True), (-1.0, True)])
 def test_leak_check_error_bound(ratio, refused):
@@ -694,7 +709,9 @@ def test_full_study_and_summary_with_stand_in_runs(monkeypatch):
     assert set(result.corners) == {(name, domain) for name in models for domain in DOMAINS}
     for name in models:
         assert abs(result.leak_checks[name][3]) < 1e-3
-    assert not [key for key, _ in result.misses if key.startswith("study:leak_check")]
+    assert not [key for key, _ in result.misses if "leak_check" in key]
+    for name in models:
+        assert abs(result.central_checks[name][1]) < 1e-3
 
     found = json.loads(json.dumps(study.summary(result)))
     entry = found["loops"]["inv_1"]
