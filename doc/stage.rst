@@ -174,9 +174,10 @@ Each calibrated level is set so that Z falls through the trip point of B1 (its
 input tied to its output, 0.6832 V at tt) at the rate of the anchor row, over
 the trip point plus and minus 50 mV. The levels are calibrated for each loop
 kind at the nominal state by 12 bisection steps between 0.72 V and 0.92 V, and
-are then fixed. At tt, 1.8 V every loop kind gave the same levels, which are
-0.81729 V (nc_pg), 0.77520 V (na_pd and nb_pd) and 0.79732 V (nc_pd), with
-rates within 0.05% of the anchor's 0.3851 V/ns. The row table
+are then fixed. At tt, 1.8 V the levels are 0.77520 V (na_pd and nb_pd) and
+0.79732 V (nc_pd) in every loop kind, and 0.81729 V (nc_pg) in the inv_1 and
+nor2_2 loops against 0.81724 V in the other three, one bisection step apart.
+Every rate lies within 0.05% of the anchor's 0.3851 V/ns. The row table
 cells/rows/tt_025C_1v80.json holds the levels, the periods and each run's
 stop time and time step, and reports/loops_tt_025C_1v80.md lists them.
 
@@ -275,6 +276,20 @@ The results against the bounds of section 2 are below.
      - 0.20
      - 0.72 to 0.83
      - yes
+
+The same corners solved in T gave 1.40 mV to 1.46 mV after one update, and
+in ln T 0.22 mV to 0.34 mV, so the frequency solve stays. Its update takes
+the first estimate's error of 2.2 mV to 7.8 mV down to 0.14 mV or less. The
+period noise at the study's settings is 15.5 fs, which puts the precision
+rule's figure at 0.0054 mV to 0.0067 mV against its 0.1 mV
+(reports/precision_tt_025C_1v80.md).
+
+The leak table was checked against a second simulation, with every device
+outside the solve at 1 sigma and signed along the largest leak sum. The
+simulated estimate fell short of the summed table by 2.9% to 15.7% (central,
+with the mirrored state) and by 3.6% to 18.4% (the state alone), which misses
+the 10% bound of that check in four loops. Each miss stands on
+signoff/pending with its value.
 
 The random error misses in every loop, and two devices make most of it. The
 nMOS gate switches XS1N and XS2N (1/0.15 um, 8.67 mV at 1 sigma) pass VB to
