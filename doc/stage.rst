@@ -279,7 +279,7 @@ The results against the bounds of section 2 are below.
 
 The same corners solved in T gave 1.40 mV to 1.46 mV after one update, and
 in ln T 0.22 mV to 0.34 mV, so the frequency solve stays. Its update takes
-the first estimate's error of 2.2 mV to 7.8 mV down to 0.14 mV or less. The
+the first estimate's largest errors of 7.2 mV to 7.8 mV down to 0.14 mV or less. The
 period noise at the study's settings is 15.5 fs, which puts the precision
 rule's figure at 0.0054 mV to 0.0067 mV against its 0.1 mV
 (reports/precision_tt_025C_1v80.md).
