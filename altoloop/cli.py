@@ -235,22 +235,28 @@ def study_sample(args, corner, table, settings, keys):
         print(f"{case.name}: S (ps/mV; PG1, PG2, PD)")
         for row, values in zip(study.SOLVE_ROWS, period_solve.sensitivity * 1e9):
             print(f"  {row:<6} " + " ".join(f"{value:9.4f}" for value in values))
-        condition = solve.condition
-        print(f"  condition number of P S {condition:.3f}, of the pass-gate 3 by 3 {pass_gate:.2f}")
-        if case.name not in committed:
-            raise study.StudyError(f"{summary_path}: no committed figures of loop {case.name}")
-        before = committed[case.name]["condition"]
-        error = abs(condition - before) / before
-        if not error <= SAMPLE_CONDITION_RELATIVE:
-            misses.append((f"study:sample:{case.name}",
-                           f"loop {case.name}: condition number {condition:.3f} against "
-                           f"{before:.3f} committed ({100 * error:.2f}%, bound "
-                           f"{100 * SAMPLE_CONDITION_RELATIVE:g}%)"))
-        if not condition <= study.CONDITION_BOUND:
-            misses.append((f"plan:stage:condition:{case.name}",
-                           f"condition number of P S is {condition:.2f} in the {case.name} loop "
-                           f"(bound {study.CONDITION_BOUND:g})"))
+        print(f"  condition number of P S {solve.condition:.3f}, of the pass-gate 3 by 3 "
+              f"{pass_gate:.2f}")
+        misses += sample_misses(case.name, solve.condition, committed, summary_path)
     return report_misses(misses, keys)
+
+
+def sample_misses(loop, condition, committed, source="committed study"):
+    """A fresh condition number against the committed study and the bound, as (key, text)."""
+    before = committed.get(loop, {}).get("condition") if isinstance(committed, dict) else None
+    if isinstance(before, bool) or not isinstance(before, (int, float)) or not before > 0:
+        raise study.StudyError(f"{source}: no committed condition number of loop {loop}")
+    misses = []
+    error = abs(condition - before) / before
+    if not error <= SAMPLE_CONDITION_RELATIVE:
+        misses.append((f"study:sample:{loop}",
+                       f"loop {loop}: condition number {condition:.3f} against {before:.3f} "
+                       f"committed ({100 * error:.2f}%, bound {100 * SAMPLE_CONDITION_RELATIVE:g}%)"))
+    if not condition <= study.CONDITION_BOUND:
+        misses.append((f"plan:stage:condition:{loop}",
+                       f"condition number of P S is {condition:.2f} in the {loop} loop "
+                       f"(bound {study.CONDITION_BOUND:g})"))
+    return misses
 
 
 # ----------------------------------------------------------------------------
