@@ -60,7 +60,7 @@ Every run is keyed by the SHA-256 of its whole text (deck, alter lines, analysis
 
 ## 5 Stage study
 
-`alto-loop study` asks whether the six rows can tell the stage's three measured devices apart in every loop kind, and writes reports/stage_study_tt_025C_1v80.md with its figures in reports/stage_study_tt_025C_1v80.json. The solve is in frequency, with S a central difference of 2 mV and an offset column of -1/T^2 for a time common to every row. The study measures the condition number of P S and of the pass-gate rows' 3 by 3, the leak of every transistor outside the solve at plus and minus 1 sigma of the mismatch law, the common nMOS and pMOS couplings at plus and minus 5 mV, and the H sensitivity of every transistor. From those it computes the random error of each estimate with the refined globals of the estimator, every local shift of the five loops summed through its leak and through the globals. The corner cube runs one Newton update at the eight corners of plus or minus 30 mV and at the four global corners of the worst of them, in 1/T, T and ln T, each transient 14 nominal periods long. A second simulation with every outside device at 1 sigma, signed along the largest leak, checks the leak table within 10%. The study is about 13,000 runs, so it is a run of its own and not part of CI.
+`alto-loop study` asks whether the six rows can tell the stage's three measured devices apart in every loop kind, and writes reports/stage_study_tt_025C_1v80.md with its figures in reports/stage_study_tt_025C_1v80.json. The solve is in frequency, with S a central difference of 2 mV and an offset column of -1/T^2 for a time common to every row. The study measures the condition number of P S and of the pass-gate rows' 3 by 3, the leak of every transistor outside the solve at plus and minus 1 sigma of the mismatch law, the common nMOS and pMOS couplings at plus and minus 5 mV, and the H sensitivity of every transistor. From those it computes the random error of each estimate with the refined globals of the estimator, every local shift of the five loops summed through its leak and through the globals. The corner cube runs one Newton update at the eight corners of plus or minus 30 mV and at the four global corners of the worst of them, in 1/T, T and ln T, each transient 14 nominal periods long. Two more simulations, with every outside device at 1 sigma signed along the largest leak sum and with every sign reversed, check the leak table within 10%, the first state alone and half their difference. The study is about 14,000 runs, so it is a run of its own and not part of CI. Its misses of the stage's bounds and of the leak check stand on signoff/pending by loop with their values.
 
 The precision study sweeps the `delvto` of PG1 (row na_pg) and PD (row na_pd) of the inv_1 loop over plus and minus 1 mV in 0.1 mV steps at four run settings. The period noise is the residual of a quadratic fit, and the rule holds when that noise in frequency times the 2-norm of the estimate rows of pinv([S | u]) stays under 0.1 mV. `alto-loop study --report L` runs it first and writes reports/precision_tt_025C_1v80.md, and the study takes the noisiest sweep at its own settings for the noise of its leak table.
 
