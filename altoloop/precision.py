@@ -136,7 +136,7 @@ def rule_figure(noise, period, inverse):
         raise PrecisionError(f"period noise {noise!r} is not a non-negative number")
     if not (math.isfinite(period) and period > 0):
         raise PrecisionError(f"period {period!r} is not a positive number")
-    return noise / period ** 2 * float(np.linalg.norm(inverse, 2))
+    return study.noise_figure(noise / period ** 2, inverse)
 
 
 def passes(figure, limit=RULE_LIMIT):
@@ -211,17 +211,7 @@ def sweep_states(accuracy, row_name, path, points=SWEEP_POINTS, step=SHIFT_STEP)
 
 def sweep_runs(case, state, corner, steps):
     """The state's runs at steps a period, otherwise exactly as the study builds them."""
-    runs = []
-    for row_name in state.rows:
-        values = case.entry["rows"][row_name]
-        stop = values["stop"] * state.periods / loops.TRAN_PERIODS
-        max_step = values["max_step"] * loops.STEPS_A_PERIOD / steps
-        settings = loops.row_values(trinv.row(row_name), (values["vb"], values["vp"]), corner)
-        settings.update(loops.shift_values(case.devices, state.shift_map()))
-        runs.append(ngspice.Run(study.run_name(case.name, state.tag, row_name),
-                                ngspice.tran_line(max_step, stop, max_step), study.STUDY_VECTORS,
-                                settings, stop))
-    return runs
+    return study.state_runs(case.name, case.entry, state, case.devices, corner, steps)
 
 
 def accuracy_decks(case, corner, accuracies, paths=None, stage_path=None):

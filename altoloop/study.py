@@ -212,15 +212,19 @@ def run_name(loop_name, tag, row_name):
     return f"{loop_name}__{tag}__{row_name}"
 
 
-def state_runs(loop_name, entry, state, devices, corner):
+def state_runs(loop_name, entry, state, devices, corner, steps=None):
+    """The state's runs, at the row table's time step or at steps a period when given."""
     runs = []
     for row_name in state.rows:
         values = entry["rows"][row_name]
         stop = values["stop"] * state.periods / loops.TRAN_PERIODS
+        max_step = values["max_step"]
+        if steps is not None:
+            max_step = max_step * loops.STEPS_A_PERIOD / steps
         settings = loops.row_values(trinv.row(row_name), (values["vb"], values["vp"]), corner)
         settings.update(loops.shift_values(devices, state.shift_map()))
         runs.append(ngspice.Run(run_name(loop_name, state.tag, row_name),
-                                ngspice.tran_line(values["max_step"], stop, values["max_step"]),
+                                ngspice.tran_line(max_step, stop, max_step),
                                 STUDY_VECTORS, settings, stop))
     return runs
 
@@ -395,10 +399,15 @@ def resolution(result, relative_noise):
     return np.sqrt(np.sum((result.solve.inverse * noise) ** 2, axis=1))
 
 
+def noise_figure(frequency_noise, inverse):
+    """Frequency noise times the 2-norm of the estimate rows of pinv([S | u]) (V)."""
+    return float(frequency_noise * np.linalg.norm(inverse, 2))
+
+
 def rule_figure(result, relative_noise):
-    """Period noise carried into frequency times the 2-norm of pinv([S | u]) (V)."""
-    noise = relative_noise / result.solve.reference
-    return float(np.linalg.norm(result.solve.inverse, 2) * np.max(noise))
+    """The precision rule's figure of a loop, at its noisiest row."""
+    return noise_figure(float(np.max(relative_noise / result.solve.reference)),
+                        result.solve.inverse)
 
 
 # ----------------------------------------------------------------------------
