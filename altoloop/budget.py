@@ -189,7 +189,7 @@ def check_load(name, session):
 # One-core times
 # ----------------------------------------------------------------------------
 
-def one_core_times(table, corner, folder, workers=None, rows=trinv.ROW_NAMES):
+def one_core_times(table, corner, folder, workers=None, rows=trinv.ROW_NAMES, stage_path=None):
     """Model-load time and mean time a run of every loop in the row table.
 
     Returns {loop: LoopTime}. Both sessions of a loop run the same deck, and
@@ -205,7 +205,7 @@ def one_core_times(table, corner, folder, workers=None, rows=trinv.ROW_NAMES):
         absent = [row for row in rows if row not in entry["rows"]]
         if absent:
             raise BudgetError(f"loop {name} of the row table has no row {', '.join(absent)}")
-        deck, devices[name] = loops.loop_deck(loops.kind(name), corner)
+        deck, devices[name] = loops.loop_deck(loops.kind(name), corner, stage_path=stage_path)
         runs = [loops.standard_run(f"{name}_{row}", trinv.row(row), entry["rows"][row], corner)
                 for row in rows]
         jobs.append((deck, [], folder / f"{name}.load"))
@@ -230,7 +230,7 @@ def ratio(numerator, denominator, what):
     return positive(numerator, what) / positive(denominator, what)
 
 
-def session_benchmark(table, corner, loop_name, folder, workers=1):
+def session_benchmark(table, corner, loop_name, folder, workers=1, stage_path=None):
     """The rows of one loop in one session, then in one ngspice process a run."""
     entries = table_loops(table)
     if loop_name not in entries:
@@ -238,7 +238,7 @@ def session_benchmark(table, corner, loop_name, folder, workers=1):
                           f"{', '.join(entries)}")
     workers = ngspice.worker_count(workers)
     entry = entries[loop_name]
-    deck, _ = loops.loop_deck(loops.kind(loop_name), corner)
+    deck, _ = loops.loop_deck(loops.kind(loop_name), corner, stage_path=stage_path)
     runs = [loops.standard_run(f"{loop_name}_{row}", trinv.row(row), values, corner)
             for row, values in entry["rows"].items()]
 
@@ -267,7 +267,7 @@ def session_benchmark(table, corner, loop_name, folder, workers=1):
 # Run cache
 # ----------------------------------------------------------------------------
 
-def cache_benchmark(table, corner, folder, cache, workers=None):
+def cache_benchmark(table, corner, folder, cache, workers=None, stage_path=None):
     """Every row of every loop into an empty cache, then the same batch from it."""
     entries = table_loops(table)
     cache = Path(cache)
@@ -276,7 +276,7 @@ def cache_benchmark(table, corner, folder, cache, workers=None):
 
     batches = []
     for name, entry in entries.items():
-        deck, _ = loops.loop_deck(loops.kind(name), corner)
+        deck, _ = loops.loop_deck(loops.kind(name), corner, stage_path=stage_path)
         batches.append((deck, [loops.standard_run(f"{name}_{row}", trinv.row(row), values, corner)
                                for row, values in entry["rows"].items()]))
 

@@ -8,9 +8,10 @@ import resource
 import shutil
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from altoloop import budget, liberty, loops, ngspice, precision, report, study
+from altoloop import budget, liberty, loops, ngspice, precision, report, study, trinv
 from altoloop import characterize as chars
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
@@ -68,6 +69,7 @@ def run_all(args):
     args.out = None
     status = run_characterize(args)
     args.loops, args.calibrate, args.report = list(loops.KINDS), False, None
+    args.stage, args.rows = None, None
     return status or run_loops(args)
 
 
@@ -111,31 +113,70 @@ def loop_settings(args):
                           args.workers, args.runs_per_session)
 
 
+# ----------------------------------------------------------------------------
+# Stage netlist and row table
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Candidate:
+    """The stage netlist and row table of a run, and where its reports go."""
+    stage: Path
+    rows: Path
+    committed: bool
+
+    @property
+    def reports(self):
+        return Path("reports") if self.committed else Path("build") / "reports"
+
+    def options(self):
+        if self.committed:
+            return ""
+        return f" --stage {self.stage} --rows {self.rows}"
+
+
+def candidate(args):
+    """The committed stage and rows, or a probe's, which never touches the committed files."""
+    own_stage, own_rows = trinv.netlist_path(), loops.table_path(args.corner)
+    stage = trinv.checked_netlist(args.stage) if args.stage else own_stage
+    rows = Path(args.rows) if args.rows else own_rows
+    same_stage = trinv.netlist_digest(stage) == trinv.netlist_digest(own_stage)
+    same_rows = rows.resolve() == own_rows.resolve()
+    if not same_stage and same_rows:
+        raise loops.LoopError(f"--stage {stage} is not the committed stage netlist, so it needs "
+                              f"a row table of its own (--rows), not {own_rows}")
+    return Candidate(stage, rows, same_stage and same_rows)
+
+
 def run_loops(args):
     corner = chars.Corner.from_name(args.corner)
     settings = loop_settings(args)
-    path = loops.table_path(args.corner)
+    chosen_paths = candidate(args)
+    path = chosen_paths.rows
     if args.calibrate:
         revision = report.git_revision()
-        found = loops.calibrate(args.loops, corner, settings)
+        stage = loops.stage_entry(chosen_paths.stage)
+        found = loops.calibrate(args.loops, corner, settings, stage_path=chosen_paths.stage)
+        # loops calibrated for another netlist are dropped, not merged
         data = loops.read_table(path) if path.exists() else {}
-        merged = dict(data.get("loops", {}))
-        merged.update(found)
+        kept = data.get("loops", {}) if data.get("stage", {}).get("sha256") == stage["sha256"] \
+            else {}
+        merged = {**kept, **found}
         loops.write_table({
-            "generator": f"alto-loop loops --calibrate --corner {args.corner} --loops "
-                         + " ".join(args.loops),
+            "generator": f"alto-loop loops --calibrate --corner {args.corner}"
+                         f"{chosen_paths.options()} --loops " + " ".join(args.loops),
             "note": "Generated file: levels and nominal rows of the reconfigurable stage",
-            "corner": args.corner, "revision": revision,
+            "corner": args.corner, "revision": revision, "stage": stage,
+            "steps_a_period": loops.STEPS_A_PERIOD, "reltol": loops.RELTOL,
             "loops": {name: merged[name] for name in loops.KINDS if name in merged},
         }, path)
         print(f"{path}: {len(found)} loops calibrated")
 
-    table = loops.read_table(path)
+    table = loops.stage_table(path, chosen_paths.stage)
     chosen = {name: table["loops"][name] for name in args.loops if name in table["loops"]}
     absent = [name for name in args.loops if name not in chosen]
     if absent:
         raise loops.LoopError(f"{path}: no rows for loop {', '.join(absent)}")
-    measured = loops.run_rows(chosen, corner, settings)
+    measured = loops.run_rows(chosen, corner, settings, stage_path=chosen_paths.stage)
     print(loops.summary_lines(chosen, measured))
     misses = loops.check_rows(chosen, measured)
     listed = loops.listed_misses(misses, loops.pending_keys())
@@ -143,46 +184,60 @@ def run_loops(args):
         print(f"{'listed' if key in listed else 'miss'}: {text}",
               file=sys.stdout if key in listed else sys.stderr)
     if args.report:
-        write_loops_report(args, {**table, "loops": chosen}, corner, measured)
+        write_loops_report(args, {**table, "loops": chosen}, corner, measured, chosen_paths)
     return 1 if any(key not in listed for key, _ in misses) else 0
 
 
-def write_loops_report(args, table, corner, measured):
+def write_loops_report(args, table, corner, measured, chosen_paths):
     revision = report.git_revision()
+    stage = chosen_paths.stage
     bench = Path(args.runs) / "loops_bench" / args.corner
     if bench.exists():
         shutil.rmtree(bench)
-    times = budget.one_core_times(table, corner, bench / "times", args.workers)
-    session_bench = budget.session_benchmark(table, corner, "inv_1", bench / "sessions")
+    times = budget.one_core_times(table, corner, bench / "times", args.workers, stage_path=stage)
+    session_bench = budget.session_benchmark(table, corner, "inv_1", bench / "sessions",
+                                             stage_path=stage)
     cache_bench = budget.cache_benchmark(table, corner, bench / "runs", bench / "cache",
-                                         args.workers)
+                                         args.workers, stage_path=stage)
     text = report.loops_report(table, times, session_bench, cache_bench,
                                budget.proof_budget(times), args.report, revision, measured)
-    out = Path("reports") / f"loops_{args.corner}.md"
+    out = chosen_paths.reports / f"loops_{args.corner}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(out)
 
 
-def study_paths(corner):
-    return (Path("reports") / f"stage_study_{corner}.md",
-            Path("reports") / f"stage_study_{corner}.json")
+def study_paths(corner, folder=Path("reports")):
+    return (folder / f"stage_study_{corner}.md", folder / f"stage_study_{corner}.json")
 
 
 def run_study(args):
     corner = chars.Corner.from_name(args.corner)
     settings = loops.Settings(Path(args.runs) / "study" / args.corner, ngspice.cache_folder(),
                               args.workers, args.runs_per_session)
-    table = loops.read_table(loops.table_path(args.corner))
+    chosen_paths = candidate(args)
+    stage = chosen_paths.stage
+    table = loops.stage_table(chosen_paths.rows, stage)
     keys = loops.pending_keys()
     if args.sample:
-        return study_sample(args, corner, table, settings, keys)
+        return study_sample(args, corner, table, settings, keys, chosen_paths)
 
     revision = report.git_revision()
     precision_found = precision.precision_study(
-        study.loop_case("inv_1", table, corner), corner, settings)
+        study.loop_case("inv_1", table, corner, stage_path=stage), corner, settings,
+        stage_path=stage)
+    print(precision_lines(precision_found))
+    if args.precision:
+        if args.report:
+            precision_path = chosen_paths.reports / f"precision_{args.corner}.md"
+            precision_path.parent.mkdir(parents=True, exist_ok=True)
+            precision_path.write_text(precision.precision_report(precision_found, args.report,
+                                                                 revision))
+            print(precision_path)
+        return 0
     relative_noise, noise = precision.own_noise(precision_found.sweeps)
     result = study.full_study(args.loops, table, corner, settings, relative_noise,
-                              args.compare)
+                              args.compare, stage)
     data = study.summary(result)
     for name, entry in data["loops"].items():
         random = entry.get("random", {}).get("total_mv")
@@ -193,18 +248,38 @@ def run_study(args):
               f"{max(random) if random else float('nan'):.3f} mV, corner {corners}")
     status = report_misses(result.misses, keys)
     if args.report:
-        text, summary_path = study_paths(args.corner)
-        data["generator"] = f"alto-loop study --corner {args.corner} --report"
+        text, summary_path = study_paths(args.corner, chosen_paths.reports)
+        summary_path.parent.mkdir(parents=True, exist_ok=True)
+        data["generator"] = (f"alto-loop study --corner {args.corner}{chosen_paths.options()} "
+                             f"--report")
         data["note"] = "Generated file: figures of the stage study for its report"
         data["revision"] = revision
         summary_path.write_text(json.dumps(data, indent=1) + "\n")
         own = {"noise_fs": noise * 1e15, "source": f"reports/precision_{args.corner}.md"}
         text.write_text(report.stage_study_report(data, own, args.report, revision, keys))
-        precision_path = Path("reports") / f"precision_{args.corner}.md"
+        precision_path = chosen_paths.reports / f"precision_{args.corner}.md"
         precision_path.write_text(precision.precision_report(precision_found, args.report,
                                                              revision))
         print(text, summary_path, precision_path)
     return status
+
+
+def precision_lines(found):
+    lines = [f"{'steps':>5} {'reltol':>7} {'row':<6} {'noise (fs)':>10} {'rule (mV)':>9} "
+             f"{'share':>6} {'s a run':>7}"]
+    for sweep in found.sweeps:
+        seconds = "cached" if sweep.seconds is None else f"{sweep.seconds:.2f}"
+        lines.append(f"{sweep.accuracy[0]:>5} {precision.number_text(sweep.accuracy[1]):>7} "
+                     f"{sweep.row:<6} {sweep.figures.noise * 1e15:>10.3f} "
+                     f"{sweep.rule * 1e3:>9.5f} {sweep.rule / precision.RULE_LIMIT:>6.1%} "
+                     f"{seconds:>7}")
+    try:
+        choice, seconds = precision.cheapest(found.sweeps)
+        lines.append(f"cheapest within {precision.CHOICE_SHARE:.0%} of the limit: "
+                     f"{precision.pair_text(choice)}, {seconds:.2f} s a run")
+    except precision.PrecisionError as error:
+        lines.append(f"no setting chosen: {error}")
+    return "\n".join(lines)
 
 
 def report_misses(misses, keys):
@@ -221,14 +296,14 @@ def report_misses(misses, keys):
 SAMPLE_CONDITION_RELATIVE = 0.01   # fresh condition number against the committed study
 
 
-def study_sample(args, corner, table, settings, keys):
-    _, summary_path = study_paths(args.corner)
+def study_sample(args, corner, table, settings, keys, chosen_paths):
+    _, summary_path = study_paths(args.corner, chosen_paths.reports)
     try:
         committed = json.loads(summary_path.read_text())["loops"]
     except (OSError, ValueError, KeyError) as error:
         raise study.StudyError(f"{summary_path}: no committed stage study to compare ({error})") \
             from None
-    cases, found = study.sample(args.loops, table, corner, settings)
+    cases, found = study.sample(args.loops, table, corner, settings, chosen_paths.stage)
     misses = []
     for case in cases:
         solve, pass_gate, period_solve = found[case.name]
@@ -273,6 +348,13 @@ def count(text):
     return value
 
 
+def candidate_options(sub):
+    sub.add_argument("--stage", metavar="PATH", default=None,
+                     help="stage netlist of a probe (default: the committed one)")
+    sub.add_argument("--rows", metavar="PATH", default=None,
+                     help="row table of that netlist; a probe's reports go to build/reports")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="alto-loop")
     steps = top.add_subparsers(dest="step", required=True)
@@ -301,6 +383,7 @@ def parser():
                      help="calibrate the bias levels first and rewrite the row table")
     sub.add_argument("--report", metavar="LABEL", default=None,
                      help="also time the loops and write reports/loops_CORNER.md, naming the run")
+    candidate_options(sub)
     sub.set_defaults(func=run_loops)
 
     sub = steps.add_parser("study", help="the stage's identifiability and precision studies")
@@ -311,8 +394,11 @@ def parser():
                           "(default: every loop of --loops)")
     sub.add_argument("--sample", action="store_true",
                      help="S and the condition numbers only, against the committed study")
+    sub.add_argument("--precision", action="store_true",
+                     help="the precision study alone, and its report with --report")
     sub.add_argument("--report", metavar="LABEL", default=None,
                      help="write reports/stage_study_CORNER.md and the precision report")
+    candidate_options(sub)
     sub.set_defaults(func=run_study)
 
     sub = steps.add_parser("report", help="write the library report from the last runs")

@@ -62,7 +62,7 @@ SETTLE         = 3      # periods skipped after EN rises
 MEASURED       = 4      # periods averaged
 TRAN_PERIODS   = 11     # transient length in nominal periods of the row
 CAL_PERIODS    = 16     # transient of a calibration run, in anchor periods
-STEPS_A_PERIOD = 400    # maximum time step is the anchor period over this
+STEPS_A_PERIOD = 200    # maximum time step is the anchor period over this
 RELTOL         = 1e-5
 ENABLE_AT      = 50e-12
 ENABLE_RAMP    = 10e-12
@@ -216,7 +216,10 @@ class RowMeasure:
     rate: float
     stage_rise: float
     stage_fall: float
-    g_error: float
+    g_error: float          # largest |G - VP| at Z's trip crossings (V)
+    g_offset: float = 0.0   # G - VP, signed, at the crossing of g_error (V)
+    g_least: float = 0.0    # least G - VP while Z is within the trip level's span (V)
+    g_greatest: float = 0.0
 
     @property
     def share(self):
@@ -252,14 +255,16 @@ def measure_row(plot, vdd, trip, vp, label):
                              f"falls of v(xstage.z) through {trip:.4f} V", label)
     above = waveform.crossings(t, z, trip + RATE_SPAN, "fall")
     below = waveform.crossings(t, z, trip - RATE_SPAN, "fall")
-    rates = []
+    rates, spans = [], []
     for moment in falls:
         before, after = above[above <= moment], below[below >= moment]
         if before.size == 0 or after.size == 0:
             raise LoopError(f"{label}: v(xstage.z) does not fall through {trip:.4f} V "
                             f"plus and minus {RATE_SPAN:g} V at {moment:.6g} s")
         rates.append(2 * RATE_SPAN / (after[0] - before[-1]))
-    g_error = float(np.max(np.abs(np.interp(falls, t, g) - vp)))
+        spans.append(g_span(t, g - vp, before[-1], after[0]))
+    at_trip = np.interp(falls, t, g) - vp
+    worst = int(np.argmax(np.abs(at_trip)))
 
     delays = {}
     for in_edge, out_edge in (("rise", "fall"), ("fall", "rise")):
@@ -273,7 +278,17 @@ def measure_row(plot, vdd, trip, vp, label):
                 raise LoopError(f"{label}: v(b) never {out_edge}s after v(n6) at {moment:.6g} s")
             found.append(later[0] - moment)
         delays[out_edge] = float(np.mean(found))
-    return RowMeasure(period, float(np.mean(rates)), delays["rise"], delays["fall"], g_error)
+    return RowMeasure(period, float(np.mean(rates)), delays["rise"], delays["fall"],
+                      float(abs(at_trip[worst])), float(at_trip[worst]),
+                      min(low for low, _ in spans), max(high for _, high in spans))
+
+
+def g_span(times, offset, start, end):
+    """Least and greatest of a waveform from start to end, with both ends interpolated."""
+    inside = offset[(times > start) & (times < end)]
+    ends = np.interp([start, end], times, offset)
+    values = np.concatenate([ends, inside])
+    return float(np.min(values)), float(np.max(values))
 
 
 # ----------------------------------------------------------------------------
@@ -341,6 +356,38 @@ def check_table(data, source="row table"):
                 raise LoopError(f"{source}: loop {name} row {row_name}: stop, max_step and "
                                 f"period must be positive")
     return data
+
+
+def stage_table(path, stage_path=None):
+    """The row table at path, refused unless it was calibrated for this stage netlist."""
+    stage_path = trinv.checked_netlist(stage_path)
+    data = read_table(path)
+    stage = data.get("stage")
+    digest = stage.get("sha256") if isinstance(stage, dict) else None
+    if not isinstance(digest, str):
+        raise LoopError(f"{path}: the row table names no stage netlist digest; calibrate again")
+    own = trinv.netlist_digest(stage_path)
+    if digest != own:
+        raise LoopError(f"{path}: the row table was calibrated for the stage netlist "
+                        f"{stage.get('path', '(unnamed)')} of SHA-256 {digest[:12]}, not for "
+                        f"{stage_path} of SHA-256 {own[:12]}; calibrate that netlist with "
+                        f"--stage and --rows")
+    settings = (data.get("steps_a_period"), data.get("reltol"))
+    if settings != (STEPS_A_PERIOD, RELTOL):
+        raise LoopError(f"{path}: the row table was calibrated at {settings[0]} steps a period "
+                        f"and reltol {settings[1]}, where runs now take {STEPS_A_PERIOD} and "
+                        f"{RELTOL:g}; calibrate again")
+    return data
+
+
+def stage_entry(stage_path=None):
+    """The table's record of the stage netlist: its path as given and its digest."""
+    stage_path = trinv.checked_netlist(stage_path)
+    try:
+        shown = stage_path.resolve().relative_to(trinv.project_root().resolve())
+    except ValueError:
+        shown = stage_path
+    return {"path": str(shown), "sha256": trinv.netlist_digest(stage_path)}
 
 
 def write_table(data, path):
@@ -502,7 +549,9 @@ def calibrate(names, corner, settings, paths=None, stage_path=None):
 
 def measure_fields(result):
     return {"period": result.period, "rate": result.rate, "stage_rise": result.stage_rise,
-            "stage_fall": result.stage_fall, "g_error": result.g_error}
+            "stage_fall": result.stage_fall, "g_error": result.g_error,
+            "g_offset": result.g_offset, "g_least": result.g_least,
+            "g_greatest": result.g_greatest}
 
 
 # ----------------------------------------------------------------------------
@@ -576,13 +625,14 @@ def listed_misses(misses, keys):
 
 def summary_lines(loops_table, measured):
     lines = [f"{'loop':<9} {'row':<6} {'VB (V)':>8} {'VP (V)':>8} {'period (ps)':>12} "
-             f"{'rate (V/ns)':>11} {'share':>6} {'G (mV)':>7}"]
+             f"{'rate (V/ns)':>11} {'share':>6} {'G-VP (mV)':>9} {'least':>7} {'greatest':>8}"]
     for name, entry in loops_table.items():
         for row_name, values in entry["rows"].items():
             result = measured[name][row_name]
             lines.append(f"{name:<9} {row_name:<6} {values['vb']:>8.5f} {values['vp']:>8.5f} "
                          f"{result.period * 1e12:>12.3f} {result.rate * 1e-9:>11.4f} "
-                         f"{result.share:>6.3f} {result.g_error * 1e3:>7.3f}")
+                         f"{result.share:>6.3f} {result.g_offset * 1e3:>+9.3f} "
+                         f"{result.g_least * 1e3:>+7.3f} {result.g_greatest * 1e3:>+8.3f}")
     return "\n".join(lines)
 
 

@@ -32,13 +32,19 @@ SWEEPS = (
     ("na_pd", "xstage.xpd"),
 )
 
-# run settings as (steps a period, reltol); the first is the study's own
+# run settings as (steps a period, reltol), the rows' own among them
+OWN        = (loops.STEPS_A_PERIOD, loops.RELTOL)
 ACCURACIES = (
-    (loops.STEPS_A_PERIOD, loops.RELTOL),
-    (200,                  1e-5),
-    (800,                  1e-5),
-    (400,                  1e-4),
+    (800, 1e-5),
+    (400, 1e-5),
+    (200, 1e-5),
+    (100, 1e-5),
+    (400, 1e-4),
 )
+
+# The rows run at the cheapest setting whose rule figure stays within this
+# share of the limit in every sweep.
+CHOICE_SHARE = 0.25
 
 
 # ----------------------------------------------------------------------------
@@ -159,13 +165,36 @@ def accuracy_passes(sweeps, accuracy):
     return all(sweep.passed for sweep in chosen)
 
 
-def own_noise(sweeps, accuracy=ACCURACIES[0]):
+def own_noise(sweeps, accuracy=OWN):
     """The noisiest sweep at the study's own settings, as noise relative to its period."""
     chosen = [sweep for sweep in sweeps if sweep.accuracy == tuple(accuracy)]
     if not chosen:
         raise PrecisionError(f"no sweep at {accuracy_text(accuracy)}")
     noisiest = max(chosen, key=lambda sweep: sweep.figures.relative_noise)
     return noisiest.figures.relative_noise, noisiest.figures.noise
+
+
+def cheapest(sweeps, share=CHOICE_SHARE, limit=RULE_LIMIT):
+    """The setting of least one-core time a run whose every sweep stays within share of
+    the limit, with that time (s); the first of equals."""
+    sweeps = list(sweeps)
+    if not sweeps:
+        raise PrecisionError("no sweeps to choose a run setting from")
+    found = []
+    for accuracy in dict.fromkeys(sweep.accuracy for sweep in sweeps):
+        chosen = [sweep for sweep in sweeps if sweep.accuracy == accuracy]
+        if not all(sweep.rule <= share * limit for sweep in chosen):
+            continue
+        untimed = [sweep.row for sweep in chosen if sweep.seconds is None]
+        if untimed:
+            raise PrecisionError(f"the sweeps of row {', '.join(untimed)} at "
+                                 f"{accuracy_text(accuracy)} came from the run cache, so their "
+                                 f"one-core time is unknown")
+        found.append((accuracy, float(np.mean([sweep.seconds for sweep in chosen]))))
+    if not found:
+        raise PrecisionError(f"no run setting keeps every sweep within {share:.0%} of the "
+                             f"rule's limit")
+    return min(found, key=lambda item: item[1])
 
 
 # ----------------------------------------------------------------------------
@@ -240,7 +269,7 @@ def model_load(deck, folder):
 # Periods against the row table
 # ----------------------------------------------------------------------------
 
-def table_offsets(sweeps, table_periods, accuracy=ACCURACIES[0]):
+def table_offsets(sweeps, table_periods, accuracy=OWN):
     """Row -> (table period, zero-shift period, relative difference) at one run setting."""
     found = {}
     for sweep in sweeps:
@@ -396,7 +425,7 @@ def precision_report(results, label, revision):
     points, spacing = points.pop(), spacing.pop()
     low = min(float(sweep.shifts[0]) for sweep in results.sweeps)
     high = max(float(sweep.shifts[-1]) for sweep in results.sweeps)
-    own = (loops.STEPS_A_PERIOD, loops.RELTOL)
+    own = OWN
     placed = [f"{device_text(path)} in row {row_name}" for row_name, path in swept]
 
     lines = [
@@ -473,6 +502,16 @@ def precision_report(results, label, revision):
     verdict.append(f"The largest rule figure is {worst.rule * 1e3:.5f} mV "
                    f"({100 * worst.rule / RULE_LIMIT:.1f} % of the limit), in row {worst.row} at "
                    f"{pair_text(worst.accuracy)}.")
+    try:
+        choice, seconds = cheapest(results.sweeps)
+        verdict.append(
+            f"The cheapest setting whose rule figure stays within {CHOICE_SHARE:.0%} of the "
+            f"limit in every sweep is {pair_text(choice)}, at {seconds:.2f} s a run on one "
+            f"core. The rows run at {pair_text(own)}, "
+            + ("which is that setting." if choice == own
+               else "which is not that setting, for the reason that the loops report gives."))
+    except PrecisionError as error:
+        verdict.append(f"No run setting was chosen in this run: {error}.")
     lines += [
         "",
         "## 3 Run settings that meet the rule",

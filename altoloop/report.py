@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from altoloop import loops
+
 
 class ReportError(ValueError):
     pass
@@ -234,6 +236,12 @@ def benchmark_report(results, run_label, revision):
 # Loops report
 # ----------------------------------------------------------------------------
 
+# Why the rows run at 200 steps a period, from the precision probe of the
+# resized stage. The figures are that probe's, not this report's run.
+SETTING_REASON = (
+    "PLACEHOLDER")
+
+
 def loops_report(table, times, session_bench, cache_bench, budget, run_label, revision,
                  rows_measured):
     entries = table.get("loops") if isinstance(table, dict) else None
@@ -270,21 +278,28 @@ def loops_report(table, times, session_bench, cache_bench, budget, run_label, re
         f"{table['revision']}), timed each loop's model load and runs, ran both "
         "benchmarks and recounted the budget from those times.",
         "",
+        f"Every run takes a maximum time step of the anchor period over {loops.STEPS_A_PERIOD} "
+        f"and a reltol of {loops.RELTOL:g}. {SETTING_REASON}",
+        "",
         "## 1 Rows",
         "",
         "The rows below were measured in this run. Z's rate is its discharge rate through the "
-        "buffer trip point, and G is its largest distance from VP at Z's trip crossings.",
+        "buffer trip point. G - VP is signed and taken at Z's trip crossing where it lies "
+        "furthest from VP, which the row check holds to 1 mV. Its least and greatest are taken "
+        f"over every measured fall while Z lies within the trip level plus and minus "
+        f"{loops.RATE_SPAN * 1e3:g} mV.",
         "",
         "| Loop | Row | VB (V) | VP (V) | Period (ps) | Z rate (V/ns) | Stage share | "
-        "G from VP (mV) |",
-        "|---|---|---:|---:|---:|---:|---:|---:|",
+        "G - VP (mV) | Least (mV) | Greatest (mV) |",
+        "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for name, entry in entries.items():
         for row, values in entry["rows"].items():
             result = rows_measured[name][row]
             lines.append(f"| {name} | {row} | {values['vb']:.5f} | {values['vp']:.5f} | "
                          f"{result.period * 1e12:.3f} | {result.rate * 1e-9:.4f} | "
-                         f"{result.share:.3f} | {result.g_error * 1e3:.3f} |")
+                         f"{result.share:.3f} | {result.g_offset * 1e3:+.3f} | "
+                         f"{result.g_least * 1e3:+.3f} | {result.g_greatest * 1e3:+.3f} |")
     lines += [
         "",
         "## 2 One-core time",
@@ -477,6 +492,13 @@ def stage_study_report(data, precision, run_label, revision, listed):
         "ln T solves use the same corners with an offset column of 1 and 1/T, and are shown "
         "for comparison only.",
     ]
+    compared = [name for name, entry in entries.items()
+                if {"period", "log"} <= set(entry["corners"])]
+    skipped = [name for name in entries if name not in compared]
+    if skipped:
+        lines[-1] += (f" In this run they ran in the {', '.join(compared) or 'none of the'} "
+                      f"loop{'s' if len(compared) != 1 else ''} alone, and not in "
+                      f"{', '.join(skipped)}.")
     if misses:
         lines += ["", "Missed in this run:", ""]
         for key, text in misses:
@@ -591,6 +613,32 @@ def stage_study_report(data, precision, run_label, revision, listed):
         lines.append(f"| {name} | {ESTIMATES[index]} | {check['summed_mv'][index]:.4f} | "
                      f"{check['simulated_mv'][index]:.4f} | {100 * check['error']:+.1f}% | "
                      f"{check['central_mv'][index]:.4f} | {100 * check['central_error']:+.1f}% |")
+
+    paired = {name: entry for name, entry in entries.items() if entry.get("leak_pairs")}
+    if paired:
+        lines += [
+            "",
+            "Where either check missed, the five devices of largest leak into that estimate "
+            "were shifted two at a time, each at 1 sigma with its sign of the check (plus) and "
+            "then both reversed (minus). The pair's move of the estimate is set against the sum "
+            "of its two leaks in the table. The interaction is the plus move less that sum, and "
+            "its share is taken of the check's own gap (the first state less the summed "
+            "leaks).",
+            "",
+            "| Loop | Pair | Summed (mV) | Plus (mV) | Minus (mV) | Central (mV) | "
+            "Interaction (mV) | Share of the gap |",
+            "|---|---|---:|---:|---:|---:|---:|---:|",
+        ]
+        for name, entry in paired.items():
+            check = entry["leak_check"]
+            index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(check["estimate"])
+            gap = check["simulated_mv"][index] - check["summed_mv"][index]
+            for pair in entry["leak_pairs"]:
+                summed, plus = pair["summed_mv"][index], pair["plus_mv"][index]
+                minus = pair["minus_mv"][index]
+                lines.append(f"| {name} | {' and '.join(pair['devices'])} | {summed:+.4f} | "
+                             f"{plus:+.4f} | {minus:+.4f} | {(plus - minus) / 2:+.4f} | "
+                             f"{plus - summed:+.4f} | {(plus - summed) / gap:+.0%} |")
 
     lines += [
         "",

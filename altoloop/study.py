@@ -725,6 +725,80 @@ def leak_check_error(loop, simulated, summed, estimate, tolerance=LEAK_CHECK_TOL
 
 
 # ----------------------------------------------------------------------------
+# Leak pairs
+# ----------------------------------------------------------------------------
+
+PAIR_DEVICES = 5   # largest leakers shifted two at a time where the leak check misses
+
+
+@dataclass(frozen=True)
+class PairCheck:
+    """Two devices at 1 sigma along the leak check's signs, and the estimates they moved (V)."""
+    first: str
+    second: str
+    plus: np.ndarray        # both at their leak-check signs
+    minus: np.ndarray       # both reversed
+    summed: np.ndarray      # the two leaks of the table, signed
+
+    @property
+    def central(self):
+        return (self.plus - self.minus) / 2
+
+    @property
+    def interaction(self):
+        return self.plus - self.summed
+
+
+def pair_devices(result, count=PAIR_DEVICES):
+    """The devices of largest leak into the leak check's estimate, largest first, with that
+    estimate's index and the leak check's signed shifts."""
+    _, estimate, shifts = leak_check_state(result)
+    ranked = sorted(result.leaks, key=lambda path: (-abs(float(result.leaks[path][estimate])),
+                                                    path))
+    chosen = [path for path in ranked if shifts[path]][:count]
+    if len(chosen) < 2:
+        raise StudyError(f"loop {result.loop}: fewer than two devices leak into "
+                         f"{MEASURED_PATHS[estimate]}, so no pair can be shifted")
+    return chosen, estimate, shifts
+
+
+def pair_tag(first_index, second_index, sign):
+    return f"pair{first_index}{second_index}_{'p' if sign > 0 else 'm'}"
+
+
+def pair_states(result, count=PAIR_DEVICES):
+    paths, _, shifts = pair_devices(result, count)
+    states = []
+    for (i, first), (j, second) in itertools.combinations(enumerate(paths), 2):
+        for sign in (1, -1):
+            states.append(State(pair_tag(i, j, sign),
+                                shifted({}, {first: sign * shifts[first],
+                                             second: sign * shifts[second]}), SOLVE_ROWS))
+    return states
+
+
+def pair_checks(case, result, count=PAIR_DEVICES):
+    """Every pair of the largest leakers, simulated both ways and summed from the table."""
+    paths, _, shifts = pair_devices(result, count)
+    solve = result.solve
+    found = []
+    for (i, first), (j, second) in itertools.combinations(enumerate(paths), 2):
+        moved = [solve.inverse @ solve.deviation(case.vector(pair_tag(i, j, sign)))
+                 for sign in (1, -1)]
+        summed = sum(result.leaks[path] * math.copysign(1.0, shifts[path])
+                     for path in (first, second))
+        found.append(PairCheck(first, second, moved[0], moved[1], summed))
+    return found
+
+
+def largest_interaction(pairs, estimate):
+    """The pair whose one-sided move differs most from its summed leaks; the first of equals."""
+    if not pairs:
+        raise StudyError("no pair checks to choose from")
+    return max(pairs, key=lambda pair: abs(float(pair.interaction[estimate])))
+
+
+# ----------------------------------------------------------------------------
 # Whole study
 # ----------------------------------------------------------------------------
 
@@ -737,13 +811,14 @@ class StudyResult:
     corners: dict = field(default_factory=dict)      # (loop, domain) -> CornerResult
     leak_checks: dict = field(default_factory=dict)  # loop -> (simulated, summed, estimate, error)
     central_checks: dict = field(default_factory=dict)  # loop -> (simulated, error)
+    pairs: dict = field(default_factory=dict)        # loop -> [PairCheck], where a check missed
     relative_noise: float = 0.0
     misses: list = field(default_factory=list)
 
 
-def sample(names, table, corner, settings):
+def sample(names, table, corner, settings, stage_path=None):
     """S and the condition numbers of each named loop, from its nominal and S states."""
-    cases = [loop_case(name, table, corner) for name in names]
+    cases = [loop_case(name, table, corner, stage_path=stage_path) for name in names]
     run_states(cases, {case.name: sensitivity_states("nom", {}, SOLVE_ROWS) for case in cases},
                corner, settings, "stage sample: S")
     found = {}
@@ -753,9 +828,9 @@ def sample(names, table, corner, settings):
     return cases, found
 
 
-def full_study(names, table, corner, settings, relative_noise, compare=None):
+def full_study(names, table, corner, settings, relative_noise, compare=None, stage_path=None):
     """Every figure of the study for the named loops."""
-    cases = [loop_case(name, table, corner) for name in names]
+    cases = [loop_case(name, table, corner, stage_path=stage_path) for name in names]
     result = StudyResult(corner.name, cases, relative_noise=relative_noise)
     run_states(cases, {case.name: small_signal_states(case.devices) for case in cases}, corner,
                settings, "stage study: S, couplings and leaks")
@@ -771,15 +846,18 @@ def full_study(names, table, corner, settings, relative_noise, compare=None):
         central = leak_check_central(case, result.small[case.name])
         result.central_checks[case.name] = (central, central[estimate] / summed[estimate] - 1)
 
+    # the largest leakers two at a time, where either check misses
+    missed = [case for case in cases
+              if not (abs(result.leak_checks[case.name][3]) <= LEAK_CHECK_TOLERANCE
+                      and abs(result.central_checks[case.name][1]) <= LEAK_CHECK_TOLERANCE)]
+    run_states(missed, {case.name: pair_states(result.small[case.name]) for case in missed},
+               corner, settings, "stage study: leak pairs")
+    result.pairs = {case.name: pair_checks(case, result.small[case.name]) for case in missed}
+
     if len(cases) > 1:
         result.random = {found.loop: found for found in
                          random_errors([result.small[case.name] for case in cases], relative_noise)}
     result.corners = corner_study(cases, corner, settings, compare)
-    skipped = [case.name for case in cases if compare is not None and case.name not in compare]
-    if skipped:
-        result.misses.append(("plan:stage:solve_comparison",
-                              f"the corner cubes of the T and ln T solves were not run in the "
-                              f"{', '.join(skipped)} loops"))
     for case in cases:
         result.misses += misses(result.small[case.name], result.random.get(case.name),
                                 result.corners[(case.name, "frequency")])
@@ -834,6 +912,11 @@ def summary(result):
                                "summed_mv": millivolts(summed), "error": float(error),
                                "central_mv": millivolts(central),
                                "central_error": float(central_error)}
+        if case.name in result.pairs:
+            entry["leak_pairs"] = [
+                {"devices": [pair.first, pair.second], "plus_mv": millivolts(pair.plus),
+                 "minus_mv": millivolts(pair.minus), "summed_mv": millivolts(pair.summed)}
+                for pair in result.pairs[case.name]]
         random = result.random.get(case.name)
         if random is not None:
             entry["random"] = {"leak_mv": millivolts(random.leak),

@@ -2,6 +2,7 @@
 # trinv.py: the reconfigurable stage, its devices and rows
 # ----------------------------------------------------------------------------
 
+import hashlib
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,6 +45,19 @@ def project_root():
 
 def netlist_path():
     return project_root() / NETLIST
+
+
+def checked_netlist(path=None):
+    """The stage netlist named, refused by name when it is not a file."""
+    path = Path(path) if path else netlist_path()
+    if not path.is_file():
+        raise StageError(f"stage netlist {path} does not exist")
+    return path
+
+
+def netlist_digest(path=None):
+    """SHA-256 of the stage netlist's text, which a row table is calibrated for."""
+    return hashlib.sha256(checked_netlist(path).read_bytes()).hexdigest()
 
 
 # ----------------------------------------------------------------------------

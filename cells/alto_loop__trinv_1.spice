@@ -3,13 +3,14 @@
 * ----------------------------------------------------------------------------
 * Sizes are in um, as the kit's netlists give them under the models' scale of
 * 1u. Every size is a parameter whose default is the schematic of the stage
-* study (D.passp sized there; the rest as the starting schematic).
+* study (D.passp and the gate switches sized there; the rest as the starting
+* schematic).
 
 .subckt alto_loop__trinv_1 A C1 C2 VB VP VGND VNB VPB VPWR Y
 + wen=1 len=0.3 wep=2 lep=0.3
 + wdn=2 ldn=0.5 wdpass=4 ldpass=0.5 wdpassp=16 ldpassp=0.15
 + wcn=0.65 lcn=0.15 wcp=1 lcp=0.15
-+ wsn=1 lsn=0.15 wsp=2 lsp=0.15 wsoff=1 lsoff=0.15
++ wsn=4 lsn=0.5 wsp=8 lsp=0.5 wsoff=1 lsoff=0.15
 + wpu=4 lpu=0.15 wpg=1 lpg=1 wpd=2 lpd=0.5
 + wbn=2 lbn=0.5 wbp=4 lbp=0.5
 

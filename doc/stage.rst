@@ -16,9 +16,9 @@ topologies N-a, N-b and N-c are those of Fig. 4 of "In-Situ Variability
 Characterization of Individual Transistors Using Topology-Reconfigurable Ring
 Oscillators" (Islam and Onodera). The netlist cells/alto_loop__trinv_1.spice
 holds the schematic of the identifiability study, with every size a
-parameter. It is the starting schematic of the plan with D.passp sized by the
-study (section 4), and the study must show every bound of section 2 at tt,
-1.8 V in all five loop kinds.
+parameter. It is the starting schematic of the plan with D.passp and the gate
+switches sized by the study (section 4), and the study must show every bound
+of section 2 at tt, 1.8 V in all five loop kinds.
 
 An inverter E makes H, the complement of A. The pull-down's gate G is pulled
 to ground by D.n while A is high, and is connected to VP by a transmission
@@ -91,7 +91,7 @@ measured devices are PG1, PG2 and PD.
      - complements of C1 and C2
    * - XS1N, XS1P, XS2N, XS2P
      - nfet_01v8, pfet_01v8_hvt
-     - 1/0.15, 2/0.15
+     - 4/0.5, 8/0.5
      - connect a pass-gate's gate to VB
    * - XS1OFF, XS2OFF
      - nfet_01v8
@@ -193,7 +193,9 @@ random terms are taken at 1 sigma.
 
    * - Requirement
      - Bound
-   * - 2-norm condition number of S
+   * - 2-norm condition number of P S, where S is the sensitivity of the six
+       solve rows in frequency and P = I - u u^T / (u^T u) removes the
+       offset column u of entries -1/T^2
      - 20 or less
    * - error after one update, at every corner of the plus or minus 30 mV
        cube of the three shifts, with the global shifts at their plus or

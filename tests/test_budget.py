@@ -271,8 +271,10 @@ def test_empty_session_loads_and_quits():
 def measured_rows(table):
     rows = {}
     for index, (row, values) in enumerate(table["loops"]["inv_1"]["rows"].items()):
+        offset = -1e-5 * (index + 1)
         rows[row] = loops.RowMeasure(values["period"], values["rate"], values["stage_rise"],
-                                     values["stage_fall"], 1e-5 * (index + 1))
+                                     values["stage_fall"], abs(offset), offset, 2 * offset,
+                                     -0.5 * offset)
     return {"inv_1": rows}
 
 
@@ -300,7 +302,7 @@ def test_loops_report():
                     "## 4 Sessions against one process a run", "## 5 Run cache"):
         assert heading in lines
     for header in ("| Loop | Row | VB (V) | VP (V) | Period (ps) | Z rate (V/ns) | Stage share | "
-                   "G from VP (mV) |",
+                   "G - VP (mV) | Least (mV) | Greatest (mV) |",
                    "| Loop | Devices | Model load (s) | Time a run (s) | Runs timed |",
                    "| Part | Chips | S at the coarse globals | Runs | Sessions | Core hours |",
                    "| Mode | Runs | ngspice processes | Wall (s) | CPU (s) |",
@@ -309,7 +311,8 @@ def test_loops_report():
         assert lines[index - 1] == "" and lines[index - 2].endswith(".")
 
     # rates and delays of the committed na_pg row: 0.3895 V/ns, (3352.7 + 208.6) / 4096.2 ps
-    assert "| inv_1 | na_pg | 0.90000 | 0.90000 | 4096.239 | 0.3895 | 0.869 | 0.010 |" in lines
+    assert ("| inv_1 | na_pg | 0.90000 | 0.90000 | 4096.239 | 0.3895 | 0.869 | -0.010 | -0.020 | "
+            "+0.005 |") in lines
     assert "| inv_1 | h | 1.80000 | 1.80000 |" in text
     assert "| inv_1 | 35 | 10.24 | 1.234 | 7 |" in lines
     assert "| proof | 50 | interpolated | 13,750 | 220 | 4.43 |" in lines

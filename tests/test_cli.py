@@ -2,9 +2,11 @@
 # test_cli.py: command-line refusals
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
-from altoloop import cli, study
+from altoloop import cli, loops, study, trinv
 
 
 @pytest.mark.parametrize("value", ["0", "-1", "1.5", "two", ""])
@@ -67,3 +69,85 @@ def test_only_listed_stage_rows_stand(capsys):
     assert cli.report_misses([("study:sample:inv_1", "drift")], {"study:sample:inv_1"}) == 1
     printed = capsys.readouterr()
     assert "listed: listed row" in printed.out and "miss: drift" in printed.err
+
+
+# ----------------------------------------------------------------------------
+# Probe stage and row table
+# ----------------------------------------------------------------------------
+
+def options(stage=None, rows=None):
+    return cli.parser().parse_args(["study", "--sample"]
+                                   + (["--stage", str(stage)] if stage else [])
+                                   + (["--rows", str(rows)] if rows else []))
+
+
+def probe_netlist(tmp_path):
+    path = tmp_path / "probe_stage.spice"
+    path.write_text(trinv.netlist_path().read_text().replace("wsn=4", "wsn=3"))
+    return path
+
+
+def test_committed_stage_and_rows_write_to_reports():
+    chosen = cli.candidate(options())
+    assert chosen.committed and chosen.reports == Path("reports") and chosen.options() == ""
+    assert chosen.stage == trinv.netlist_path()
+
+
+def test_probe_writes_to_build(tmp_path):
+    stage, rows = probe_netlist(tmp_path), tmp_path / "rows.json"
+    chosen = cli.candidate(options(stage, rows))
+    assert not chosen.committed and chosen.reports == Path("build") / "reports"
+    assert chosen.options() == f" --stage {stage} --rows {rows}"
+
+
+def test_missing_stage_is_refused_by_name(tmp_path, capsys):
+    absent = tmp_path / "nokit_stage.spice"
+    with pytest.raises(trinv.StageError, match=f"stage netlist {absent} does not exist"):
+        cli.candidate(options(absent, tmp_path / "rows.json"))
+    assert cli.main(["study", "--sample", "--stage", str(absent)]) == 1
+    assert f"stage netlist {absent} does not exist" in capsys.readouterr().err
+
+
+def test_probe_stage_needs_its_own_rows(tmp_path):
+    with pytest.raises(loops.LoopError, match="needs a row table of its own"):
+        cli.candidate(options(probe_netlist(tmp_path)))
+
+
+def table_for(stage):
+    return {"corner": "tt_025C_1v80", "stage": loops.stage_entry(stage),
+            "steps_a_period": loops.STEPS_A_PERIOD, "reltol": loops.RELTOL,
+            "loops": loops.read_table(loops.table_path("tt_025C_1v80"))["loops"]}
+
+
+def test_row_table_of_another_netlist_is_refused_by_name(tmp_path):
+    stage, rows = probe_netlist(tmp_path), tmp_path / "rows.json"
+    loops.write_table(table_for(stage), rows)
+    assert loops.stage_table(rows, stage)["stage"]["sha256"] == trinv.netlist_digest(stage)
+    with pytest.raises(loops.LoopError, match=f"{rows}: the row table was calibrated for the "
+                                              f"stage netlist {stage}"):
+        loops.stage_table(rows, trinv.netlist_path())
+    with pytest.raises(loops.LoopError, match="calibrated for the stage netlist "
+                                              "cells/alto_loop__trinv_1.spice"):
+        loops.stage_table(loops.table_path("tt_025C_1v80"), stage)
+
+
+def test_row_table_without_a_digest_is_refused(tmp_path):
+    rows = tmp_path / "rows.json"
+    data = table_for(trinv.netlist_path())
+    del data["stage"]
+    loops.write_table(data, rows)
+    with pytest.raises(loops.LoopError, match="names no stage netlist digest"):
+        loops.stage_table(rows)
+
+
+@pytest.mark.parametrize("key, value", [("steps_a_period", 2 * loops.STEPS_A_PERIOD),
+                                        ("reltol", 10 * loops.RELTOL), ("reltol", None)])
+def test_row_table_of_other_run_settings_is_refused(tmp_path, key, value):
+    rows = tmp_path / "rows.json"
+    data = {**table_for(trinv.netlist_path()), "steps_a_period": loops.STEPS_A_PERIOD,
+            "reltol": loops.RELTOL}
+    loops.write_table(data, rows)
+    assert loops.stage_table(rows)["reltol"] == loops.RELTOL
+    loops.write_table({**data, key: value}, rows)
+    with pytest.raises(loops.LoopError, match="calibrate again"):
+        loops.stage_table(rows)

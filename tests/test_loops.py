@@ -145,6 +145,20 @@ def test_measure_row_hand_values():
     assert found.g_error == near(0.6 * MV, rel=1e-6)
     assert found.share == near((STAGE_RISE + STAGE_FALL) / PERIOD)
 
+    # G is flat in each period here, so its span over the trip level is the
+    # offset of that period: least -0.6 mV, greatest +0.5 mV
+    assert found.g_offset == near(-0.6 * MV, rel=1e-6)
+    assert found.g_least == near(-0.6 * MV, rel=1e-6)
+    assert found.g_greatest == near(0.5 * MV, rel=1e-6)
+
+
+def test_g_span_interpolates_both_ends():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    offsets = np.array([0.0, 1.0, -2.0, 3.0])
+    assert loops.g_span(times, offsets, 0.5, 2.5) == (-2.0, 1.0)
+    assert loops.g_span(times, offsets, 0.25, 0.75) == (0.25, 0.75)
+    assert loops.g_span(times, -offsets, 0.5, 2.5) == (-1.0, 2.0)
+
 
 @pytest.mark.parametrize("rise, fall", [(0.6 * NS, 1.3 * NS), (1.3 * NS, 0.6 * NS)],
                          ids=["rise_shorter", "fall_shorter"])
@@ -194,6 +208,10 @@ def test_measure_row_z_short_of_the_span_fails():
 def test_measure_row_g_worst_against_tolerance(window, worst):
     found = measure(ring_plot(g_offsets=G_OFFSETS[:3] + window + G_OFFSETS[7:]))
     assert found.g_error == near(worst * MV, rel=1e-6)
+    signed = max(window, key=abs)
+    assert found.g_offset == near(signed * MV, rel=1e-6)
+    assert (found.g_least, found.g_greatest) == (near(min(window) * MV, rel=1e-6),
+                                                 near(max(window) * MV, rel=1e-6))
     table = {"inv_1": {"rows": {"na_pg": {"period": found.period}}}}
     keys = [key for key, _ in loops.check_rows(table, {"inv_1": {"na_pg": found}})]
     assert keys == ([] if worst < G_TOLERANCE / MV else ["plan:stage:g_level:inv_1:na_pg"])

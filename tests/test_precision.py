@@ -291,6 +291,44 @@ def test_worst_sweep_keeps_the_first_of_equals():
         worst_sweep([])
 
 
+def timed_sweep(rule, seconds, accuracy, row="na_pg"):
+    sweep = made_sweep(rule, accuracy, row)
+    sweep.seconds = seconds
+    return sweep
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (2, 3, 0, 1)])
+def test_cheapest_takes_the_least_time_within_the_share(order):
+    sweeps = [timed_sweep(0.02 * RULE_LIMIT, 2.0, (400, 1e-5)),
+              timed_sweep(0.03 * RULE_LIMIT, 2.2, (400, 1e-5), "na_pd"),
+              timed_sweep(0.10 * RULE_LIMIT, 1.1, (200, 1e-5)),
+              timed_sweep(0.25 * RULE_LIMIT, 1.3, (200, 1e-5), "na_pd")]
+    choice, seconds = precision.cheapest([sweeps[index] for index in order])
+    assert choice == (200, 1e-5)
+    assert seconds == near(1.2)
+
+
+def test_cheapest_refuses_a_setting_just_past_the_share_in_one_sweep():
+    sweeps = [timed_sweep(0.02 * RULE_LIMIT, 2.0, (400, 1e-5)),
+              timed_sweep(0.10 * RULE_LIMIT, 1.1, (200, 1e-5)),
+              timed_sweep(0.25001 * RULE_LIMIT, 1.3, (200, 1e-5), "na_pd")]
+    assert precision.cheapest(sweeps) == ((400, 1e-5), 2.0)
+
+
+def test_cheapest_needs_timed_sweeps_and_one_setting_within_the_share():
+    with pytest.raises(PrecisionError, match="came from the run cache"):
+        precision.cheapest([timed_sweep(0.02 * RULE_LIMIT, None, (400, 1e-5))])
+    with pytest.raises(PrecisionError, match="no run setting keeps every sweep within 25%"):
+        precision.cheapest([timed_sweep(0.3 * RULE_LIMIT, 1.0, (400, 1e-5))])
+    with pytest.raises(PrecisionError, match="no sweeps"):
+        precision.cheapest([])
+
+
+def test_report_names_the_cheapest_setting(found):
+    text = precision.precision_report(found, "stand-in run", "abc1234")
+    assert "The cheapest setting whose rule figure stays within 25% of the limit" in text
+
+
 def noisy_sweep(noise, accuracy=(400, 1e-5), row="na_pg"):
     figures = SweepFigures(PERIOD, SLOPE, noise, SHIFT_STEP, 0.01, 0.001)
     return Sweep(row, "xstage.xpg1", accuracy, grid(), quadratic(grid()), figures, 1e-6, 2.5,
@@ -299,9 +337,10 @@ def noisy_sweep(noise, accuracy=(400, 1e-5), row="na_pg"):
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (1, 0, 2)])
 def test_own_noise_is_the_noisiest_sweep_at_the_study_settings(order):
-    # the 200-step sweep is noisier still, but is not the study's setting
-    sweeps = [noisy_sweep(10 * FS, row="na_pg"), noisy_sweep(14 * FS, row="na_pd"),
-              noisy_sweep(30 * FS, (200, 1e-5))]
+    # the other setting's sweep is noisier still, but is not the rows' own
+    other = next(accuracy for accuracy in precision.ACCURACIES if accuracy != precision.OWN)
+    sweeps = [noisy_sweep(10 * FS, precision.OWN, row="na_pg"),
+              noisy_sweep(14 * FS, precision.OWN, row="na_pd"), noisy_sweep(30 * FS, other)]
     relative, noise = precision.own_noise([sweeps[index] for index in order])
     assert noise == near(14 * FS)
     assert relative == near(14 * FS / PERIOD)
@@ -322,7 +361,7 @@ def test_one_miss_fails_its_run_settings(order):
 
 def test_accuracy_tags_are_plain_and_distinct():
     tags = [precision.accuracy_tag(accuracy) for accuracy in precision.ACCURACIES]
-    assert tags == ["n400_r1em5", "n200_r1em5", "n800_r1em5", "n400_r1em4"]
+    assert tags == ["n800_r1em5", "n400_r1em5", "n200_r1em5", "n100_r1em5", "n400_r1em4"]
     assert precision.accuracy_tag((400, 2.5e-5)) != precision.accuracy_tag((400, 2e-5))
     assert all(ngspice.RUN_NAME.match(tag) for tag in tags)
 
@@ -382,17 +421,18 @@ def test_reltol_changes_only_its_option(case):
 
 def test_own_settings_make_the_study_runs(case):
     # the same analysis and values give the same cache key as the study's nominal run
-    state = precision.sweep_states((400, 1e-5), "na_pg", "xstage.xpg1")[10]
+    state = precision.sweep_states(precision.OWN, "na_pg", "xstage.xpg1")[10]
     nominal = study.State("nom_0", (), ("na_pg",))
-    mine = precision.sweep_runs(case, state, TT, 400)[0]
+    mine = precision.sweep_runs(case, state, TT, precision.OWN[0])[0]
     theirs = study.state_runs(case.name, case.entry, nominal, case.devices, TT)[0]
     assert (mine.analysis, mine.vectors, mine.values, mine.stop) == \
            (theirs.analysis, theirs.vectors, theirs.values, theirs.stop)
     assert ngspice.keyed(case.deck, mine, "v", []) == ngspice.keyed(case.deck, theirs, "v", [])
 
 
-@pytest.mark.parametrize("steps, factor", [(200, 2.0), (800, 0.5)])
-def test_steps_scale_the_maximum_step(case, steps, factor):
+@pytest.mark.parametrize("steps", [100, 800])
+def test_steps_scale_the_maximum_step(case, steps):
+    factor = loops.STEPS_A_PERIOD / steps
     state = precision.sweep_states((steps, 1e-5), "na_pd", "xstage.xpd")[0]
     run = precision.sweep_runs(case, state, TT, steps)[0]
     values = case.entry["rows"]["na_pd"]
@@ -497,11 +537,11 @@ def test_study_runs_every_sweep_in_its_own_session(found, stand_in, case):
     labels = [label for label, _ in batches]
     assert labels == ["precision: S at nominal", "precision sweeps"]
     sweeps = batches[1][1]
-    assert len(sweeps) == 8 and all(len(runs) == 21 for _, runs in sweeps)
+    assert len(sweeps) == 10 and all(len(runs) == 21 for _, runs in sweeps)
     for (deck, runs), accuracy in zip(sweeps, [a for a in precision.ACCURACIES for _ in range(2)]):
         assert f"reltol={accuracy[1]:g}\n" in deck.text
         row = runs[0].name.rsplit("__", 1)[1]
-        max_step = case.entry["rows"][row]["max_step"] * 400 / accuracy[0]
+        max_step = case.entry["rows"][row]["max_step"] * loops.STEPS_A_PERIOD / accuracy[0]
         assert float(runs[0].analysis.split()[4]) == near(max_step, 1e-5)
     assert [(sweep.accuracy, sweep.row, sweep.path) for sweep in found.sweeps] == \
            [(accuracy, row, path) for accuracy in precision.ACCURACIES
@@ -568,18 +608,19 @@ def test_report_of_the_stand_in(found):
     assert "Generated from stand-in run at revision abc1234." in text
     assert "under 0.1 mV" in text
     table = [line for line in lines if line.startswith("| ") and line[2].isdigit()]
-    assert len(table) == 8
+    assert len(table) == 10
     assert sum(line.count("| pass |") for line in table) == \
            sum(sweep.passed for sweep in found.sweeps)
     assert all(line.endswith("| 2.43 |") for line in table)
 
 
 def test_report_names_the_settings_that_meet_the_rule(found):
-    assert [sweep.passed for sweep in found.sweeps] == [True] * 8
+    assert [sweep.passed for sweep in found.sweeps] == [True] * 10
     found.sweeps[-1].rule = 2 * RULE_LIMIT
     text = precision.precision_report(found, "stand-in run", "abc1234")
     assert "At least one sweep misses it at (400, 1e-4)." in text
-    assert "Every sweep meets the rule at (400, 1e-5), (200, 1e-5) and (800, 1e-5)." in text
+    assert ("Every sweep meets the rule at (800, 1e-5), (400, 1e-5), (200, 1e-5) and "
+            "(100, 1e-5).") in text
     assert ("The largest rule figure is 0.20000 mV (200.0 % of the limit), in row na_pd at "
             "(400, 1e-4).") in text
 
@@ -604,8 +645,8 @@ def test_reltol_in_the_report(value, text):
 # ----------------------------------------------------------------------------
 
 def test_zero_shift_period_against_the_table():
-    sweeps = [made_sweep(1e-6, (200, 1e-5), "na_pg"), made_sweep(1e-6, row="na_pg"),
-              made_sweep(1e-6, row="na_pd")]
+    sweeps = [made_sweep(1e-6, (800, 1e-5), "na_pg"), made_sweep(1e-6, precision.OWN, "na_pg"),
+              made_sweep(1e-6, precision.OWN, "na_pd")]
     sweeps[1].periods = sweeps[1].periods * 1.01
     offsets = precision.table_offsets(sweeps, {"na_pg": PERIOD, "na_pd": 2 * PERIOD})
     assert list(offsets) == ["na_pg", "na_pd"]
@@ -614,7 +655,7 @@ def test_zero_shift_period_against_the_table():
 
 
 def test_table_offsets_refuse_missing_input():
-    sweep = made_sweep(1e-6)
+    sweep = made_sweep(1e-6, precision.OWN)
     with pytest.raises(PrecisionError, match="no period of row na_pg"):
         precision.table_offsets([sweep], {})
     with pytest.raises(PrecisionError, match="no sweep at 800 steps"):

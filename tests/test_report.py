@@ -215,3 +215,33 @@ def test_stage_study_report_refuses_no_frequency_cube_and_no_loops():
     with pytest.raises(ReportError, match="no loops"):
         report.stage_study_report({"corner": "tt_025C_1v80", "loops": {}}, PRECISION, "run",
                                   "abc", set())
+
+
+def test_stage_study_report_names_the_loops_of_the_comparison_solves():
+    data = study_summary()
+    data["loops"]["nor2_2"] = json.loads(json.dumps(data["loops"]["inv_1"]))
+    for domain in ("period", "log"):
+        del data["loops"]["nor2_2"]["corners"][domain]
+    text = report.stage_study_report(data, PRECISION, "run", "abc", set())
+    assert "In this run they ran in the inv_1 loop alone, and not in nor2_2." in text
+    assert "ran in the" not in report.stage_study_report(study_summary(), PRECISION, "run",
+                                                          "abc", set())
+
+
+def test_stage_study_report_leak_pairs_against_the_gap():
+    data = study_summary()
+    check = data["loops"]["inv_1"]["leak_check"]
+    check["simulated_mv"][0], check["summed_mv"][0] = 0.80, 1.00
+    data["loops"]["inv_1"]["leak_pairs"] = [
+        {"devices": ["xstage.xs1n", "xstage.xb1p"], "plus_mv": [0.25, 0.0, 0.0],
+         "minus_mv": [-0.35, 0.0, 0.0], "summed_mv": [0.30, 0.0, 0.0]},
+        {"devices": ["xstage.xs1n", "xcell1.mp"], "plus_mv": [0.21, 0.0, 0.0],
+         "minus_mv": [-0.19, 0.0, 0.0], "summed_mv": [0.20, 0.0, 0.0]}]
+    text = report.stage_study_report(data, PRECISION, "run", "abc", set())
+    # gap -0.20 mV; the first pair moves 0.05 mV less than its leaks, a quarter of the gap
+    assert ("| inv_1 | xstage.xs1n and xstage.xb1p | +0.3000 | +0.2500 | -0.3500 | +0.3000 | "
+            "-0.0500 | +25% |") in text
+    assert ("| inv_1 | xstage.xs1n and xcell1.mp | +0.2000 | +0.2100 | -0.1900 | +0.2000 | "
+            "+0.0100 | -5% |") in text
+    assert "were shifted two at a time" not in report.stage_study_report(
+        study_summary(), PRECISION, "run", "abc", set())

@@ -702,7 +702,7 @@ def test_full_study_and_summary_with_stand_in_runs(monkeypatch):
 
     monkeypatch.setattr(study, "run_states", run_states)
     monkeypatch.setattr(study, "loop_case",
-                        lambda name, table, corner: LoopCase(name, row_entry(), None, DEVICES))
+                        lambda name, table, corner, **_: LoopCase(name, row_entry(), None, DEVICES))
     result = study.full_study(list(models), None, TT, None, TINY_NOISE)
 
     assert set(result.small) == set(result.random) == set(models)
@@ -722,12 +722,122 @@ def test_full_study_and_summary_with_stand_in_runs(monkeypatch):
     assert entry["random"]["total_mv"] == near(list(result.random["inv_1"].total * 1e3))
     assert found["misses"] == [list(miss) for miss in result.misses]
 
-    # the T and ln T cubes of one loop only; the other loop's gap is a listed row
+    assert not result.pairs and "leak_pairs" not in entry
+
+    # the T and ln T cubes of one loop only, which the report states and no miss holds
     result = study.full_study(list(models), None, TT, None, TINY_NOISE, compare=["nor2_2"])
     assert set(result.corners) == {("inv_1", "frequency")} | {("nor2_2", domain)
                                                              for domain in DOMAINS}
-    gaps = [text for key, text in result.misses if key == "plan:stage:solve_comparison"]
-    assert len(gaps) == 1 and "inv_1" in gaps[0] and "nor2_2" not in gaps[0]
+    assert "plan:stage:solve_comparison" not in [key for key, _ in result.misses]
+
+
+# ----------------------------------------------------------------------------
+# Leak pairs
+# ----------------------------------------------------------------------------
+
+PAIR_WEIGHT = 3e-8   # s/V^2, about 1 ps at 1 sigma of xstage.xb1n and xcell1.mn
+
+
+def interacting(first, second, weight=PAIR_WEIGHT):
+    """The straight frequency model plus a term in the product of two shifts in row na_pg,
+    which the offset cannot take up as it would a term common to every row."""
+    base = straight("frequency")
+
+    def model(shifts, rows):
+        product = weight * shifts.get(first, 0.0) * shifts.get(second, 0.0)
+        return base(shifts, rows) + np.array([product if row == "na_pg" else 0.0
+                                              for row in rows])
+    return model
+
+
+def pair_case(model):
+    case = synthetic_case(model, study.small_signal_states(DEVICES))
+    result = study.small_signal(case)
+    fill(case, study.pair_states(result), model)
+    return case, result
+
+
+def test_pairs_are_the_largest_leakers_two_at_a_time():
+    case, result = pair_case(straight("frequency"))
+    chosen, estimate, shifts = study.pair_devices(result)
+    outside = [path for path in PATHS if path not in MEASURED_PATHS]
+    assert sorted(chosen) == sorted(outside)
+    moves = [abs(result.leaks[path][estimate]) for path in chosen]
+    assert moves == sorted(moves, reverse=True)
+    assert study.pair_devices(result, 2)[0] == chosen[:2]
+    states = study.pair_states(result)
+    assert len(states) == 2 * 6
+    assert {len(state.shifts) for state in states} == {2}
+    first = states[0].shift_map()
+    # states round shifts to 0.1 uV
+    assert first == {chosen[0]: near(shifts[chosen[0]], 0, 1e-7),
+                     chosen[1]: near(shifts[chosen[1]], 0, 1e-7)}
+    assert states[1].shift_map() == {path: -volts for path, volts in first.items()}
+
+
+def test_pairs_match_the_table_on_a_straight_model():
+    case, result = pair_case(straight("frequency"))
+    for pair in study.pair_checks(case, result):
+        assert pair.plus == near(pair.summed, rel=1e-4)
+        assert pair.minus == near(-pair.summed, rel=1e-4)
+
+
+def test_pairs_find_the_planted_interaction():
+    planted = ("xstage.xb1n", "xcell1.mn")
+    case, result = pair_case(interacting(*planted))
+    pairs = study.pair_checks(case, result)
+    estimate = study.pair_devices(result)[1]
+    found = study.largest_interaction(pairs, estimate)
+    assert {found.first, found.second} == set(planted)
+
+    # the product term is even, so it stays in the one-sided move and leaves the central one
+    assert abs(found.interaction[estimate]) > 0.05 * abs(found.summed[estimate])
+    assert found.central == near(found.summed, rel=1e-3)
+    assert (found.plus + found.minus) / 2 == near(found.interaction, rel=1e-2)
+    for pair in pairs:
+        if pair is not found:
+            assert abs(pair.interaction[estimate]) < 1e-3 * abs(found.interaction[estimate])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_interaction_in_both_orders(order):
+    zero = np.zeros(3)
+    pairs = [study.PairCheck("a", "b", np.array([0.0, 0.2, 0.0]), zero, zero),
+             study.PairCheck("a", "c", np.array([0.0, -0.3, 0.0]), zero, zero)]
+    assert study.largest_interaction([pairs[index] for index in order], 1).second == "c"
+    with pytest.raises(StudyError, match="no pair checks"):
+        study.largest_interaction([], 1)
+
+
+def test_pairs_need_two_leakers():
+    case, result = pair_case(straight("frequency"))
+    for path in list(result.leaks)[1:]:
+        result.leaks[path] = np.zeros(3)
+    with pytest.raises(StudyError, match="fewer than two devices leak"):
+        study.pair_devices(result)
+
+
+def test_full_study_runs_pairs_where_the_leak_check_misses(monkeypatch):
+    leaning = dict(SLOPES)
+    leaning["h"] = tuple(2 * slope if device.transistor.polarity == "p" else slope
+                         for slope, device in zip(SLOPES["h"], DEVICES))
+    models = {"inv_1": interacting("xstage.xb1n", "xcell1.mn", 8 * PAIR_WEIGHT),
+              "nor2_2": straight("frequency", table=leaning)}
+
+    def run_states(cases, states_by_loop, corner, settings, label):
+        for case in cases:
+            fill(case, states_by_loop.get(case.name, ()), models[case.name])
+
+    monkeypatch.setattr(study, "run_states", run_states)
+    monkeypatch.setattr(study, "loop_case",
+                        lambda name, table, corner, **_: LoopCase(name, row_entry(), None, DEVICES))
+    result = study.full_study(list(models), None, TT, None, TINY_NOISE)
+    assert abs(result.leak_checks["inv_1"][3]) > study.LEAK_CHECK_TOLERANCE
+    assert set(result.pairs) == {"inv_1"}
+    assert "plan:stage:leak_check:inv_1" in [key for key, _ in result.misses]
+    entry = json.loads(json.dumps(study.summary(result)))["loops"]["inv_1"]
+    assert len(entry["leak_pairs"]) == 6
+    assert entry["leak_pairs"][0]["plus_mv"] == near(list(result.pairs["inv_1"][0].plus * 1e3))
 
 
 # ----------------------------------------------------------------------------

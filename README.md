@@ -50,9 +50,9 @@ The committed copy liberty/tt_025C_1v80/alto_loop.lib states the command that ge
 
 ## 4 Loops
 
-Each loop is an odd ring of seven stages: the enable NAND `sky130_fd_sc_hd__nand2_1` (EN on pin A, the loop on pin B), five kit cells of one kind and the stage. The period is taken at the NAND's output as the mean of four periods after three settling periods, and every transient runs for 11 of the row's nominal periods with a maximum time step of a 400th of the loop's anchor period and a `reltol` of 1e-5. The stage's schematic, pins and rows are given in doc/stage.rst.
+Each loop is an odd ring of seven stages: the enable NAND `sky130_fd_sc_hd__nand2_1` (EN on pin A, the loop on pin B), five kit cells of one kind and the stage. The period is taken at the NAND's output as the mean of four periods after three settling periods, and every transient runs for 11 of the row's nominal periods with a maximum time step of a 200th of the loop's anchor period and a `reltol` of 1e-5. That setting was taken from the precision study (section 5), and reports/loops_tt_025C_1v80.md states why. The stage's schematic, pins and rows are given in doc/stage.rst.
 
-The bias levels of each loop kind are calibrated once at the nominal state by `alto-loop loops --calibrate`, which writes the row table cells/rows/tt_025C_1v80.json. The anchor row (N-a, pass-gate group, VB and VP at 0.9 V) keeps its levels, and the level of every other N row is found by 12 bisection steps between 0.72 V and 0.92 V, so that Z falls through the output buffer's trip point at the anchor's rate. The rate is taken over the trip point plus and minus 50 mV. The table also holds each row's stop time, maximum step and measured period, so a later run of a row is exactly the calibrated one. reports/loops_tt_025C_1v80.md gives every row, the one-core time of a run, the model-load time, the budget of the 50-chip proof and two benchmarks.
+The bias levels of each loop kind are calibrated once at the nominal state by `alto-loop loops --calibrate`, which writes the row table cells/rows/tt_025C_1v80.json. The anchor row (N-a, pass-gate group, VB and VP at 0.9 V) keeps its levels, and the level of every other N row is found by 12 bisection steps between 0.72 V and 0.92 V, so that Z falls through the output buffer's trip point at the anchor's rate. The rate is taken over the trip point plus and minus 50 mV. The table also holds each row's stop time, maximum step and measured period, so a later run of a row is exactly the calibrated one, and it names the SHA-256 of the stage netlist and the run setting that it was calibrated for. A table of another netlist or setting is refused by name. reports/loops_tt_025C_1v80.md gives every row, the one-core time of a run, the model-load time, the budget of the 50-chip proof and two benchmarks.
 
 A threshold shift is added to the model's own `delvto`, in volts: the session reads every device's `delvto` once after the load, and each run writes that value plus its shift. A shift beyond 0.2 V is refused.
 
@@ -60,9 +60,9 @@ Every run is keyed by the SHA-256 of its whole text (deck, alter lines, analysis
 
 ## 5 Stage study
 
-`alto-loop study` asks whether the six rows can tell the stage's three measured devices apart in every loop kind, and writes reports/stage_study_tt_025C_1v80.md with its figures in reports/stage_study_tt_025C_1v80.json. The solve is in frequency, with S a central difference of 2 mV and an offset column of -1/T^2 for a time common to every row. The study measures the condition number of P S and of the pass-gate rows' 3 by 3, the leak of every transistor outside the solve at plus and minus 1 sigma of the mismatch law, the common nMOS and pMOS couplings at plus and minus 5 mV, and the H sensitivity of every transistor. From those it computes the random error of each estimate with the refined globals of the estimator, every local shift of the five loops summed through its leak and through the globals. The corner cube runs one Newton update at the eight corners of plus or minus 30 mV and at the four global corners of the worst of them, in 1/T, T and ln T, each transient 14 nominal periods long. Two more simulations, with every outside device at 1 sigma signed along the largest leak sum and with every sign reversed, check the leak table within 10%, the first state alone and half their difference. The study is about 14,000 runs, so it is a run of its own and not part of CI. Its misses of the stage's bounds and of the leak check stand on signoff/pending by loop with their values.
+`alto-loop study` asks whether the six rows can tell the stage's three measured devices apart in every loop kind, and writes reports/stage_study_tt_025C_1v80.md with its figures in reports/stage_study_tt_025C_1v80.json. The solve is in frequency, with S a central difference of 2 mV and an offset column of -1/T^2 for a time common to every row. The study measures the condition number of P S and of the pass-gate rows' 3 by 3, the leak of every transistor outside the solve at plus and minus 1 sigma of the mismatch law, the common nMOS and pMOS couplings at plus and minus 5 mV, and the H sensitivity of every transistor. From those it computes the random error of each estimate with the refined globals of the estimator, every local shift of the five loops summed through its leak and through the globals. The corner cube runs one Newton update at the eight corners of plus or minus 30 mV and at the four global corners of the worst of them, in 1/T for every loop and in T and ln T for the loops that `--compare` names (all by default), each transient 14 nominal periods long. Two more simulations, with every outside device at 1 sigma signed along the largest leak sum and with every sign reversed, check the leak table within 10%, the first state alone and half their difference. In a loop where either misses, the five largest leakers into that estimate are shifted two at a time at both signs, and each pair's move is set against its two leaks in the table. The study is about 10,000 runs, so it is a run of its own and not part of CI. Its misses of the stage's bounds and of the leak check stand on signoff/pending by loop with their values.
 
-The precision study sweeps the `delvto` of PG1 (row na_pg) and PD (row na_pd) of the inv_1 loop over plus and minus 1 mV in 0.1 mV steps at four run settings. The period noise is the residual of a quadratic fit, and the rule holds when that noise in frequency times the 2-norm of the estimate rows of pinv([S | u]) stays under 0.1 mV. `alto-loop study --report L` runs it first and writes reports/precision_tt_025C_1v80.md, and the study takes the noisiest sweep at its own settings for the noise of its leak table.
+The precision study sweeps the `delvto` of PG1 (row na_pg) and PD (row na_pd) of the inv_1 loop over plus and minus 1 mV in 0.1 mV steps at five run settings (100 to 800 steps a period). The period noise is the residual of a quadratic fit, and the rule holds when that noise in frequency times the 2-norm of the estimate rows of pinv([S | u]) stays under 0.1 mV. The report names the setting of least one-core time a run whose rule figure stays within 25% of that limit in both sweeps. `alto-loop study --report L` runs it first and writes reports/precision_tt_025C_1v80.md, and the study takes the noisiest sweep at its own settings for the noise of its leak table. `alto-loop study --precision` runs the precision study alone.
 
 ## 6 Commands
 
@@ -76,6 +76,7 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | `alto-loop loops --report L` | also measures the one-core times and both benchmarks and writes reports/loops_C.md |
 | `alto-loop study [--loops ...] [--report L]` | runs the precision and stage studies, prints each loop's figures and misses, and with `--report` writes both reports |
 | `alto-loop study --loops inv_1 --sample` | S and the condition numbers of a loop afresh, against the committed study within 1% and the bound of 20 |
+| `alto-loop loops\|study --stage PATH --rows PATH` | a probe of another stage netlist with its own row table; calibration writes that table, and the reports go to build/reports, so the committed table and reports are never touched |
 | `alto-loop characterize --corner C --cells ...` | writes build/lib/C/alto_loop.lib and its summary |
 | `alto-loop report --label L` | writes reports/library_C.md from the last characterisation and sign-off |
 | `alto-loop benchmark --label L` | characterises both cells in sessions and one process a run |
