@@ -155,12 +155,14 @@ def run_loops(args):
     if args.calibrate:
         revision = report.git_revision()
         stage = loops.stage_entry(chosen_paths.stage)
-        found = loops.calibrate(args.loops, corner, settings, stage_path=chosen_paths.stage)
-        # loops calibrated for another netlist are dropped, not merged
+        # read before the runs, so a garbled table fails first; loops calibrated for
+        # another netlist or run setting are dropped, not merged
         data = loops.read_table(path) if path.exists() else {}
-        kept = data.get("loops", {}) if data.get("stage", {}).get("sha256") == stage["sha256"] \
-            else {}
-        merged = {**kept, **found}
+        same = isinstance(data.get("stage"), dict) and data["stage"].get("sha256") == \
+            stage["sha256"] and (data.get("steps_a_period"), data.get("reltol")) == \
+            (loops.STEPS_A_PERIOD, loops.RELTOL)
+        found = loops.calibrate(args.loops, corner, settings, stage_path=chosen_paths.stage)
+        merged = {**(data["loops"] if same else {}), **found}
         loops.write_table({
             "generator": f"alto-loop loops --calibrate --corner {args.corner}"
                          f"{chosen_paths.options()} --loops " + " ".join(args.loops),

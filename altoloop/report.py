@@ -239,7 +239,21 @@ def benchmark_report(results, run_label, revision):
 # Why the rows run at 200 steps a period, from the precision probe of the
 # resized stage. The figures are that probe's, not this report's run.
 SETTING_REASON = (
-    "PLACEHOLDER")
+    "The setting comes from the precision study of the resized stage, run twice in the inv_1 "
+    "loop before this calibration on a row table of that loop calibrated at 400 steps a "
+    "period (alto-loop study --precision --loops inv_1 --rows build/probe/rows_400.json, on "
+    "revision b40629d with the switches resized, 7 and then 4 workers). Its rule figure was "
+    "4.6% of the limit at 400 steps a period, 7.9% at 200 and 15.4% at 100 (reltol 1e-5), and "
+    "113 to 144% at 400 steps with reltol 1e-4. Averaged over the two sweeps, a run took 1.7 "
+    "and 2.3 s of one core at 400 steps in the two timings, 1.40 and 1.68 s at 200 and 1.33 "
+    "and 1.64 s at 100. The "
+    "cheapest setting within 25% of the limit was therefore 100 steps, 2 to 5% faster a run "
+    "than 200, but at twice the period noise (56 against 29 fs in na_pg). Carried through "
+    "the inv_1 loop's S into the signed sum of the leak table of a 72-device loop, that noise "
+    "is 0.066 mV on a pass-gate estimate at 100 steps against 0.034 mV at 200, where the leak "
+    "check holds sums of under 1 mV to 10%. The rows therefore run at 200 steps a period, "
+    "which is a deviation from the cheapest-setting rule that the precision report also "
+    "states.")
 
 
 def loops_report(table, times, session_bench, cache_bench, budget, run_label, revision,

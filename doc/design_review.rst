@@ -22,7 +22,12 @@ study's sizing of D.passp (16/0.15 um in place of 4/0.5 um), which saw only
 the plan, doc/stage.rst and the stage netlist. That review simulated the
 loops at tt in decks of its own, and approximated the ss and ff corners with
 the tt models at their supply and temperature and the ``sw_vth0`` offsets of
-the corner files on every device.
+the corner files on every device. R5-1 to R5-10 come from the design review of
+the gate switches' resizing (XS1N and XS2N from 1/0.15 um to 4/0.5 um, XS1P
+and XS2P from 2/0.15 um to 8/0.5 um), which saw only the plan, doc/stage.rst
+and the stage netlist. It ran about 576 transients of the inv_1 loop and the
+stage alone at tt in decks of its own, and emulated slow points with
+``delvto`` shifts on the switches.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +324,88 @@ the corner files on every device.
        counted in the stage's power groups.
      - The stage's library at its bias corners (not built,
        ``alto_loop:liberty:alto_loop__trinv_1/tt_025C_1v80/present``).
+   * - R5-1
+     - The switch pair has a weak range of VB between about 1.0 and 1.2 V,
+       where the 8/0.5 um hvt pMOS barely conducts. Its DC resistance there
+       is up to 6.6 times that of the old pair at tt (93 against 14.1 kOhm
+       at 1.1 V), though lower at the row levels in use (4.9 against
+       13.0 kOhm at 0.9 V). With the switches 60 mV weak and 0.2 V less gate
+       drive (a 1.6 V emulation), 1 sigma of XS1N moved PG1 by 0.594 mV in
+       the na_pg row alone (simulated, not the full solve).
+     - costs a gate
+     - Nothing at tt, where the rows use VB of 0.82 to 0.9 V and VDD, and
+       calibration searches VB only between 0.72 and 0.92 V. Before the ss
+       and ff corners, the switch pair is studied there, with a
+       ``pfet_01v8_lvt`` 8/0.5 um switch (3.4 kOhm at 0.9 V in DC, not run
+       in a loop) as the first candidate.
+     - The stage study at ss_100C_1v60 and ff_n40C_1v95 (not built,
+       ``plan:stage:switch_corners`` on signoff/pending), holding p1 within
+       1 mV of VB at Z's trip and each switch's leak to 0.05 mV.
+   * - R5-2
+     - At the old levels, the new switches moved Z's rate off the anchor's
+       by 0.27 to 0.53% in nc_pg, na_pd and nc_pd (simulated).
+     - costs time
+     - The five loops were calibrated again with the new netlist.
+     - The row table at revision d718615, whose rates lie within 0.025% of
+       the anchor in every loop, and CI's fresh run of the inv_1 loop's rows
+       against it.
+   * - R5-3
+     - doc/stage.rst section 4 said that the netlist kept the studied sizes
+       while the netlist carried the new ones (read).
+     - costs time
+     - Section 4 was written again from the study run of the new switches.
+     - doc/stage.rst at this revision.
+   * - R5-4
+     - The configuration pins carry more load. The charge drawn on C1's
+       rising edge went from 5.0 to 14.1 fC at VB of 0.9 V, and p1 takes
+       387 ps instead of 295 ps to come within 1 mV of VB (simulated, stage
+       alone).
+     - note
+     - C1 and C2 are characterised afresh in the stage's library. Every
+       loop run sets its configuration before the transient and starts from
+       the operating point, so no run changes C1 or C2 while it counts
+       periods.
+     - The stage's library and signoff's capacitance check (not built,
+       ``alto_loop:liberty:alto_loop__trinv_1/tt_025C_1v80/present``).
+   * - R5-5
+     - Virtual chips must draw the new switch sigmas, 2.373 mV (XS1N,
+       XS2N) and 2.750 mV (XS1P, XS2P), not 8.67 and 10.04 mV (reasoned).
+     - note
+     - Every sigma is taken from the netlist's own W and L.
+     - tests/test_study.py, the local sigma of each switch, the off
+       pull-down and the measured devices of the committed netlist.
+   * - R5-6
+     - XB1P is now the largest leaker, 0.139 mV into each pass-gate and 80%
+       of their leak variance over 22 devices of the inv_1 loop
+       (simulated).
+     - note
+     - None. The leak pairs, where the leak check misses, start from the
+       largest leakers of the run.
+     - The stage study of this revision (reports/stage_study_tt_025C_1v80.md).
+   * - R5-7
+     - The switch leaks of the probe hold. XS1N leaks 0.0148, 0.0290 and
+       0.0168 mV into PG1, PG2 and PD, XS1P 0.0018 mV or less, at a
+       condition number of 8.766 (simulated).
+     - note
+     - None.
+     - The stage study of this revision.
+   * - R5-8
+     - The off pull-downs and the complement inverters leak 0.0011 mV or
+       less, an off gate sits within 1.4 nV of ground even with the devices
+       60 mV fast, and the kick on an off gate peaks at 3.8 mV (simulated).
+     - note
+     - None.
+     - The stage study of this revision.
+   * - R5-9
+     - Droop and kick improved. In na_pg p1 moves by -35 and +39 mV around
+       VB against -77 and +142 mV before, and sits 0.54 mV below VB at Z's
+       trip against 1.42 mV (simulated).
+     - note
+     - None.
+     - The stage study of this revision.
+   * - R5-10
+     - Share, H period, run time and period noise hardly moved: N-row shares
+       0.833 to 0.860, H at 1329.2 against 1330.1 ps (simulated).
+     - note
+     - None.
+     - The loops report of this revision.

@@ -174,12 +174,14 @@ Each calibrated level is set so that Z falls through the trip point of B1 (its
 input tied to its output, 0.6832 V at tt) at the rate of the anchor row, over
 the trip point plus and minus 50 mV. The levels are calibrated for each loop
 kind at the nominal state by 12 bisection steps between 0.72 V and 0.92 V, and
-are then fixed. At tt, 1.8 V the levels are 0.77520 V (na_pd and nb_pd) and
-0.79732 V (nc_pd) in every loop kind, and 0.81729 V (nc_pg) in the inv_1 and
-nor2_2 loops against 0.81724 V in the other three, one bisection step apart.
-Every rate lies within 0.05% of the anchor's 0.3851 V/ns. The row table
+are then fixed. At tt, 1.8 V the levels are 0.79776 V (nc_pd) in every loop
+kind, 0.77559 V (na_pd and nb_pd) in four of them against 0.77564 V in the
+clkinv_4 loop, and 0.81768 V (nc_pg) in the nor2_2, a21oi_1 and mux2i_1 loops
+against 0.81763 V in the inv_1 and clkinv_4 loops, one bisection step apart.
+Every rate lies within 0.025% of the anchor's 0.3871 V/ns. The row table
 cells/rows/tt_025C_1v80.json holds the levels, the periods and each run's
-stop time and time step, and reports/loops_tt_025C_1v80.md lists them.
+stop time and time step, with the SHA-256 of the netlist and the run setting
+that it was calibrated for, and reports/loops_tt_025C_1v80.md lists them.
 
 2 Requirements
 ==============

@@ -151,3 +151,68 @@ def test_row_table_of_other_run_settings_is_refused(tmp_path, key, value):
     loops.write_table({**data, key: value}, rows)
     with pytest.raises(loops.LoopError, match="calibrate again"):
         loops.stage_table(rows)
+
+
+# ----------------------------------------------------------------------------
+# Calibration of a probe, with a stand-in for the runs
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def stand_in_calibration(monkeypatch):
+    committed = loops.read_table(loops.table_path("tt_025C_1v80"))["loops"]
+    calls = []
+
+    def calibrate(names, corner, settings, stage_path=None):
+        calls.append((tuple(names), stage_path))
+        return {name: committed[name] for name in names}
+
+    def run_rows(table, corner, settings, stage_path=None):
+        return {name: {row: loops.RowMeasure(values["period"], values["rate"],
+                                             values["stage_rise"], values["stage_fall"], 0.0)
+                       for row, values in entry["rows"].items()}
+                for name, entry in table.items()}
+
+    monkeypatch.setattr(loops, "calibrate", calibrate)
+    monkeypatch.setattr(loops, "run_rows", run_rows)
+    return committed, calls
+
+
+def calibrate_probe(stage, rows, *names):
+    return cli.main(["loops", "--calibrate", "--stage", str(stage), "--rows", str(rows),
+                     "--loops", *names])
+
+
+def test_probe_calibration_writes_its_own_table(tmp_path, stand_in_calibration):
+    committed, calls = stand_in_calibration
+    stage, rows = probe_netlist(tmp_path), tmp_path / "rows.json"
+    before = loops.table_path("tt_025C_1v80").read_text()
+    assert calibrate_probe(stage, rows, "inv_1") == 0
+    assert calls == [(("inv_1",), stage)]
+    written = loops.stage_table(rows, stage)
+    assert written["stage"]["sha256"] == trinv.netlist_digest(stage)
+    assert f"--stage {stage} --rows {rows}" in written["generator"]
+    assert list(written["loops"]) == ["inv_1"]
+    assert loops.table_path("tt_025C_1v80").read_text() == before
+
+    # a second loop of the same netlist is merged
+    assert calibrate_probe(stage, rows, "nor2_2") == 0
+    assert list(loops.stage_table(rows, stage)["loops"]) == ["inv_1", "nor2_2"]
+
+
+def test_probe_calibration_drops_loops_of_another_netlist(tmp_path, stand_in_calibration):
+    stage, rows = probe_netlist(tmp_path), tmp_path / "rows.json"
+    assert calibrate_probe(stage, rows, "inv_1") == 0
+    other = tmp_path / "other_stage.spice"
+    other.write_text(stage.read_text().replace("wsn=3", "wsn=2"))
+    assert calibrate_probe(other, rows, "nor2_2") == 0
+    assert list(loops.stage_table(rows, other)["loops"]) == ["nor2_2"]
+
+
+def test_probe_calibration_refuses_a_garbled_table_before_any_run(tmp_path,
+                                                                  stand_in_calibration, capsys):
+    _, calls = stand_in_calibration
+    stage, rows = probe_netlist(tmp_path), tmp_path / "rows.json"
+    rows.write_text("{ not json")
+    assert calibrate_probe(stage, rows, "inv_1") == 1
+    assert calls == [] and rows.read_text() == "{ not json"
+    assert "cannot read the row table" in capsys.readouterr().err

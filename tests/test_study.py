@@ -308,6 +308,15 @@ def test_local_sigma_hand_values(model, w, l, role, sigma):
                                                                           absolute=0.01 * MV)
 
 
+@pytest.mark.parametrize("path, sigma", [("xstage.xs1n", 2.373), ("xstage.xs2n", 2.373),
+                                         ("xstage.xs1p", 2.750), ("xstage.xs1off", 8.665),
+                                         ("xstage.xpg1", 5.034), ("xstage.xpd", 3.356)])
+def test_local_sigma_of_the_committed_stage(path, sigma):
+    # sizes come from the netlist's own parameters: switches 4/0.5 n and 8/0.5 p
+    devices = {found.path: found for found in loops.loop_devices(loops.kind("inv_1"))}
+    assert study.local_sigma(devices[path]) == near(sigma * MV, absolute=0.001 * MV)
+
+
 def test_local_sigma_pass_gate_factor():
     plain = study.local_sigma(device("xstage.xm", NFET, 1.0, 1.0))
     pass_gate = study.local_sigma(device("xstage.xpg1", NFET, 1.0, 1.0, "pass-gate 1"))
@@ -688,14 +697,17 @@ def test_leak_check_error_bound(ratio, refused):
         assert study.leak_check_error("a21oi_1", simulated, summed, 1) == near(ratio - 1)
 
 
-def test_full_study_and_summary_with_stand_in_runs(monkeypatch):
-    # The second loop's H row leans twice as hard on the pMOS devices, so the
-    # two loops can tell the globals apart.
+def leaning_model():
+    """The second loop's H row leans twice as hard on the pMOS devices, so that two loops
+    can tell the globals apart."""
     leaning = dict(SLOPES)
     leaning["h"] = tuple(2 * slope if device.transistor.polarity == "p" else slope
                          for slope, device in zip(SLOPES["h"], DEVICES))
-    models = {"inv_1": straight("frequency"), "nor2_2": straight("frequency", table=leaning)}
+    return straight("frequency", table=leaning)
 
+
+def stand_in_study(monkeypatch, models):
+    """Every run of the named loops answered by its model, nothing simulated."""
     def run_states(cases, states_by_loop, corner, settings, label):
         for case in cases:
             fill(case, states_by_loop.get(case.name, ()), models[case.name])
@@ -703,6 +715,11 @@ def test_full_study_and_summary_with_stand_in_runs(monkeypatch):
     monkeypatch.setattr(study, "run_states", run_states)
     monkeypatch.setattr(study, "loop_case",
                         lambda name, table, corner, **_: LoopCase(name, row_entry(), None, DEVICES))
+
+
+def test_full_study_and_summary_with_stand_in_runs(monkeypatch):
+    models = {"inv_1": straight("frequency"), "nor2_2": leaning_model()}
+    stand_in_study(monkeypatch, models)
     result = study.full_study(list(models), None, TT, None, TINY_NOISE)
 
     assert set(result.small) == set(result.random) == set(models)
@@ -818,19 +835,9 @@ def test_pairs_need_two_leakers():
 
 
 def test_full_study_runs_pairs_where_the_leak_check_misses(monkeypatch):
-    leaning = dict(SLOPES)
-    leaning["h"] = tuple(2 * slope if device.transistor.polarity == "p" else slope
-                         for slope, device in zip(SLOPES["h"], DEVICES))
     models = {"inv_1": interacting("xstage.xb1n", "xcell1.mn", 8 * PAIR_WEIGHT),
-              "nor2_2": straight("frequency", table=leaning)}
-
-    def run_states(cases, states_by_loop, corner, settings, label):
-        for case in cases:
-            fill(case, states_by_loop.get(case.name, ()), models[case.name])
-
-    monkeypatch.setattr(study, "run_states", run_states)
-    monkeypatch.setattr(study, "loop_case",
-                        lambda name, table, corner, **_: LoopCase(name, row_entry(), None, DEVICES))
+              "nor2_2": leaning_model()}
+    stand_in_study(monkeypatch, models)
     result = study.full_study(list(models), None, TT, None, TINY_NOISE)
     assert abs(result.leak_checks["inv_1"][3]) > study.LEAK_CHECK_TOLERANCE
     assert set(result.pairs) == {"inv_1"}
