@@ -248,6 +248,12 @@ def run_study(args):
         print(f"{name}: condition {entry['condition']:.2f} (3 by 3 "
               f"{entry['pass_gate_condition']:.1f}), random error "
               f"{max(random) if random else float('nan'):.3f} mV, corner {corners}")
+    for name, pairs in result.pairs.items():
+        estimate = result.leak_checks[name][2]
+        pair = study.largest_interaction(pairs, estimate)
+        print(f"{name}: largest pair interaction {pair.first} and {pair.second}, "
+              f"{pair.interaction[estimate] * 1e3:+.4f} mV on "
+              f"{study.MEASURED_PATHS[estimate]}")
     status = report_misses(result.misses, keys)
     if args.report:
         text, summary_path = study_paths(args.corner, chosen_paths.reports)

@@ -287,8 +287,10 @@ stage alone at tt in decks of its own, and emulated slow points with
      - note
      - Report G signed, with its least and greatest value over Z's trip
        level plus and minus 50 mV, for every row, loop and corner.
-     - The loops report (not built, ``plan:stage:g_signed`` on
-       signoff/pending).
+     - The loops report, which gives G - VP signed at Z's trip crossing and
+       its least and greatest over the trip level plus and minus 50 mV in
+       every row (reports/loops_tt_025C_1v80.md). The corners wait for
+       ``plan:stage:driver_corners``.
    * - R4-2
      - At an ff-like point (1.95 V, -40 C, nMOS -15 mV, pMOS +20 mV), G
        overshoots VP at Z's trip in H by 1.32 mV (inv_1), 1.08 mV (nor2_2)

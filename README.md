@@ -71,7 +71,7 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | Command | Does |
 |---|---|
 | `alto-loop all` | the embedded default: characterises the tt library and runs the five loops |
-| `alto-loop loops [--loops ...]` | runs every row of the loops at the committed levels, checks each period against the row table within 0.01% and G against VP within 1 mV |
+| `alto-loop loops [--loops ...]` | runs every row of the loops at the committed levels, checks each period against the row table within 0.01% and G against VP within 1 mV at Z's trip crossing, and prints G - VP signed with its least and greatest over the trip level plus and minus 50 mV |
 | `alto-loop loops --calibrate` | calibrates the bias levels first and rewrites the row table |
 | `alto-loop loops --report L` | also measures the one-core times and both benchmarks and writes reports/loops_C.md |
 | `alto-loop study [--loops ...] [--report L]` | runs the precision and stage studies, prints each loop's figures and misses, and with `--report` writes both reports |
@@ -85,4 +85,4 @@ Runs are grouped in sessions of a fixed count (64 by default). A session is one 
 
 ## 7 Verification
 
-The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The precision tests recover planted period noise and catch a factor of 2 in the rule figure. The planted fault `delvto_mv` (shifts written in mV) must fail the read-back test in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
+The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The planted fault `delvto_mv` (shifts written in mV) must fail the read-back test in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
