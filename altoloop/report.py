@@ -628,6 +628,31 @@ def stage_study_report(data, precision, run_label, revision, listed):
                      f"{check['simulated_mv'][index]:.4f} | {100 * check['error']:+.1f}% | "
                      f"{check['central_mv'][index]:.4f} | {100 * check['central_error']:+.1f}% |")
 
+    resolved = {name: entry["leak_check"]["resolved"] for name, entry in entries.items()
+                if "resolved" in entry["leak_check"]}
+    if resolved:
+        lines += [
+            "",
+            "The same check was run on the resolved leaks alone. Every device whose leak into "
+            "that estimate lies within 3 sigmas of the leak table's noise of zero stays at zero "
+            "shift, in the state and in the sum. In the full state each sign follows a leak that "
+            "holds noise, so every unresolved device adds about 0.8 noise sigmas to the summed "
+            "table and nothing to the simulated move.",
+            "",
+            "| Loop | Estimate | Devices kept | Noise a leak (mV) | Summed leaks (mV) | "
+            "State (mV) | Error | Central (mV) | Error |",
+            "|---|---|---:|---:|---:|---:|---:|---:|---:|",
+        ]
+        for name, found in resolved.items():
+            index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(
+                entries[name]["leak_check"]["estimate"])
+            summed = found["summed_mv"][index]
+            state, central = found["simulated_mv"][index], found["central_mv"][index]
+            lines.append(f"| {name} | {ESTIMATES[index]} | {found['kept']} of "
+                         f"{found['devices']} | {found['noise_mv']:.4f} | {summed:.4f} | "
+                         f"{state:.4f} | {100 * (state / summed - 1):+.1f}% | {central:.4f} | "
+                         f"{100 * (central / summed - 1):+.1f}% |")
+
     paired = {name: entry for name, entry in entries.items() if entry.get("leak_pairs")}
     if paired:
         lines += [

@@ -724,6 +724,51 @@ def leak_check_error(loop, simulated, summed, estimate, tolerance=LEAK_CHECK_TOL
     return error
 
 
+# A leak counts as resolved beyond this many sigmas of the leak table's own noise.
+RESOLVED_SIGMAS = 3.0
+
+
+@dataclass(frozen=True)
+class ResolvedCheck:
+    """The leak check on the resolved leaks alone: estimates moved, simulated and summed (V)."""
+    simulated: np.ndarray   # the state
+    central: np.ndarray     # half the difference of the state and its mirror image
+    summed: np.ndarray      # the kept leaks of the table, signed
+    estimate: int
+    kept: int
+    noise: float            # 1-sigma noise of one leak of that estimate (V)
+
+
+def resolved_check_state(result, relative_noise, sign=1):
+    """The leak-check state with only the devices whose leak into its estimate exceeds
+    RESOLVED_SIGMAS sigmas of the leak table's noise, the rest left at zero.
+
+    Each sign of the full state follows its own leak, noise and all, so every unresolved
+    device adds about 0.8 noise sigmas to the summed table and nothing to the simulation."""
+    _, estimate, shifts = leak_check_state(result)
+    noise = math.sqrt(float(leak_noise_variance(result, relative_noise)[estimate]))
+    kept = {path: volts for path, volts in shifts.items()
+            if abs(float(result.leaks[path][estimate])) > RESOLVED_SIGMAS * noise}
+    if not kept:
+        raise StudyError(f"loop {result.loop}: no leak into {MEASURED_PATHS[estimate]} stands "
+                         f"above {RESOLVED_SIGMAS:g} sigmas of its noise")
+    tag = "leakres" if sign > 0 else "leakres_m"
+    state = State(tag, shifted({}, {path: sign * volts for path, volts in kept.items()}),
+                  SOLVE_ROWS)
+    return state, estimate, kept, noise
+
+
+def resolved_check(case, result, relative_noise):
+    _, estimate, kept, noise = resolved_check_state(result, relative_noise)
+    solve = result.solve
+    simulated = solve.inverse @ solve.deviation(case.vector("leakres"))
+    plus = observe(case.vector("leakres"), solve.domain)
+    minus = observe(case.vector("leakres_m"), solve.domain)
+    central = solve.inverse @ ((plus - minus) / 2)
+    summed = sum(result.leaks[path] * math.copysign(1.0, volts) for path, volts in kept.items())
+    return ResolvedCheck(simulated, central, summed, estimate, len(kept), noise)
+
+
 # ----------------------------------------------------------------------------
 # Leak pairs
 # ----------------------------------------------------------------------------
@@ -812,6 +857,7 @@ class StudyResult:
     leak_checks: dict = field(default_factory=dict)  # loop -> (simulated, summed, estimate, error)
     central_checks: dict = field(default_factory=dict)  # loop -> (simulated, error)
     pairs: dict = field(default_factory=dict)        # loop -> [PairCheck], where a check missed
+    resolved_checks: dict = field(default_factory=dict)  # loop -> ResolvedCheck
     relative_noise: float = 0.0
     misses: list = field(default_factory=list)
 
@@ -846,6 +892,12 @@ def full_study(names, table, corner, settings, relative_noise, compare=None, sta
         central = leak_check_central(case, result.small[case.name])
         result.central_checks[case.name] = (central, central[estimate] / summed[estimate] - 1)
 
+    run_states(cases, {case.name: [resolved_check_state(result.small[case.name], relative_noise,
+                                                        sign)[0] for sign in (1, -1)]
+                       for case in cases}, corner, settings, "stage study: resolved leak check")
+    result.resolved_checks = {case.name: resolved_check(case, result.small[case.name],
+                                                        relative_noise) for case in cases}
+
     # the largest leakers two at a time, where either check misses
     missed = [case for case in cases
               if not (abs(result.leak_checks[case.name][3]) <= LEAK_CHECK_TOLERANCE
@@ -873,6 +925,14 @@ def full_study(names, table, corner, settings, relative_noise, compare=None, sta
         except StudyError as error:
             result.misses.append((f"plan:stage:leak_check_central:{case.name}",
                                   f"central: {error}"))
+        resolved = result.resolved_checks[case.name]
+        for label, moved in (("", resolved.simulated), ("central, ", resolved.central)):
+            try:
+                leak_check_error(case.name, moved, resolved.summed, resolved.estimate)
+            except StudyError as error:
+                result.misses.append((f"plan:stage:leak_check_resolved:{case.name}",
+                                      f"resolved leaks alone, {label}{error}"))
+                break
     return result
 
 
@@ -912,6 +972,13 @@ def summary(result):
                                "summed_mv": millivolts(summed), "error": float(error),
                                "central_mv": millivolts(central),
                                "central_error": float(central_error)}
+        resolved = result.resolved_checks.get(case.name)
+        if resolved is not None:
+            entry["leak_check"]["resolved"] = {
+                "kept": resolved.kept, "devices": len(small.leaks),
+                "noise_mv": resolved.noise * 1e3, "simulated_mv": millivolts(resolved.simulated),
+                "central_mv": millivolts(resolved.central),
+                "summed_mv": millivolts(resolved.summed)}
         if case.name in result.pairs:
             entry["leak_pairs"] = [
                 {"devices": [pair.first, pair.second], "plus_mv": millivolts(pair.plus),

@@ -245,3 +245,12 @@ def test_stage_study_report_leak_pairs_against_the_gap():
             "+0.0100 | -5% |") in text
     assert "were shifted two at a time" not in report.stage_study_report(
         study_summary(), PRECISION, "run", "abc", set())
+
+
+def test_stage_study_report_resolved_leak_check():
+    data = study_summary()
+    data["loops"]["inv_1"]["leak_check"]["resolved"] = {
+        "kept": 6, "devices": 32, "noise_mv": 0.004, "simulated_mv": [0.27, 0.0, 0.0],
+        "central_mv": [0.33, 0.0, 0.0], "summed_mv": [0.30, 0.0, 0.0]}
+    text = report.stage_study_report(data, PRECISION, "run", "abc", set())
+    assert "| inv_1 | PG1 | 6 of 32 | 0.0040 | 0.3000 | 0.2700 | -10.0% | 0.3300 | +10.0% |" in text

@@ -913,3 +913,68 @@ def test_state_runs_refuse_an_unknown_device():
     state = State("leak_xcell9_mn_p", (("xcell9.mn", 1e-3),), ("na_pg",))
     with pytest.raises(LoopError, match="no device xcell9.mn"):
         study.state_runs("inv_1", row_entry(), state, DEVICES, TT)
+
+
+# ----------------------------------------------------------------------------
+# Leak check on the resolved leaks
+# ----------------------------------------------------------------------------
+
+NOISY = 3e-6   # relative period noise, about 0.01 mV a leak here
+
+
+def resolved_case(model, result_change=None):
+    case = synthetic_case(model, study.small_signal_states(DEVICES))
+    result = study.small_signal(case)
+    if result_change:
+        result_change(result)
+    states = [study.leak_check_state(result, sign)[0] for sign in (1, -1)]
+    states += [study.resolved_check_state(result, NOISY, sign)[0] for sign in (1, -1)]
+    fill(case, states, model)
+    return case, result
+
+
+def test_resolved_check_keeps_leaks_just_past_three_noise_sigmas():
+    case, result = resolved_case(straight("frequency"))
+    _, estimate, _, noise = study.resolved_check_state(result, NOISY)
+    noises = np.sqrt(study.leak_noise_variance(result, NOISY))
+    assert noise == near(noises[estimate])
+
+    # each leak a set number of its own estimate's noise sigmas, whichever estimate is checked
+    outside = [path for path in PATHS if path not in MEASURED_PATHS]
+    for path, factor in zip(outside, (3.0001, -3.0001, 2.9999, -2.9999)):
+        result.leaks[path] = factor * noises
+    _, _, kept, _ = study.resolved_check_state(result, NOISY)
+    assert set(kept) == set(outside[:2])
+    for path in outside:
+        result.leaks[path] = 2.9999 * noises
+    with pytest.raises(StudyError, match="loop inv_1: no leak into xstage.x.* stands above 3 sigmas"):
+        study.resolved_check_state(result, NOISY)
+
+
+def test_resolved_check_matches_the_table_on_a_straight_model():
+    case, result = resolved_case(straight("frequency"))
+    found = study.resolved_check(case, result, NOISY)
+    assert found.kept == 4
+    assert found.simulated == near(found.summed, rel=1e-4)
+    assert found.central == near(found.summed, rel=1e-4)
+
+
+def test_resolved_check_drops_the_rectified_noise_of_the_full_sum():
+    # xcell1.mn and xcell1.mp move nothing, but their tabled leaks carry noise whose
+    # signs the full state follows, so the full sum gains both and the state does not
+    silent = dict(SLOPES)
+    silent.update({row: values[:5] + (0.0, 0.0) for row, values in SLOPES.items()})
+    model = straight("frequency", table=silent)
+
+    def plant_noise(result):
+        noise = np.sqrt(study.leak_noise_variance(result, NOISY))
+        result.leaks["xcell1.mn"] = 1.5 * noise
+        result.leaks["xcell1.mp"] = -2.0 * noise
+
+    case, result = resolved_case(model, plant_noise)
+    simulated, summed, estimate = study.leak_check(case, result)
+    found = study.resolved_check(case, result, NOISY)
+    assert found.estimate == estimate and found.kept == 2
+    noise = found.noise
+    assert summed[estimate] - simulated[estimate] == near(3.5 * noise, rel=1e-3)
+    assert found.simulated[estimate] == near(found.summed[estimate], rel=1e-4)

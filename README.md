@@ -60,7 +60,7 @@ Every run is keyed by the SHA-256 of its whole text (deck, alter lines, analysis
 
 ## 5 Stage study
 
-`alto-loop study` asks whether the six rows can tell the stage's three measured devices apart in every loop kind, and writes reports/stage_study_tt_025C_1v80.md with its figures in reports/stage_study_tt_025C_1v80.json. The solve is in frequency, with S a central difference of 2 mV and an offset column of -1/T^2 for a time common to every row. The study measures the condition number of P S and of the pass-gate rows' 3 by 3, the leak of every transistor outside the solve at plus and minus 1 sigma of the mismatch law, the common nMOS and pMOS couplings at plus and minus 5 mV, and the H sensitivity of every transistor. From those it computes the random error of each estimate with the refined globals of the estimator, every local shift of the five loops summed through its leak and through the globals. The corner cube runs one Newton update at the eight corners of plus or minus 30 mV and at the four global corners of the worst of them, in 1/T for every loop and in T and ln T for the loops that `--compare` names (all by default), each transient 14 nominal periods long. Two more simulations, with every outside device at 1 sigma signed along the largest leak sum and with every sign reversed, check the leak table within 10%, the first state alone and half their difference. In a loop where either misses, the five largest leakers into that estimate are shifted two at a time at both signs, and each pair's move is set against its two leaks in the table. The study is about 10,000 runs, so it is a run of its own and not part of CI. Its misses of the stage's bounds and of the leak check stand on signoff/pending by loop with their values.
+`alto-loop study` asks whether the six rows can tell the stage's three measured devices apart in every loop kind, and writes reports/stage_study_tt_025C_1v80.md with its figures in reports/stage_study_tt_025C_1v80.json. The solve is in frequency, with S a central difference of 2 mV and an offset column of -1/T^2 for a time common to every row. The study measures the condition number of P S and of the pass-gate rows' 3 by 3, the leak of every transistor outside the solve at plus and minus 1 sigma of the mismatch law, the common nMOS and pMOS couplings at plus and minus 5 mV, and the H sensitivity of every transistor. From those it computes the random error of each estimate with the refined globals of the estimator, every local shift of the five loops summed through its leak and through the globals. The corner cube runs one Newton update at the eight corners of plus or minus 30 mV and at the four global corners of the worst of them, in 1/T for every loop and in T and ln T for the loops that `--compare` names (all by default), each transient 14 nominal periods long. Two more simulations, with every outside device at 1 sigma signed along the largest leak sum and with every sign reversed, check the leak table within 10%, the first state alone and half their difference. The same check runs again on the resolved leaks alone (those beyond 3 sigmas of the leak table's noise), because each sign of the full state follows a noisy leak and so every unresolved device adds about 0.8 noise sigmas to the summed table. In a loop where either check of the full state misses, the five largest leakers into that estimate are shifted two at a time at both signs, and each pair's move is set against its two leaks in the table. The study is about 10,000 runs, so it is a run of its own and not part of CI. Its misses of the stage's bounds and of the leak check stand on signoff/pending by loop with their values.
 
 The precision study sweeps the `delvto` of PG1 (row na_pg) and PD (row na_pd) of the inv_1 loop over plus and minus 1 mV in 0.1 mV steps at five run settings (100 to 800 steps a period). The period noise is the residual of a quadratic fit, and the rule holds when that noise in frequency times the 2-norm of the estimate rows of pinv([S | u]) stays under 0.1 mV. The report names the setting of least one-core time a run whose rule figure stays within 25% of that limit in both sweeps. `alto-loop study --report L` runs it first and writes reports/precision_tt_025C_1v80.md, and the study takes the noisiest sweep at its own settings for the noise of its leak table. `alto-loop study --precision` runs the precision study alone.
 
@@ -85,4 +85,4 @@ Runs are grouped in sessions of a fixed count (64 by default). A session is one 
 
 ## 7 Verification
 
-The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The planted fault `delvto_mv` (shifts written in mV) must fail the read-back test in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
+The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The planted fault `delvto_mv` (shifts written in mV) must fail the read-back test in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
