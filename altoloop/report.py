@@ -662,22 +662,27 @@ def stage_study_report(data, precision, run_label, revision, listed):
             "then both reversed (minus). The pair's move of the estimate is set against the sum "
             "of its two leaks in the table. The interaction is the plus move less that sum, and "
             "its share is taken of the check's own gap (the first state less the summed "
-            "leaks).",
+            "leaks). Its noise at 1 sigma is the resolution of one state (section 7) with the "
+            "noise of the two leaks, given where the resolved check ran.",
             "",
             "| Loop | Pair | Summed (mV) | Plus (mV) | Minus (mV) | Central (mV) | "
-            "Interaction (mV) | Share of the gap |",
-            "|---|---|---:|---:|---:|---:|---:|---:|",
+            "Interaction (mV) | Its noise (mV) | Share of the gap |",
+            "|---|---|---:|---:|---:|---:|---:|---:|---:|",
         ]
         for name, entry in paired.items():
             check = entry["leak_check"]
             index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(check["estimate"])
             gap = check["simulated_mv"][index] - check["summed_mv"][index]
+            noise = ""
+            if "resolved" in check:
+                leak_noise = check["resolved"]["noise_mv"]
+                noise = f"{math.hypot(entry['resolution_mv'][index], leak_noise, leak_noise):.4f}"
             for pair in entry["leak_pairs"]:
                 summed, plus = pair["summed_mv"][index], pair["plus_mv"][index]
                 minus = pair["minus_mv"][index]
                 lines.append(f"| {name} | {' and '.join(pair['devices'])} | {summed:+.4f} | "
                              f"{plus:+.4f} | {minus:+.4f} | {(plus - minus) / 2:+.4f} | "
-                             f"{plus - summed:+.4f} | {(plus - summed) / gap:+.0%} |")
+                             f"{plus - summed:+.4f} | {noise} | {(plus - summed) / gap:+.0%} |")
 
     lines += [
         "",

@@ -240,9 +240,17 @@ def test_stage_study_report_leak_pairs_against_the_gap():
     text = report.stage_study_report(data, PRECISION, "run", "abc", set())
     # gap -0.20 mV; the first pair moves 0.05 mV less than its leaks, a quarter of the gap
     assert ("| inv_1 | xstage.xs1n and xstage.xb1p | +0.3000 | +0.2500 | -0.3500 | +0.3000 | "
-            "-0.0500 | +25% |") in text
+            "-0.0500 |  | +25% |") in text
     assert ("| inv_1 | xstage.xs1n and xcell1.mp | +0.2000 | +0.2100 | -0.1900 | +0.2000 | "
-            "+0.0100 | -5% |") in text
+            "+0.0100 |  | -5% |") in text
+
+    # with the resolved check, the noise of an interaction: resolution 0.012, leaks 0.004 each
+    data["loops"]["inv_1"]["resolution_mv"] = [0.012, 0.0, 0.0]
+    data["loops"]["inv_1"]["leak_check"]["resolved"] = {
+        "kept": 6, "devices": 32, "noise_mv": 0.004, "simulated_mv": [0.3, 0.0, 0.0],
+        "central_mv": [0.3, 0.0, 0.0], "summed_mv": [0.3, 0.0, 0.0]}
+    text = report.stage_study_report(data, PRECISION, "run", "abc", set())
+    assert "| -0.0500 | 0.0133 | +25% |" in text
     assert "were shifted two at a time" not in report.stage_study_report(
         study_summary(), PRECISION, "run", "abc", set())
 
