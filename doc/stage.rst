@@ -249,11 +249,15 @@ global shifts at their plus or minus 10 mV corners.
 
 The figures below come from the stage study run named in
 reports/stage_study_tt_025C_1v80.md, on the schematic of section 1 with the
-row table of cells/rows/tt_025C_1v80.json. D.passp was sized there from its
-first 4/0.5 um, at which G was still 26.6 mV to 39.7 mV short of VP when Z
-tripped in H. At 16/0.15 um G lies within 0.62 mV of VP at Z's trip crossing
-in every row of the five loops. Z's rate in the N rows did not move, so the
-calibrated levels held to the last bisection step but one (nc_pg).
+row table of cells/rows/tt_025C_1v80.json and runs of 200 steps a period at a
+reltol of 1e-5. That study ran the gate switches at 4/0.5 um (XS1N, XS2N) and
+8/0.5 um (XS1P, XS2P). At the 1/0.15 um and 2/0.15 um of the study before it
+(revision 86c0272), the random error missed its bound in every loop at 0.431
+to 0.442 mV, because XS1N and XS2N (8.67 mV at 1 sigma) set how far each
+pass-gate's gate droops while Z and X fall, and so made 74% to 80% of the
+variance of each pass-gate estimate. D.passp was sized by the same study
+before that, from 4/0.5 um to 16/0.15 um, so that G reaches VP before Z trips
+in H.
 
 The results against the bounds of section 2 are below.
 
@@ -266,53 +270,45 @@ The results against the bounds of section 2 are below.
      - Met
    * - condition number of P S
      - 20
-     - 8.70 to 8.99 (3 by 3 of the pass-gate rows 414 to 1579)
+     - 8.71 to 9.02 (3 by 3 of the pass-gate rows 323 to 493)
      - yes
    * - random error at 1 sigma
      - 0.35 mV
-     - 0.431 to 0.442 mV (pass-gates), 0.302 to 0.335 mV (PD)
-     - no
+     - 0.229 to 0.246 mV (pass-gates), 0.153 to 0.163 mV (PD)
+     - yes
    * - error after one update on the corner cube (1/T solve)
      - 1.5 mV
-     - 0.036 to 0.140 mV
+     - 0.114 to 0.196 mV
      - yes
    * - share of the N-row period
      - 0.20
-     - 0.72 to 0.83
+     - 0.72 to 0.83 (least row of each loop)
      - yes
 
-The same corners solved in T gave 1.40 mV to 1.46 mV after one update, and
-in ln T 0.22 mV to 0.34 mV, so the frequency solve stays. Its update takes
-the first estimate's largest errors of 7.2 mV to 7.8 mV down to 0.14 mV or less. The
-period noise at the study's settings is 15.5 fs, which puts the precision
-rule's figure at 0.0054 mV to 0.0067 mV against its 0.1 mV
-(reports/precision_tt_025C_1v80.md).
+The random error of a pass-gate estimate is made of the leaks (0.150 to
+0.162 mV), the coupling of the refined globals (0.118 to 0.128 mV) and the
+period-noise term of the precision rule (0.141 mV). The switches now leak
+0.033 mV or less into any estimate, and the off pull-downs XS1OFF and XS2OFF
+are not among the five largest leakers of any loop, so they keep 1/0.15 um.
+The output buffer's pMOS XB1P is the largest term, 0.129 to 0.146 mV into
+each pass-gate and 39% to 49% of its variance. The refined globals carry
+1.19 mV (nMOS) and 2.93 mV (pMOS) of error at 1 sigma.
+
+In the inv_1 loop the same corners were also solved in T, which gave
+1.42 mV after one update, and in ln T, which gave 0.24 mV, so the frequency
+solve stays. Its update takes the first estimate's largest errors of 7.2 mV
+to 7.9 mV down to 0.20 mV or less. The period noise at 200 steps a period is
+29.3 fs, which puts the precision rule's figure at 0.0093 mV to 0.0113 mV
+against its 0.1 mV (reports/precision_tt_025C_1v80.md).
 
 The leak table was checked against a second simulation, with every device
 outside the solve at 1 sigma and signed along the largest leak sum. The
-simulated estimate fell short of the summed table by 2.9% to 15.7% (central,
-with the mirrored state) and by 3.6% to 18.4% (the state alone), which misses
-the 10% bound of that check in four loops. Each miss stands on
-signoff/pending with its value.
-
-The random error misses in every loop, and two devices make most of it. The
-nMOS gate switches XS1N and XS2N (1/0.15 um, 8.67 mV at 1 sigma) pass VB to
-the pass-gates' gates, and their on-resistance sets how far each gate droops
-while Z and X fall. Their leaks are 0.31 to 0.35 mV into the other
-pass-gate's estimate, 0.14 to 0.17 mV into their own and 0.18 to 0.20 mV into
-PD. Together they make 74% to 80% of the variance of each pass-gate
-estimate and 87% to 92% of PD's. The output
-buffer's pMOS XB1P comes next, at 0.12 to 0.14 mV into each pass-gate. The
-refined globals carry 1.23 mV (nMOS) and 2.97 mV (pMOS) of error at 1 sigma,
-which adds 0.12 to 0.14 mV to each pass-gate estimate through the common
-pMOS coupling.
-
-The next candidate widens and lengthens the gate switches to 4/0.5 um
-(XS1N, XS2N) and 8/0.5 um (XS1P, XS2P). A probe of it in the inv_1 loop
-calibrated that loop's levels and measured its leak table, S and couplings
-with ``loops.calibrate`` and the study's functions, on a copy of the netlist
-at revision f8597c2 (the probe's script is not committed). There the switches' leaks fell to 0.03 mV or less, the
-leak sum to 0.156 mV (pass-gates) and 0.060 mV (PD), and the condition number
-stayed at 8.78. The study has not been run on that candidate in the five
-loops, so the netlist keeps the studied sizes and the misses stand on
-signoff/pending.
+simulated estimate fell 14% to 52% short of the summed table, with the
+mirrored state and without, which misses the 10% bound of that check in every
+loop. Most of that gap is the table's own noise. A leak carries about
+0.004 mV of noise at 1 sigma, and the state takes each device's sign from its
+noisy leak, so each of the 25 to 65 devices whose leak lies within 3 noise
+sigmas of zero adds about 0.003 mV to the sum and nothing to the simulated
+move. On the 6 or 7 resolved leaks alone the check falls 1% to 16% short, and
+no pair of the five largest leakers moves the estimate by more than 0.038 mV
+beyond its two leaks. Each miss stands on signoff/pending with its value.

@@ -1,6 +1,6 @@
 # Stage identifiability study at tt_025C_1v80
 
-The study takes the reconfigurable stage alto_loop__trinv_1 in each loop kind and asks whether the six rows of the solve can tell the three measured devices (PG1, PG2, PD) apart, how much every other transistor and the error of the refined global shifts move their estimates, and whether one Newton update recovers shifts at the corners of the plus or minus 30 mV cube. The solve is in frequency with an offset column of -1/T^2, the image of a time common to every row. S is a central difference of 2 mV, leaks are central differences of plus and minus 1 sigma of the mismatch law, and the common couplings are central differences of plus and minus 5 mV. Generated from stage study run of 2026-12-20 (alto-loop study --compare inv_1 --workers 7 --runs-per-session 32 --report, 8-core machine, empty run cache) at revision d718615.
+The study takes the reconfigurable stage alto_loop__trinv_1 in each loop kind and asks whether the six rows of the solve can tell the three measured devices (PG1, PG2, PD) apart, how much every other transistor and the error of the refined global shifts move their estimates, and whether one Newton update recovers shifts at the corners of the plus or minus 30 mV cube. The solve is in frequency with an offset column of -1/T^2, the image of a time common to every row. S is a central difference of 2 mV, leaks are central differences of plus and minus 1 sigma of the mismatch law, and the common couplings are central differences of plus and minus 5 mV. Generated from stage study run of 2026-12-20 (alto-loop study --compare inv_1 --workers 7 --runs-per-session 32 --report, 8-core machine), whose runs came from the run cache of the same command at revision d718615 but for the 60 runs of the resolved leak check, which an earlier script over study.resolved_check_state simulated at revision 0929084.
 
 ## 1 Families that failed
 
@@ -37,12 +37,15 @@ Missed in this run:
 - central: loop inv_1: the leak-check state moved xstage.xpg1 by 0.3339 mV against 0.3937 mV summed from the leak table (-15.2 %, bound 10 %) (not listed)
 - loop nor2_2: the leak-check state moved xstage.xpg1 by 0.3117 mV against 0.5613 mV summed from the leak table (-44.5 %, bound 10 %) (listed on signoff/pending)
 - central: loop nor2_2: the leak-check state moved xstage.xpg1 by 0.3188 mV against 0.5613 mV summed from the leak table (-43.2 %, bound 10 %) (listed on signoff/pending)
+- resolved leaks alone, loop nor2_2: the leak-check state moved xstage.xpg1 by 0.2761 mV against 0.3075 mV summed from the leak table (-10.2 %, bound 10 %) (not listed)
 - loop a21oi_1: the leak-check state moved xstage.xpg2 by 0.3081 mV against 0.4580 mV summed from the leak table (-32.7 %, bound 10 %) (listed on signoff/pending)
 - central: loop a21oi_1: the leak-check state moved xstage.xpg2 by 0.3082 mV against 0.4580 mV summed from the leak table (-32.7 %, bound 10 %) (not listed)
 - loop mux2i_1: the leak-check state moved xstage.xpg2 by 0.3069 mV against 0.5658 mV summed from the leak table (-45.8 %, bound 10 %) (listed on signoff/pending)
 - central: loop mux2i_1: the leak-check state moved xstage.xpg2 by 0.2830 mV against 0.5658 mV summed from the leak table (-50.0 %, bound 10 %) (listed on signoff/pending)
+- resolved leaks alone, loop mux2i_1: the leak-check state moved xstage.xpg2 by 0.2532 mV against 0.2975 mV summed from the leak table (-14.9 %, bound 10 %) (not listed)
 - loop clkinv_4: the leak-check state moved xstage.xpg2 by 0.2955 mV against 0.6153 mV summed from the leak table (-52.0 %, bound 10 %) (listed on signoff/pending)
 - central: loop clkinv_4: the leak-check state moved xstage.xpg2 by 0.2949 mV against 0.6153 mV summed from the leak table (-52.1 %, bound 10 %) (listed on signoff/pending)
+- resolved leaks alone, central, loop clkinv_4: the leak-check state moved xstage.xpg2 by 0.2947 mV against 0.3304 mV summed from the leak table (-10.8 %, bound 10 %) (not listed)
 
 ## 3 Sensitivities
 
@@ -151,60 +154,70 @@ Each loop was simulated twice more with every device outside the solve at 1 sigm
 | mux2i_1 | PG2 | 0.5658 | 0.3069 | -45.8% | 0.2830 | -50.0% |
 | clkinv_4 | PG2 | 0.6153 | 0.2955 | -52.0% | 0.2949 | -52.1% |
 
-Where either check missed, the five devices of largest leak into that estimate were shifted two at a time, each at 1 sigma with its sign of the check (plus) and then both reversed (minus). The pair's move of the estimate is set against the sum of its two leaks in the table. The interaction is the plus move less that sum, and its share is taken of the check's own gap (the first state less the summed leaks).
+The same check was run on the resolved leaks alone. Every device whose leak into that estimate lies within 3 sigmas of the leak table's noise of zero stays at zero shift, in the state and in the sum. In the full state each sign follows a leak that holds noise, so every unresolved device adds about 0.8 noise sigmas to the summed table and nothing to the simulated move.
 
-| Loop | Pair | Summed (mV) | Plus (mV) | Minus (mV) | Central (mV) | Interaction (mV) | Share of the gap |
-|---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | xstage.xb1p and xstage.xb1n | +0.1880 | +0.1939 | -0.1826 | +0.1882 | +0.0058 | -10% |
-| inv_1 | xstage.xb1p and xstage.xpu | +0.1771 | +0.1740 | -0.1561 | +0.1650 | -0.0031 | +6% |
-| inv_1 | xstage.xb1p and xstage.xep | +0.1751 | +0.1883 | -0.1673 | +0.1778 | +0.0132 | -24% |
-| inv_1 | xstage.xb1p and xstage.xs2n | +0.1749 | +0.1872 | -0.1554 | +0.1713 | +0.0124 | -22% |
-| inv_1 | xstage.xb1n and xstage.xpu | +0.0724 | +0.0781 | -0.0725 | +0.0753 | +0.0056 | -10% |
-| inv_1 | xstage.xb1n and xstage.xep | +0.0704 | +0.0776 | -0.0628 | +0.0702 | +0.0071 | -13% |
-| inv_1 | xstage.xb1n and xstage.xs2n | +0.0702 | +0.0776 | -0.0748 | +0.0762 | +0.0074 | -13% |
-| inv_1 | xstage.xpu and xstage.xep | +0.0594 | +0.0491 | -0.0546 | +0.0519 | -0.0104 | +19% |
-| inv_1 | xstage.xpu and xstage.xs2n | +0.0592 | +0.0544 | -0.0569 | +0.0557 | -0.0048 | +9% |
-| inv_1 | xstage.xep and xstage.xs2n | +0.0572 | +0.0525 | -0.0628 | +0.0576 | -0.0047 | +8% |
-| nor2_2 | xstage.xb1p and xstage.xb1n | +0.1855 | +0.1981 | -0.1713 | +0.1847 | +0.0125 | -5% |
-| nor2_2 | xstage.xb1p and xstage.xep | +0.1796 | +0.1699 | -0.1714 | +0.1707 | -0.0097 | +4% |
-| nor2_2 | xstage.xb1p and xstage.xpu | +0.1678 | +0.1904 | -0.1741 | +0.1823 | +0.0226 | -9% |
-| nor2_2 | xstage.xb1p and xstage.xs2n | +0.1654 | +0.1706 | -0.1769 | +0.1738 | +0.0053 | -2% |
-| nor2_2 | xstage.xb1n and xstage.xep | +0.0835 | +0.0701 | -0.0699 | +0.0700 | -0.0135 | +5% |
-| nor2_2 | xstage.xb1n and xstage.xpu | +0.0717 | +0.0832 | -0.0691 | +0.0761 | +0.0114 | -5% |
-| nor2_2 | xstage.xb1n and xstage.xs2n | +0.0693 | +0.0731 | -0.0644 | +0.0687 | +0.0037 | -1% |
-| nor2_2 | xstage.xep and xstage.xpu | +0.0658 | +0.0615 | -0.0533 | +0.0574 | -0.0043 | +2% |
-| nor2_2 | xstage.xep and xstage.xs2n | +0.0634 | +0.0617 | -0.0642 | +0.0630 | -0.0017 | +1% |
-| nor2_2 | xstage.xpu and xstage.xs2n | +0.0516 | +0.0573 | -0.0499 | +0.0536 | +0.0057 | -2% |
-| a21oi_1 | xstage.xb1p and xstage.xb1n | +0.1834 | +0.1583 | -0.2061 | +0.1822 | -0.0251 | +17% |
-| a21oi_1 | xstage.xb1p and xstage.xpu | +0.1658 | +0.1409 | -0.1911 | +0.1660 | -0.0249 | +17% |
-| a21oi_1 | xstage.xb1p and xstage.xs1n | +0.1616 | +0.1331 | -0.1806 | +0.1569 | -0.0285 | +19% |
-| a21oi_1 | xstage.xb1p and xstage.xep | +0.1556 | +0.1548 | -0.1810 | +0.1679 | -0.0009 | +1% |
-| a21oi_1 | xstage.xb1n and xstage.xpu | +0.0905 | +0.0528 | -0.0848 | +0.0688 | -0.0376 | +25% |
-| a21oi_1 | xstage.xb1n and xstage.xs1n | +0.0862 | +0.0660 | -0.0999 | +0.0830 | -0.0202 | +13% |
-| a21oi_1 | xstage.xb1n and xstage.xep | +0.0803 | +0.0710 | -0.0728 | +0.0719 | -0.0093 | +6% |
-| a21oi_1 | xstage.xpu and xstage.xs1n | +0.0687 | +0.0754 | -0.0693 | +0.0724 | +0.0067 | -4% |
-| a21oi_1 | xstage.xpu and xstage.xep | +0.0628 | +0.0633 | -0.0712 | +0.0673 | +0.0006 | -0% |
-| a21oi_1 | xstage.xs1n and xstage.xep | +0.0585 | +0.0435 | -0.0633 | +0.0534 | -0.0150 | +10% |
-| mux2i_1 | xstage.xb1p and xstage.xpu | +0.1707 | +0.1843 | -0.1474 | +0.1659 | +0.0137 | -5% |
-| mux2i_1 | xstage.xb1p and xstage.xb1n | +0.1666 | +0.1770 | -0.1804 | +0.1787 | +0.0104 | -4% |
-| mux2i_1 | xstage.xb1p and xcell4.x8 | +0.1622 | +0.1494 | -0.1375 | +0.1435 | -0.0128 | +5% |
-| mux2i_1 | xstage.xb1p and xstage.xs1n | +0.1593 | +0.1778 | -0.1596 | +0.1687 | +0.0185 | -7% |
-| mux2i_1 | xstage.xpu and xstage.xb1n | +0.0716 | +0.0704 | -0.0641 | +0.0673 | -0.0012 | +0% |
-| mux2i_1 | xstage.xpu and xcell4.x8 | +0.0673 | +0.0454 | -0.0141 | +0.0298 | -0.0219 | +8% |
-| mux2i_1 | xstage.xpu and xstage.xs1n | +0.0644 | +0.0679 | -0.0339 | +0.0509 | +0.0035 | -1% |
-| mux2i_1 | xstage.xb1n and xcell4.x8 | +0.0632 | +0.0616 | -0.0383 | +0.0499 | -0.0016 | +1% |
-| mux2i_1 | xstage.xb1n and xstage.xs1n | +0.0603 | +0.0773 | -0.0764 | +0.0769 | +0.0170 | -7% |
-| mux2i_1 | xcell4.x8 and xstage.xs1n | +0.0559 | +0.0472 | -0.0693 | +0.0582 | -0.0087 | +3% |
-| clkinv_4 | xstage.xb1p and xstage.xb1n | +0.1935 | +0.1918 | -0.1735 | +0.1826 | -0.0017 | +1% |
-| clkinv_4 | xstage.xb1p and xstage.xpu | +0.1682 | +0.1726 | -0.1554 | +0.1640 | +0.0044 | -1% |
-| clkinv_4 | xstage.xb1p and xstage.xep | +0.1641 | +0.1757 | -0.1714 | +0.1735 | +0.0116 | -4% |
-| clkinv_4 | xstage.xb1p and xstage.xs1n | +0.1629 | +0.1726 | -0.1568 | +0.1647 | +0.0097 | -3% |
-| clkinv_4 | xstage.xb1n and xstage.xpu | +0.1011 | +0.0784 | -0.0730 | +0.0757 | -0.0226 | +7% |
-| clkinv_4 | xstage.xb1n and xstage.xep | +0.0969 | +0.0763 | -0.0764 | +0.0764 | -0.0206 | +6% |
-| clkinv_4 | xstage.xb1n and xstage.xs1n | +0.0957 | +0.0811 | -0.0772 | +0.0792 | -0.0146 | +5% |
-| clkinv_4 | xstage.xpu and xstage.xep | +0.0717 | +0.0704 | -0.0599 | +0.0652 | -0.0012 | +0% |
-| clkinv_4 | xstage.xpu and xstage.xs1n | +0.0705 | +0.0555 | -0.0686 | +0.0621 | -0.0150 | +5% |
-| clkinv_4 | xstage.xep and xstage.xs1n | +0.0663 | +0.0528 | -0.0572 | +0.0550 | -0.0135 | +4% |
+| Loop | Estimate | Devices kept | Noise a leak (mV) | Summed leaks (mV) | State (mV) | Error | Central (mV) | Error |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| inv_1 | PG1 | 7 of 32 | 0.0040 | 0.3050 | 0.3027 | -0.8% | 0.2951 | -3.2% |
+| nor2_2 | PG1 | 7 of 62 | 0.0043 | 0.3075 | 0.2761 | -10.2% | 0.2801 | -8.9% |
+| a21oi_1 | PG2 | 6 of 52 | 0.0047 | 0.2936 | 0.2651 | -9.7% | 0.2850 | -2.9% |
+| mux2i_1 | PG2 | 7 of 72 | 0.0048 | 0.2975 | 0.2532 | -14.9% | 0.2494 | -16.2% |
+| clkinv_4 | PG2 | 7 of 72 | 0.0039 | 0.3304 | 0.3070 | -7.1% | 0.2947 | -10.8% |
+
+Where either check missed, the five devices of largest leak into that estimate were shifted two at a time, each at 1 sigma with its sign of the check (plus) and then both reversed (minus). The pair's move of the estimate is set against the sum of its two leaks in the table. The interaction is the plus move less that sum, and its share is taken of the check's own gap (the first state less the summed leaks). Its noise at 1 sigma is the resolution of one state (section 7) with the noise of the two leaks, given where the resolved check ran.
+
+| Loop | Pair | Summed (mV) | Plus (mV) | Minus (mV) | Central (mV) | Interaction (mV) | Its noise (mV) | Share of the gap |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| inv_1 | xstage.xb1p and xstage.xb1n | +0.1880 | +0.1939 | -0.1826 | +0.1882 | +0.0058 | 0.0081 | -10% |
+| inv_1 | xstage.xb1p and xstage.xpu | +0.1771 | +0.1740 | -0.1561 | +0.1650 | -0.0031 | 0.0081 | +6% |
+| inv_1 | xstage.xb1p and xstage.xep | +0.1751 | +0.1883 | -0.1673 | +0.1778 | +0.0132 | 0.0081 | -24% |
+| inv_1 | xstage.xb1p and xstage.xs2n | +0.1749 | +0.1872 | -0.1554 | +0.1713 | +0.0124 | 0.0081 | -22% |
+| inv_1 | xstage.xb1n and xstage.xpu | +0.0724 | +0.0781 | -0.0725 | +0.0753 | +0.0056 | 0.0081 | -10% |
+| inv_1 | xstage.xb1n and xstage.xep | +0.0704 | +0.0776 | -0.0628 | +0.0702 | +0.0071 | 0.0081 | -13% |
+| inv_1 | xstage.xb1n and xstage.xs2n | +0.0702 | +0.0776 | -0.0748 | +0.0762 | +0.0074 | 0.0081 | -13% |
+| inv_1 | xstage.xpu and xstage.xep | +0.0594 | +0.0491 | -0.0546 | +0.0519 | -0.0104 | 0.0081 | +19% |
+| inv_1 | xstage.xpu and xstage.xs2n | +0.0592 | +0.0544 | -0.0569 | +0.0557 | -0.0048 | 0.0081 | +9% |
+| inv_1 | xstage.xep and xstage.xs2n | +0.0572 | +0.0525 | -0.0628 | +0.0576 | -0.0047 | 0.0081 | +8% |
+| nor2_2 | xstage.xb1p and xstage.xb1n | +0.1855 | +0.1981 | -0.1713 | +0.1847 | +0.0125 | 0.0087 | -5% |
+| nor2_2 | xstage.xb1p and xstage.xep | +0.1796 | +0.1699 | -0.1714 | +0.1707 | -0.0097 | 0.0087 | +4% |
+| nor2_2 | xstage.xb1p and xstage.xpu | +0.1678 | +0.1904 | -0.1741 | +0.1823 | +0.0226 | 0.0087 | -9% |
+| nor2_2 | xstage.xb1p and xstage.xs2n | +0.1654 | +0.1706 | -0.1769 | +0.1738 | +0.0053 | 0.0087 | -2% |
+| nor2_2 | xstage.xb1n and xstage.xep | +0.0835 | +0.0701 | -0.0699 | +0.0700 | -0.0135 | 0.0087 | +5% |
+| nor2_2 | xstage.xb1n and xstage.xpu | +0.0717 | +0.0832 | -0.0691 | +0.0761 | +0.0114 | 0.0087 | -5% |
+| nor2_2 | xstage.xb1n and xstage.xs2n | +0.0693 | +0.0731 | -0.0644 | +0.0687 | +0.0037 | 0.0087 | -1% |
+| nor2_2 | xstage.xep and xstage.xpu | +0.0658 | +0.0615 | -0.0533 | +0.0574 | -0.0043 | 0.0087 | +2% |
+| nor2_2 | xstage.xep and xstage.xs2n | +0.0634 | +0.0617 | -0.0642 | +0.0630 | -0.0017 | 0.0087 | +1% |
+| nor2_2 | xstage.xpu and xstage.xs2n | +0.0516 | +0.0573 | -0.0499 | +0.0536 | +0.0057 | 0.0087 | -2% |
+| a21oi_1 | xstage.xb1p and xstage.xb1n | +0.1834 | +0.1583 | -0.2061 | +0.1822 | -0.0251 | 0.0094 | +17% |
+| a21oi_1 | xstage.xb1p and xstage.xpu | +0.1658 | +0.1409 | -0.1911 | +0.1660 | -0.0249 | 0.0094 | +17% |
+| a21oi_1 | xstage.xb1p and xstage.xs1n | +0.1616 | +0.1331 | -0.1806 | +0.1569 | -0.0285 | 0.0094 | +19% |
+| a21oi_1 | xstage.xb1p and xstage.xep | +0.1556 | +0.1548 | -0.1810 | +0.1679 | -0.0009 | 0.0094 | +1% |
+| a21oi_1 | xstage.xb1n and xstage.xpu | +0.0905 | +0.0528 | -0.0848 | +0.0688 | -0.0376 | 0.0094 | +25% |
+| a21oi_1 | xstage.xb1n and xstage.xs1n | +0.0862 | +0.0660 | -0.0999 | +0.0830 | -0.0202 | 0.0094 | +13% |
+| a21oi_1 | xstage.xb1n and xstage.xep | +0.0803 | +0.0710 | -0.0728 | +0.0719 | -0.0093 | 0.0094 | +6% |
+| a21oi_1 | xstage.xpu and xstage.xs1n | +0.0687 | +0.0754 | -0.0693 | +0.0724 | +0.0067 | 0.0094 | -4% |
+| a21oi_1 | xstage.xpu and xstage.xep | +0.0628 | +0.0633 | -0.0712 | +0.0673 | +0.0006 | 0.0094 | -0% |
+| a21oi_1 | xstage.xs1n and xstage.xep | +0.0585 | +0.0435 | -0.0633 | +0.0534 | -0.0150 | 0.0094 | +10% |
+| mux2i_1 | xstage.xb1p and xstage.xpu | +0.1707 | +0.1843 | -0.1474 | +0.1659 | +0.0137 | 0.0097 | -5% |
+| mux2i_1 | xstage.xb1p and xstage.xb1n | +0.1666 | +0.1770 | -0.1804 | +0.1787 | +0.0104 | 0.0097 | -4% |
+| mux2i_1 | xstage.xb1p and xcell4.x8 | +0.1622 | +0.1494 | -0.1375 | +0.1435 | -0.0128 | 0.0097 | +5% |
+| mux2i_1 | xstage.xb1p and xstage.xs1n | +0.1593 | +0.1778 | -0.1596 | +0.1687 | +0.0185 | 0.0097 | -7% |
+| mux2i_1 | xstage.xpu and xstage.xb1n | +0.0716 | +0.0704 | -0.0641 | +0.0673 | -0.0012 | 0.0097 | +0% |
+| mux2i_1 | xstage.xpu and xcell4.x8 | +0.0673 | +0.0454 | -0.0141 | +0.0298 | -0.0219 | 0.0097 | +8% |
+| mux2i_1 | xstage.xpu and xstage.xs1n | +0.0644 | +0.0679 | -0.0339 | +0.0509 | +0.0035 | 0.0097 | -1% |
+| mux2i_1 | xstage.xb1n and xcell4.x8 | +0.0632 | +0.0616 | -0.0383 | +0.0499 | -0.0016 | 0.0097 | +1% |
+| mux2i_1 | xstage.xb1n and xstage.xs1n | +0.0603 | +0.0773 | -0.0764 | +0.0769 | +0.0170 | 0.0097 | -7% |
+| mux2i_1 | xcell4.x8 and xstage.xs1n | +0.0559 | +0.0472 | -0.0693 | +0.0582 | -0.0087 | 0.0097 | +3% |
+| clkinv_4 | xstage.xb1p and xstage.xb1n | +0.1935 | +0.1918 | -0.1735 | +0.1826 | -0.0017 | 0.0079 | +1% |
+| clkinv_4 | xstage.xb1p and xstage.xpu | +0.1682 | +0.1726 | -0.1554 | +0.1640 | +0.0044 | 0.0079 | -1% |
+| clkinv_4 | xstage.xb1p and xstage.xep | +0.1641 | +0.1757 | -0.1714 | +0.1735 | +0.0116 | 0.0079 | -4% |
+| clkinv_4 | xstage.xb1p and xstage.xs1n | +0.1629 | +0.1726 | -0.1568 | +0.1647 | +0.0097 | 0.0079 | -3% |
+| clkinv_4 | xstage.xb1n and xstage.xpu | +0.1011 | +0.0784 | -0.0730 | +0.0757 | -0.0226 | 0.0079 | +7% |
+| clkinv_4 | xstage.xb1n and xstage.xep | +0.0969 | +0.0763 | -0.0764 | +0.0764 | -0.0206 | 0.0079 | +6% |
+| clkinv_4 | xstage.xb1n and xstage.xs1n | +0.0957 | +0.0811 | -0.0772 | +0.0792 | -0.0146 | 0.0079 | +5% |
+| clkinv_4 | xstage.xpu and xstage.xep | +0.0717 | +0.0704 | -0.0599 | +0.0652 | -0.0012 | 0.0079 | +0% |
+| clkinv_4 | xstage.xpu and xstage.xs1n | +0.0705 | +0.0555 | -0.0686 | +0.0621 | -0.0150 | 0.0079 | +5% |
+| clkinv_4 | xstage.xep and xstage.xs1n | +0.0663 | +0.0528 | -0.0572 | +0.0550 | -0.0135 | 0.0079 | +4% |
 
 ## 7 Period noise
 
