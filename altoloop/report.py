@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altoloop import loops
+from altoloop import loops, precision
 
 
 class ReportError(ValueError):
@@ -293,7 +293,7 @@ def loops_report(table, times, session_bench, cache_bench, budget, run_label, re
         "benchmarks and recounted the budget from those times.",
         "",
         f"Every run takes a maximum time step of the anchor period over {loops.STEPS_A_PERIOD} "
-        f"and a reltol of {loops.RELTOL:g}. {SETTING_REASON}",
+        f"and a reltol of {precision.number_text(loops.RELTOL)}. {SETTING_REASON}",
         "",
         "## 1 Rows",
         "",
@@ -429,6 +429,7 @@ FAILED_FAMILIES = (
 )
 
 ESTIMATES = ("PG1", "PG2", "PD")
+BOUND_CHECKS = ("condition", "random_error", "corner", "share")
 DOMAIN_NAMES = {"frequency": "1/T", "period": "T", "log": "ln T"}
 
 
@@ -448,7 +449,9 @@ def stage_study_report(data, precision, run_label, revision, listed):
     misses = data.get("misses", [])
 
     def loop_misses(name):
-        return [text for key, text in misses if key.split(":")[-1] == name]
+        """Misses of the stage's four bounds in one loop; the leak checks are not bounds."""
+        return [text for key, text in misses if key.split(":")[-1] == name
+                and key.split(":")[-2] in BOUND_CHECKS]
 
     lines = [
         f"# Stage identifiability study at {corner}",

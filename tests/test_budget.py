@@ -297,6 +297,9 @@ def test_loops_report():
     assert lines[0] == "# Ring-oscillator loops at tt_025C_1v80"
     assert "Generated from loops run of the case at revision abc1234." in lines[2]
     assert "revision 398b41c with uncommitted changes" in lines[2]
+    assert lines[4].startswith(f"Every run takes a maximum time step of the anchor period over "
+                               f"{loops.STEPS_A_PERIOD} and a reltol of 1e-5. The setting comes "
+                               f"from the precision study")
 
     for heading in ("## 1 Rows", "## 2 One-core time", "## 3 Run budget",
                     "## 4 Sessions against one process a run", "## 5 Run cache"):

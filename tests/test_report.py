@@ -191,6 +191,17 @@ def test_stage_study_report_states_each_miss_and_whether_it_is_listed():
     assert "| inv_1 |" in text and "| missed |" in text
 
 
+def test_stage_study_report_bounds_column_ignores_the_leak_checks():
+    data = study_summary()
+    data["misses"] = [["plan:stage:leak_check:inv_1", "leak check text"],
+                      ["plan:stage:leak_check_resolved:inv_1", "resolved text"]]
+    text = report.stage_study_report(data, PRECISION, "run", "abc", set())
+    assert "| met |" in text and "| missed |" not in text
+    assert "- leak check text (not listed)" in text
+    data["misses"].append(["plan:stage:share:inv_1", "share text"])
+    assert "| missed |" in report.stage_study_report(data, PRECISION, "run", "abc", set())
+
+
 @pytest.mark.parametrize("missing", ["condition", "random", "corners", "leak_check"])
 def test_stage_study_report_refuses_a_summary_without_a_section(missing):
     data = study_summary()
