@@ -263,7 +263,8 @@ def run_study(args):
         data["note"] = "Generated file: figures of the stage study for its report"
         data["revision"] = revision
         summary_path.write_text(json.dumps(data, indent=1) + "\n")
-        own = {"noise_fs": noise * 1e15, "source": f"reports/precision_{args.corner}.md"}
+        own = {"noise_fs": noise * 1e15,
+               "source": str(chosen_paths.reports / f"precision_{args.corner}.md")}
         text.write_text(report.stage_study_report(data, own, args.report, revision, keys))
         precision_path = chosen_paths.reports / f"precision_{args.corner}.md"
         precision_path.write_text(precision.precision_report(precision_found, args.report,
