@@ -158,11 +158,10 @@ def run_loops(args):
         # read before the runs, so a garbled table fails first; loops calibrated for
         # another netlist or run setting are dropped, not merged
         data = loops.read_table(path) if path.exists() else {}
-        same = isinstance(data.get("stage"), dict) and data["stage"].get("sha256") == \
-            stage["sha256"] and (data.get("steps_a_period"), data.get("reltol")) == \
-            (loops.STEPS_A_PERIOD, loops.RELTOL)
+        kept = data["loops"] if data and not loops.stage_mismatch(data, chosen_paths.stage) \
+            else {}
         found = loops.calibrate(args.loops, corner, settings, stage_path=chosen_paths.stage)
-        merged = {**(data["loops"] if same else {}), **found}
+        merged = {**kept, **found}
         loops.write_table({
             "generator": f"alto-loop loops --calibrate --corner {args.corner}"
                          f"{chosen_paths.options()} --loops " + " ".join(args.loops),

@@ -358,25 +358,33 @@ def check_table(data, source="row table"):
     return data
 
 
-def stage_table(path, stage_path=None):
-    """The row table at path, refused unless it was calibrated for this stage netlist."""
+def stage_mismatch(data, stage_path=None):
+    """Why a row table does not serve this stage netlist and run setting, or None."""
     stage_path = trinv.checked_netlist(stage_path)
-    data = read_table(path)
     stage = data.get("stage")
     digest = stage.get("sha256") if isinstance(stage, dict) else None
     if not isinstance(digest, str):
-        raise LoopError(f"{path}: the row table names no stage netlist digest; calibrate again")
+        return "the row table names no stage netlist digest; calibrate again"
     own = trinv.netlist_digest(stage_path)
     if digest != own:
-        raise LoopError(f"{path}: the row table was calibrated for the stage netlist "
-                        f"{stage.get('path', '(unnamed)')} of SHA-256 {digest[:12]}, not for "
-                        f"{stage_path} of SHA-256 {own[:12]}; calibrate that netlist with "
-                        f"--stage and --rows")
+        return (f"the row table was calibrated for the stage netlist "
+                f"{stage.get('path', '(unnamed)')} of SHA-256 {digest[:12]}, not for "
+                f"{stage_path} of SHA-256 {own[:12]}; calibrate that netlist with --stage and "
+                f"--rows")
     settings = (data.get("steps_a_period"), data.get("reltol"))
     if settings != (STEPS_A_PERIOD, RELTOL):
-        raise LoopError(f"{path}: the row table was calibrated at {settings[0]} steps a period "
-                        f"and reltol {settings[1]}, where runs now take {STEPS_A_PERIOD} and "
-                        f"{RELTOL:g}; calibrate again")
+        return (f"the row table was calibrated at {settings[0]} steps a period and reltol "
+                f"{settings[1]}, where runs now take {STEPS_A_PERIOD} and {RELTOL:g}; calibrate "
+                f"again")
+    return None
+
+
+def stage_table(path, stage_path=None):
+    """The row table at path, refused unless it was calibrated for this stage netlist."""
+    data = read_table(path)
+    reason = stage_mismatch(data, stage_path)
+    if reason:
+        raise LoopError(f"{path}: {reason}")
     return data
 
 

@@ -42,8 +42,8 @@ ACCURACIES = (
     (400, 1e-4),
 )
 
-# The rows run at the cheapest setting whose rule figure stays within this
-# share of the limit in every sweep.
+# A setting is a candidate for the rows when its rule figure stays within this
+# share of the limit in every sweep; the report names the cheapest candidate.
 CHOICE_SHARE = 0.25
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altoloop import loops, precision
+from altoloop import loops, precision, study
 
 
 class ReportError(ValueError):
@@ -429,6 +429,13 @@ FAILED_FAMILIES = (
 )
 
 ESTIMATES = ("PG1", "PG2", "PD")
+
+
+def estimate_index(check):
+    """Index of the estimate that a leak check of the summary was made on."""
+    if check.get("estimate") not in study.MEASURED_PATHS:
+        raise ReportError(f"the leak check names no measured device ({check.get('estimate')!r})")
+    return study.MEASURED_PATHS.index(check["estimate"])
 BOUND_CHECKS = ("condition", "random_error", "corner", "share")
 DOMAIN_NAMES = {"frequency": "1/T", "period": "T", "log": "ln T"}
 
@@ -626,7 +633,7 @@ def stage_study_report(data, precision, run_label, revision, listed):
     ]
     for name, entry in entries.items():
         check = entry["leak_check"]
-        index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(check["estimate"])
+        index = estimate_index(check)
         lines.append(f"| {name} | {ESTIMATES[index]} | {check['summed_mv'][index]:.4f} | "
                      f"{check['simulated_mv'][index]:.4f} | {100 * check['error']:+.1f}% | "
                      f"{check['central_mv'][index]:.4f} | {100 * check['central_error']:+.1f}% |")
@@ -647,8 +654,7 @@ def stage_study_report(data, precision, run_label, revision, listed):
             "|---|---|---:|---:|---:|---:|---:|---:|---:|",
         ]
         for name, found in resolved.items():
-            index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(
-                entries[name]["leak_check"]["estimate"])
+            index = estimate_index(entries[name]["leak_check"])
             summed = found["summed_mv"][index]
             state, central = found["simulated_mv"][index], found["central_mv"][index]
             lines.append(f"| {name} | {ESTIMATES[index]} | {found['kept']} of "
@@ -674,7 +680,7 @@ def stage_study_report(data, precision, run_label, revision, listed):
         ]
         for name, entry in paired.items():
             check = entry["leak_check"]
-            index = ["xstage.xpg1", "xstage.xpg2", "xstage.xpd"].index(check["estimate"])
+            index = estimate_index(check)
             gap = check["simulated_mv"][index] - check["summed_mv"][index]
             noise = ""
             if "resolved" in check:

@@ -273,3 +273,11 @@ def test_stage_study_report_resolved_leak_check():
         "central_mv": [0.33, 0.0, 0.0], "summed_mv": [0.30, 0.0, 0.0]}
     text = report.stage_study_report(data, PRECISION, "run", "abc", set())
     assert "| inv_1 | PG1 | 6 of 32 | 0.0040 | 0.3000 | 0.2700 | -10.0% | 0.3300 | +10.0% |" in text
+
+
+@pytest.mark.parametrize("estimate", ["xstage.xpu", None])
+def test_stage_study_report_refuses_a_leak_check_on_no_measured_device(estimate):
+    data = study_summary()
+    data["loops"]["inv_1"]["leak_check"]["estimate"] = estimate
+    with pytest.raises(ReportError, match="the leak check names no measured device"):
+        report.stage_study_report(data, PRECISION, "run", "abc", set())
