@@ -252,7 +252,7 @@ def run_study(args):
         pair = study.largest_interaction(pairs, estimate)
         print(f"{name}: largest pair interaction {pair.first} and {pair.second}, "
               f"{pair.interaction[estimate] * 1e3:+.4f} mV on "
-              f"{study.MEASURED_PATHS[estimate]}")
+              f"{loops.MEASURED_PATHS[estimate]}")
     status = report_misses(result.misses, keys)
     if args.report:
         text, summary_path = study_paths(args.corner, chosen_paths.reports)
@@ -316,7 +316,7 @@ def study_sample(args, corner, table, settings, keys, chosen_paths):
     for case in cases:
         solve, pass_gate, period_solve = found[case.name]
         print(f"{case.name}: S (ps/mV; PG1, PG2, PD)")
-        for row, values in zip(study.SOLVE_ROWS, period_solve.sensitivity * 1e9):
+        for row, values in zip(loops.SOLVE_ROWS, period_solve.sensitivity * 1e9):
             print(f"  {row:<6} " + " ".join(f"{value:9.4f}" for value in values))
         print(f"  condition number of P S {solve.condition:.3f}, of the pass-gate 3 by 3 "
               f"{pass_gate:.2f}")

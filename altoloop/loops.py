@@ -745,3 +745,154 @@ def closure_error(label, delays, period, tolerance=CLOSURE_TOLERANCE):
                         f"{period * 1e12:.3f} ps ({100 * error:+.3f} %, bound "
                         f"{100 * tolerance:g} %)")
     return error
+
+
+# ----------------------------------------------------------------------------
+# Shifted states of a loop
+# ----------------------------------------------------------------------------
+
+SOLVE_ROWS       = tuple(name for name in trinv.ROW_NAMES if name != "h")
+PASS_GATE_ROWS   = ("na_pg", "nb_pg", "nc_pg")
+MEASURED_PATHS   = tuple(f"xstage.{name.lower()}" for name in trinv.MEASURED)
+STATE_VECTORS    = ("time", "v(n1)")
+SENSITIVITY_STEP = 2e-3       # central difference of S (V)
+
+# A run of a state far from nominal lasts this many of its predicted periods,
+# settling and measured periods plus two.
+PREDICTED_PERIODS = SETTLE + MEASURED + 2
+
+
+@dataclass(frozen=True)
+class State:
+    """Threshold shifts of one simulated state, run in each of its rows.
+
+    A state with predicted periods, as (row, seconds) pairs, runs for
+    PREDICTED_PERIODS of them; any other runs for periods nominal periods."""
+    tag: str
+    shifts: tuple = ()
+    rows: tuple = SOLVE_ROWS
+    periods: int = TRAN_PERIODS
+    predicted: tuple = ()
+
+    def shift_map(self):
+        return dict(self.shifts)
+
+    def stop(self, row_name, values):
+        if not self.predicted:
+            return values["stop"] * self.periods / TRAN_PERIODS
+        period = dict(self.predicted).get(row_name)
+        if period is None or not period > 0:
+            raise LoopError(f"state {self.tag}: no positive predicted period of row {row_name}")
+        return PREDICTED_PERIODS * period
+
+
+def shifted(base, extra):
+    """Shifts of base with extra added device by device, rounded to 0.1 uV."""
+    total = dict(base)
+    for path, volts in extra.items():
+        total[path] = total.get(path, 0.0) + volts
+    return tuple(sorted((path, round(volts, 7)) for path, volts in total.items() if volts != 0))
+
+
+def global_shifts(devices, n_shift, p_shift):
+    return {device.path: n_shift if device.transistor.polarity == "n" else p_shift
+            for device in devices if (n_shift if device.transistor.polarity == "n" else p_shift)}
+
+
+def sensitivity_states(prefix, base, rows, periods=TRAN_PERIODS):
+    """The nominal state of base and its plus and minus steps of each measured device."""
+    states = [State(f"{prefix}_0", shifted(base, {}), rows, periods)]
+    for index, path in enumerate(MEASURED_PATHS):
+        for sign, name in ((1, "p"), (-1, "m")):
+            states.append(State(f"{prefix}_s{index}{name}",
+                                shifted(base, {path: sign * SENSITIVITY_STEP}), rows, periods))
+    return states
+
+
+# ----------------------------------------------------------------------------
+# Runs and periods
+# ----------------------------------------------------------------------------
+
+def run_name(loop_name, tag, row_name):
+    return f"{loop_name}__{tag}__{row_name}"
+
+
+def state_runs(loop_name, entry, state, devices, corner, steps=None):
+    """The state's runs, at the row table's time step or at steps a period when given."""
+    runs = []
+    for row_name in state.rows:
+        values = entry["rows"][row_name]
+        stop = state.stop(row_name, values)
+        max_step = values["max_step"]
+        if steps is not None:
+            max_step = max_step * STEPS_A_PERIOD / steps
+        settings = row_values(trinv.row(row_name), (values["vb"], values["vp"]), corner)
+        settings.update(shift_values(devices, state.shift_map()))
+        runs.append(ngspice.Run(run_name(loop_name, state.tag, row_name),
+                                ngspice.tran_line(max_step, stop, max_step),
+                                STATE_VECTORS, settings, stop))
+    return runs
+
+
+def run_period(plot, vdd, label):
+    try:
+        return waveform.period(plot.time, plot["v(n1)"], vdd / 2, SETTLE, MEASURED,
+                               label)
+    except waveform.WaveformError as error:
+        raise LoopError(str(error)) from None
+
+
+@dataclass
+class LoopCase:
+    """One loop kind: its row table entry, deck and devices, and every period found."""
+    name: str
+    entry: dict
+    deck: object
+    devices: tuple
+    periods: dict = field(default_factory=dict)
+
+    def period(self, tag, row_name):
+        try:
+            return self.periods[tag][row_name]
+        except KeyError:
+            raise LoopError(f"loop {self.name}: state {tag} row {row_name} was not run") from None
+
+    def vector(self, tag, rows=SOLVE_ROWS):
+        return np.array([self.period(tag, row_name) for row_name in rows])
+
+
+def loop_case(name, table, corner, paths=None, stage_path=None):
+    entry = table["loops"].get(name)
+    if entry is None:
+        raise LoopError(f"the row table has no loop {name}")
+    deck, devices = loop_deck(kind(name), corner, paths, stage_path)
+    if len(devices) != entry["devices"]:
+        raise LoopError(f"loop {name}: {len(devices)} devices in the deck, {entry['devices']} in "
+                        f"the row table; calibrate again")
+    return LoopCase(name, entry, deck, devices)
+
+
+def run_states(cases, states_by_loop, corner, settings, label):
+    """Periods of every state in every loop, added to each case."""
+    batches = []
+    for case in cases:
+        runs = []
+        for state in states_by_loop.get(case.name, ()):
+            if state.tag in case.periods:
+                continue
+            runs += state_runs(case.name, case.entry, state, case.devices, corner)
+        if runs:
+            batches.append((case.deck, runs))
+    if not batches:
+        return
+    plots = ngspice.run_batch(batches, settings.folder, cache=settings.cache,
+                              workers=settings.workers, runs_per_session=settings.runs_per_session,
+                              label=label).plots
+    for case in cases:
+        for state in states_by_loop.get(case.name, ()):
+            if state.tag in case.periods:
+                continue
+            case.periods[state.tag] = {
+                row_name: run_period(plots[run_name(case.name, state.tag, row_name)], corner.vdd,
+                                     f"loop {case.name} state {state.tag} row {row_name}")
+                for row_name in state.rows}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altoloop import budget, loops, ngspice, study, trinv
+from altoloop import budget, estimate, loops, ngspice, study, trinv
 
 
 class PrecisionError(ValueError):
@@ -234,13 +234,13 @@ def sweep_states(accuracy, row_name, path, points=SWEEP_POINTS, step=SHIFT_STEP)
         offset = index - points // 2
         point = f"{'m' if offset < 0 else 'p'}{abs(offset):02d}"
         tag = f"{accuracy_tag(accuracy)}_{path.replace('.', '_')}_{point}"
-        states.append(study.State(tag, study.shifted({}, {path: shift}), (row_name,)))
+        states.append(loops.State(tag, loops.shifted({}, {path: shift}), (row_name,)))
     return states
 
 
 def sweep_runs(case, state, corner, steps):
     """The state's runs at steps a period, otherwise exactly as the study builds them."""
-    return study.state_runs(case.name, case.entry, state, case.devices, corner, steps)
+    return loops.state_runs(case.name, case.entry, state, case.devices, corner, steps)
 
 
 def accuracy_decks(case, corner, accuracies, paths=None, stage_path=None):
@@ -336,9 +336,9 @@ def precision_study(case, corner, settings, cases=SWEEPS, accuracies=ACCURACIES,
         loops.shift_values(case.devices, {path: 0.0})
 
     # S at the study's own settings
-    study.run_states([case], {case.name: study.sensitivity_states("nom", {}, study.SOLVE_ROWS)},
+    loops.run_states([case], {case.name: loops.sensitivity_states("nom", {}, loops.SOLVE_ROWS)},
                      corner, settings, "precision: S at nominal")
-    inverse = study.solve_at(case, "nom", "frequency").inverse
+    inverse = estimate.solve_at(case, "nom", "frequency").inverse
     inverse_norm = float(np.linalg.norm(inverse, 2))
 
     # one batch entry a sweep, so that no session mixes two sweeps
@@ -372,7 +372,7 @@ def precision_study(case, corner, settings, cases=SWEEPS, accuracies=ACCURACIES,
     for key, chosen in states.items():
         accuracy, row_name, path = key
         shifts = [state.shift_map().get(path, 0.0) for state in chosen]
-        periods = [study.run_period(result.plots[study.run_name(case.name, state.tag, row_name)],
+        periods = [loops.run_period(result.plots[loops.run_name(case.name, state.tag, row_name)],
                                     corner.vdd, f"loop {case.name} state {state.tag} "
                                                 f"row {row_name}")
                    for state in chosen]
@@ -455,7 +455,7 @@ def precision_report(results, label, revision):
         "times the 2-norm of the estimate rows of pinv([S | u]) to stay under "
         f"{RULE_LIMIT * 1e3:g} mV. T is the fitted period of the swept row. S and u come from "
         f"the frequency solve at the nominal state with steps of "
-        f"{study.SENSITIVITY_STEP * 1e3:g} mV in the {len(study.SOLVE_ROWS)} solve rows, run at "
+        f"{loops.SENSITIVITY_STEP * 1e3:g} mV in the {len(loops.SOLVE_ROWS)} solve rows, run at "
         f"{pair_text(own)}, and the 2-norm of those estimate rows is "
         f"{results.inverse_norm * 1e9:.4g} mV/MHz.",
         "",

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altoloop import loops, precision, study
+from altoloop import loops, precision
 
 
 class ReportError(ValueError):
@@ -433,9 +433,9 @@ ESTIMATES = ("PG1", "PG2", "PD")
 
 def estimate_index(check):
     """Index of the estimate that a leak check of the summary was made on."""
-    if check.get("estimate") not in study.MEASURED_PATHS:
+    if check.get("estimate") not in loops.MEASURED_PATHS:
         raise ReportError(f"the leak check names no measured device ({check.get('estimate')!r})")
-    return study.MEASURED_PATHS.index(check["estimate"])
+    return loops.MEASURED_PATHS.index(check["estimate"])
 BOUND_CHECKS = ("condition", "random_error", "corner", "share")
 DOMAIN_NAMES = {"frequency": "1/T", "period": "T", "log": "ln T"}
 

@@ -8,7 +8,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from altoloop import loops, ngspice, trinv, waveform
+from altoloop import loops, trinv
+from altoloop.chips import local_sigma
+from altoloop.estimate import (DOMAINS, Solve, central, observe, pass_gate_condition,
+                               projected_condition, solve_at)
+from altoloop.loops import (MEASURED_PATHS, SENSITIVITY_STEP, SOLVE_ROWS, LoopCase, State,
+                            global_shifts, loop_case, run_states, sensitivity_states, shifted)
 
 
 class StudyError(RuntimeError):
@@ -19,11 +24,6 @@ class StudyError(RuntimeError):
 # Settings and bounds
 # ----------------------------------------------------------------------------
 
-PELGROM_N        = 3.356e-3   # sw_mm_vth0 of nfet_01v8 (V um)
-PELGROM_P        = 5.5e-3     # sw_mm_vth0 of pfet_01v8_hvt (V um)
-PASS_GATE_FACTOR = 1.5        # pass-gate spread over the pull-down's
-
-SENSITIVITY_STEP = 2e-3       # central difference of S (V)
 COUPLING_STEP    = 5e-3       # central difference of the common shifts (V)
 CORNER_SHIFT     = 30e-3      # the cube of the three measured shifts (V)
 GLOBAL_CORNER    = 10e-3      # the global shifts' corners (V)
@@ -38,133 +38,13 @@ CORNER_BOUND     = 1.5e-3     # V after one update
 SHARE_BOUND      = 0.20
 RULE_NOISE       = 0.1e-3     # precision rule, each measured period of a deviation (V)
 
-SOLVE_ROWS     = tuple(name for name in trinv.ROW_NAMES if name != "h")
-PASS_GATE_ROWS = ("na_pg", "nb_pg", "nc_pg")
-MEASURED_PATHS = tuple(f"xstage.{name.lower()}" for name in trinv.MEASURED)
-DOMAINS        = ("frequency", "period", "log")
-STUDY_VECTORS  = ("time", "v(n1)")
-
 # Leaks noisier than this share of their own sum cannot be resolved.
 NOISE_SHARE_LIMIT = 0.5
 
 
 # ----------------------------------------------------------------------------
-# Mismatch law
+# States of the study
 # ----------------------------------------------------------------------------
-
-def local_sigma(device):
-    """1-sigma local threshold spread of a loop device by Pelgrom's law (V)."""
-    transistor = device.transistor
-    if not (transistor.w > 0 and transistor.l > 0):
-        raise StudyError(f"{device.path}: W {transistor.w:g} um by L {transistor.l:g} um has no area")
-    coefficient = PELGROM_N if transistor.polarity == "n" else PELGROM_P
-    if device.role.startswith("pass-gate"):
-        coefficient *= PASS_GATE_FACTOR
-    return coefficient / math.sqrt(transistor.w * transistor.l)
-
-
-# ----------------------------------------------------------------------------
-# Solve
-# ----------------------------------------------------------------------------
-
-def checked_periods(periods):
-    periods = np.asarray(periods, dtype=float)
-    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
-        raise StudyError(f"periods {periods} are not all positive")
-    return periods
-
-
-def observe(periods, domain):
-    periods = checked_periods(periods)
-    if domain == "frequency":
-        return 1.0 / periods
-    if domain == "period":
-        return periods
-    if domain == "log":
-        return np.log(periods)
-    raise StudyError(f"no solve domain {domain!r}; domains are {', '.join(DOMAINS)}")
-
-
-def offset_column(periods, domain):
-    """The image of one second added to every row's period, in the solve's domain."""
-    periods = checked_periods(periods)
-    if domain == "frequency":
-        return -1.0 / periods ** 2
-    if domain == "period":
-        return np.ones_like(periods)
-    if domain == "log":
-        return 1.0 / periods
-    raise StudyError(f"no solve domain {domain!r}; domains are {', '.join(DOMAINS)}")
-
-
-def central(plus, minus, step, domain):
-    return (observe(plus, domain) - observe(minus, domain)) / (2 * step)
-
-
-def solve_matrix(sensitivity, offset):
-    """Rows of pinv([S | u]) that give the three shifts from a deviation."""
-    matrix = np.column_stack([np.asarray(sensitivity, dtype=float), np.asarray(offset, dtype=float)])
-    if matrix.shape[0] < matrix.shape[1]:
-        raise StudyError(f"{matrix.shape[0]} rows cannot fix {matrix.shape[1]} unknowns")
-    if not np.all(np.isfinite(matrix)):
-        raise StudyError("S or the offset column holds a value that is not finite")
-    # columns scaled to unit norm, so that the offset's unit does not set the cutoff
-    norms = np.linalg.norm(matrix, axis=0)
-    if np.any(norms == 0):
-        raise StudyError("a column of [S | u] is zero")
-    inverse = np.linalg.pinv(matrix / norms) / norms[:, None]
-    return inverse[:-1]
-
-
-def projected_condition(sensitivity, offset):
-    """2-norm condition number of P S, with P removing the offset column."""
-    u = np.asarray(offset, dtype=float)
-    projector = np.eye(u.size) - np.outer(u, u) / float(u @ u)
-    return float(np.linalg.cond(projector @ np.asarray(sensitivity, dtype=float)))
-
-
-def estimate(sensitivity, offset, deviation):
-    return solve_matrix(sensitivity, offset) @ np.asarray(deviation, dtype=float)
-
-
-# ----------------------------------------------------------------------------
-# States of a loop
-# ----------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class State:
-    """Threshold shifts of one simulated state, run in each of its rows."""
-    tag: str
-    shifts: tuple = ()
-    rows: tuple = SOLVE_ROWS
-    periods: int = loops.TRAN_PERIODS
-
-    def shift_map(self):
-        return dict(self.shifts)
-
-
-def shifted(base, extra):
-    """Shifts of base with extra added device by device, rounded to 0.1 uV."""
-    total = dict(base)
-    for path, volts in extra.items():
-        total[path] = total.get(path, 0.0) + volts
-    return tuple(sorted((path, round(volts, 7)) for path, volts in total.items() if volts != 0))
-
-
-def global_shifts(devices, n_shift, p_shift):
-    return {device.path: n_shift if device.transistor.polarity == "n" else p_shift
-            for device in devices if (n_shift if device.transistor.polarity == "n" else p_shift)}
-
-
-def sensitivity_states(prefix, base, rows, periods=loops.TRAN_PERIODS):
-    """The nominal state of base and its plus and minus steps of each measured device."""
-    states = [State(f"{prefix}_0", shifted(base, {}), rows, periods)]
-    for index, path in enumerate(MEASURED_PATHS):
-        for sign, name in ((1, "p"), (-1, "m")):
-            states.append(State(f"{prefix}_s{index}{name}",
-                                shifted(base, {path: sign * SENSITIVITY_STEP}), rows, periods))
-    return states
-
 
 def outside(devices):
     return [device for device in devices if device.path not in MEASURED_PATHS]
@@ -204,133 +84,6 @@ def global_tag(n_shift, p_shift):
     return f"g{'p' if n_shift > 0 else 'm'}{'p' if p_shift > 0 else 'm'}"
 
 
-# ----------------------------------------------------------------------------
-# Runs and periods
-# ----------------------------------------------------------------------------
-
-def run_name(loop_name, tag, row_name):
-    return f"{loop_name}__{tag}__{row_name}"
-
-
-def state_runs(loop_name, entry, state, devices, corner, steps=None):
-    """The state's runs, at the row table's time step or at steps a period when given."""
-    runs = []
-    for row_name in state.rows:
-        values = entry["rows"][row_name]
-        stop = values["stop"] * state.periods / loops.TRAN_PERIODS
-        max_step = values["max_step"]
-        if steps is not None:
-            max_step = max_step * loops.STEPS_A_PERIOD / steps
-        settings = loops.row_values(trinv.row(row_name), (values["vb"], values["vp"]), corner)
-        settings.update(loops.shift_values(devices, state.shift_map()))
-        runs.append(ngspice.Run(run_name(loop_name, state.tag, row_name),
-                                ngspice.tran_line(max_step, stop, max_step),
-                                STUDY_VECTORS, settings, stop))
-    return runs
-
-
-def run_period(plot, vdd, label):
-    try:
-        return waveform.period(plot.time, plot["v(n1)"], vdd / 2, loops.SETTLE, loops.MEASURED,
-                               label)
-    except waveform.WaveformError as error:
-        raise StudyError(str(error)) from None
-
-
-@dataclass
-class LoopCase:
-    """One loop kind: its row table entry, deck and devices, and every period found."""
-    name: str
-    entry: dict
-    deck: object
-    devices: tuple
-    periods: dict = field(default_factory=dict)
-
-    def period(self, tag, row_name):
-        try:
-            return self.periods[tag][row_name]
-        except KeyError:
-            raise StudyError(f"loop {self.name}: state {tag} row {row_name} was not run") from None
-
-    def vector(self, tag, rows=SOLVE_ROWS):
-        return np.array([self.period(tag, row_name) for row_name in rows])
-
-
-def loop_case(name, table, corner, paths=None, stage_path=None):
-    entry = table["loops"].get(name)
-    if entry is None:
-        raise StudyError(f"the row table has no loop {name}")
-    deck, devices = loops.loop_deck(loops.kind(name), corner, paths, stage_path)
-    if len(devices) != entry["devices"]:
-        raise StudyError(f"loop {name}: {len(devices)} devices in the deck, {entry['devices']} in "
-                         f"the row table; calibrate again")
-    return LoopCase(name, entry, deck, devices)
-
-
-def run_states(cases, states_by_loop, corner, settings, label):
-    """Periods of every state in every loop, added to each case."""
-    batches = []
-    for case in cases:
-        runs = []
-        for state in states_by_loop.get(case.name, ()):
-            if state.tag in case.periods:
-                continue
-            runs += state_runs(case.name, case.entry, state, case.devices, corner)
-        if runs:
-            batches.append((case.deck, runs))
-    if not batches:
-        return
-    plots = ngspice.run_batch(batches, settings.folder, cache=settings.cache,
-                              workers=settings.workers, runs_per_session=settings.runs_per_session,
-                              label=label).plots
-    for case in cases:
-        for state in states_by_loop.get(case.name, ()):
-            if state.tag in case.periods:
-                continue
-            case.periods[state.tag] = {
-                row_name: run_period(plots[run_name(case.name, state.tag, row_name)], corner.vdd,
-                                     f"loop {case.name} state {state.tag} row {row_name}")
-                for row_name in state.rows}
-
-
-# ----------------------------------------------------------------------------
-# Sensitivities and the solve at one state
-# ----------------------------------------------------------------------------
-
-def sensitivity_matrix(case, prefix, domain, rows=SOLVE_ROWS):
-    columns = [central(case.vector(f"{prefix}_s{index}p", rows),
-                       case.vector(f"{prefix}_s{index}m", rows), SENSITIVITY_STEP, domain)
-               for index in range(len(MEASURED_PATHS))]
-    return np.column_stack(columns)
-
-
-@dataclass(frozen=True)
-class Solve:
-    domain: str
-    sensitivity: np.ndarray
-    offset: np.ndarray
-    inverse: np.ndarray
-    reference: np.ndarray
-
-    @property
-    def condition(self):
-        return projected_condition(self.sensitivity, self.offset)
-
-    def deviation(self, periods):
-        return observe(periods, self.domain) - observe(self.reference, self.domain)
-
-
-def solve_at(case, prefix, domain):
-    sensitivity = sensitivity_matrix(case, prefix, domain)
-    reference = case.vector(f"{prefix}_0")
-    offset = offset_column(reference, domain)
-    return Solve(domain, sensitivity, offset, solve_matrix(sensitivity, offset), reference)
-
-
-def pass_gate_condition(case, prefix="nom"):
-    """Condition number of the plain 3 by 3 S of the pass-gate rows, in frequency."""
-    rows = PASS_GATE_ROWS
-    return float(np.linalg.cond(sensitivity_matrix(case, prefix, "frequency", rows)))
 
 
 # ----------------------------------------------------------------------------

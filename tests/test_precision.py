@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from altoloop import loops, ngspice, precision, study
+from altoloop import estimate, loops, ngspice, precision, study
 from altoloop.characterize import Corner
 from altoloop.precision import (RULE_LIMIT, SHIFT_STEP, SWEEP_POINTS, PrecisionError, Sweep,
                                 SweepFigures, checked_sweep, passes, rule_figure, sweep_figures,
@@ -402,7 +402,7 @@ def test_sweep_needs_an_odd_count(points):
 @pytest.fixture(scope="module")
 def case():
     table = loops.read_table(loops.table_path(TT.name))
-    return study.loop_case("inv_1", table, TT)
+    return loops.loop_case("inv_1", table, TT)
 
 
 def test_default_reltol_keeps_the_deck(case):
@@ -422,9 +422,9 @@ def test_reltol_changes_only_its_option(case):
 def test_own_settings_make_the_study_runs(case):
     # the same analysis and values give the same cache key as the study's nominal run
     state = precision.sweep_states(precision.OWN, "na_pg", "xstage.xpg1")[10]
-    nominal = study.State("nom_0", (), ("na_pg",))
+    nominal = loops.State("nom_0", (), ("na_pg",))
     mine = precision.sweep_runs(case, state, TT, precision.OWN[0])[0]
-    theirs = study.state_runs(case.name, case.entry, nominal, case.devices, TT)[0]
+    theirs = loops.state_runs(case.name, case.entry, nominal, case.devices, TT)[0]
     assert (mine.analysis, mine.vectors, mine.values, mine.stop) == \
            (theirs.analysis, theirs.vectors, theirs.values, theirs.stop)
     assert ngspice.keyed(case.deck, mine, "v", []) == ngspice.keyed(case.deck, theirs, "v", [])
@@ -486,7 +486,7 @@ class Session:
 def stand_in(monkeypatch, case, tmp_path):
     """Periods follow GAINS and a bend; decks at reltol 1e-4 add seeded noise."""
     targets = {device.target: device.path for device in case.devices}
-    measured = study.MEASURED_PATHS
+    measured = loops.MEASURED_PATHS
     planted, batches = {}, []
 
     def period_of(deck, run):
@@ -528,7 +528,7 @@ def stand_in(monkeypatch, case, tmp_path):
 @pytest.fixture
 def found(stand_in, case, tmp_path):
     settings = loops.Settings(tmp_path / "runs", None, 2, 21)
-    fresh = study.LoopCase(case.name, case.entry, case.deck, case.devices)
+    fresh = loops.LoopCase(case.name, case.entry, case.deck, case.devices)
     return precision.precision_study(fresh, TT, settings)
 
 
@@ -552,9 +552,9 @@ def test_study_measures_the_planted_periods(found, stand_in, case):
     planted, _ = stand_in
     for sweep in found.sweeps:
         tags = precision.sweep_states(sweep.accuracy, sweep.row, sweep.path)
-        expected = [planted[study.run_name(case.name, state.tag, sweep.row)] for state in tags]
+        expected = [planted[loops.run_name(case.name, state.tag, sweep.row)] for state in tags]
         assert sweep.periods == pytest.approx(expected, rel=1e-12, abs=0)
-        gain = GAINS[sweep.row][study.MEASURED_PATHS.index(sweep.path)]
+        gain = GAINS[sweep.row][loops.MEASURED_PATHS.index(sweep.path)]
         base = case.entry["rows"][sweep.row]["period"]
         loose = sweep.accuracy[1] == 1e-4
         assert sweep.figures.slope == near(base * gain, 2e-2 if loose else 1e-4)
@@ -572,9 +572,9 @@ def test_study_recovers_the_planted_noise(found):
 
 def test_study_rule_figure(found, case):
     # S by hand: d(1/T)/dV of T = T0 (1 + g V) is -g / T0 at nominal
-    periods = np.array([case.entry["rows"][row]["period"] for row in study.SOLVE_ROWS])
-    sensitivity = -np.array([GAINS[row] for row in study.SOLVE_ROWS]) / periods[:, None]
-    inverse = study.solve_matrix(sensitivity, -1 / periods ** 2)
+    periods = np.array([case.entry["rows"][row]["period"] for row in loops.SOLVE_ROWS])
+    sensitivity = -np.array([GAINS[row] for row in loops.SOLVE_ROWS]) / periods[:, None]
+    inverse = estimate.solve_matrix(sensitivity, -1 / periods ** 2)
     assert found.inverse_norm == near(float(np.linalg.norm(inverse, 2)), 1e-3)
     for sweep in found.sweeps:
         expected = sweep.figures.noise / sweep.figures.period ** 2 * found.inverse_norm

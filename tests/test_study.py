@@ -8,13 +8,13 @@ import math
 import numpy as np
 import pytest
 
-from altoloop import loops, study, trinv
+from altoloop import chips, estimate, loops, study, trinv
 from altoloop.cells import Transistor
 from altoloop.characterize import Corner
-from altoloop.loops import LoopDevice, LoopError
-from altoloop.study import (CORNER_PERIODS, DOMAINS, MEASURED_PATHS, RULE_NOISE, SOLVE_ROWS,
-                            CornerResult, LoopCase, RandomError, SmallSignal, Solve, State,
-                            StudyError)
+from altoloop.chips import ChipError
+from altoloop.estimate import DOMAINS, EstimateError, Solve
+from altoloop.loops import MEASURED_PATHS, SOLVE_ROWS, LoopCase, LoopDevice, LoopError, State
+from altoloop.study import CORNER_PERIODS, RULE_NOISE, CornerResult, RandomError, SmallSignal, StudyError
 
 TT = Corner.from_name("tt_025C_1v80")
 
@@ -138,7 +138,7 @@ def synthetic_case(model, states, name="inv_1"):
 
 
 def planted_state():
-    return State("planted", study.shifted({}, dict(zip(MEASURED_PATHS, PLANTED))))
+    return State("planted", loops.shifted({}, dict(zip(MEASURED_PATHS, PLANTED))))
 
 
 # ----------------------------------------------------------------------------
@@ -148,8 +148,8 @@ def planted_state():
 @pytest.mark.parametrize("domain", DOMAINS)
 def test_common_time_leaves_estimates_in_place(domain):
     periods = nominal()
-    inverse = study.solve_matrix(image(domain), study.offset_column(periods, domain))
-    deviation = study.observe(periods + COMMON_TIME, domain) - study.observe(periods, domain)
+    inverse = estimate.solve_matrix(image(domain), estimate.offset_column(periods, domain))
+    deviation = estimate.observe(periods + COMMON_TIME, domain) - estimate.observe(periods, domain)
     assert np.max(np.abs(inverse @ deviation)) < 0.2 * UV
 
 
@@ -174,11 +174,11 @@ def test_ones_column_in_frequency_moves_estimates():
     # The 1/T image of a common time is -dt/T^2, which a column of ones
     # cannot take up because the rows' periods differ by a fifth.
     periods = nominal()
-    deviation = study.observe(periods + COMMON_TIME, "frequency") - study.observe(periods, "frequency")
+    deviation = estimate.observe(periods + COMMON_TIME, "frequency") - estimate.observe(periods, "frequency")
     sensitivity = image("frequency")
 
-    kept = study.estimate(sensitivity, study.offset_column(periods, "frequency"), deviation)
-    moved = study.estimate(sensitivity, np.ones(len(periods)), deviation)
+    kept = estimate.solve(sensitivity, estimate.offset_column(periods, "frequency"), deviation)
+    moved = estimate.solve(sensitivity, np.ones(len(periods)), deviation)
     assert np.max(np.abs(kept)) < 0.2 * UV
     assert np.min(np.abs(moved)) > 10 * UV
 
@@ -187,8 +187,8 @@ def test_ones_column_in_frequency_moves_estimates():
 def test_offset_column_is_the_image_of_a_common_time(domain):
     periods = nominal()
     step = 1e-3 * PS
-    plus, minus = study.observe(periods + step, domain), study.observe(periods - step, domain)
-    assert study.offset_column(periods, domain) == near((plus - minus) / (2 * step), rel=1e-6)
+    plus, minus = estimate.observe(periods + step, domain), estimate.observe(periods - step, domain)
+    assert estimate.offset_column(periods, domain) == near((plus - minus) / (2 * step), rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -197,22 +197,22 @@ def test_offset_column_is_the_image_of_a_common_time(domain):
 
 @pytest.mark.parametrize("domain", DOMAINS)
 def test_solve_recovers_planted_shifts(domain):
-    states = study.sensitivity_states("nom", {}, SOLVE_ROWS)
+    states = loops.sensitivity_states("nom", {}, SOLVE_ROWS)
     case = synthetic_case(straight(domain), states)
     fill(case, [planted_state()], straight(domain, common=5 * PS))
 
-    solve = study.solve_at(case, "nom", domain)
+    solve = estimate.solve_at(case, "nom", domain)
     assert solve.sensitivity == near(image(domain), rel=1e-6)
     assert solve.inverse @ solve.deviation(case.vector("planted")) == near(PLANTED, absolute=1e-3 * UV)
 
 
 @pytest.mark.parametrize("domain", DOMAINS)
 def test_swapped_deviation_negates_the_estimate(domain):
-    states = study.sensitivity_states("nom", {}, SOLVE_ROWS) + [planted_state()]
+    states = loops.sensitivity_states("nom", {}, SOLVE_ROWS) + [planted_state()]
     case = synthetic_case(straight(domain), states)
-    solve = study.solve_at(case, "nom", domain)
+    solve = estimate.solve_at(case, "nom", domain)
 
-    swapped = study.observe(solve.reference, domain) - study.observe(case.vector("planted"), domain)
+    swapped = estimate.observe(solve.reference, domain) - estimate.observe(case.vector("planted"), domain)
     assert solve.inverse @ swapped == near(-PLANTED, absolute=1e-3 * UV)
 
 
@@ -228,50 +228,50 @@ def test_projected_condition_hand_value():
                             [0.0, 2.0, 0.0],
                             [0.0, 0.0, 3.0]])
     offset = np.array([1.0, 1.0, 0.0, 0.0])
-    assert study.projected_condition(sensitivity, offset) == near(3 / math.sqrt(2), rel=1e-12)
+    assert estimate.projected_condition(sensitivity, offset) == near(3 / math.sqrt(2), rel=1e-12)
     assert np.linalg.cond(sensitivity) == near(math.sqrt(10) / 2, rel=1e-12)
 
 
 @pytest.mark.parametrize("domain", DOMAINS)
 def test_offset_scale_changes_neither_condition_nor_solve(domain):
     sensitivity = image(domain)
-    offset = study.offset_column(nominal(), domain)
-    condition = study.projected_condition(sensitivity, offset)
-    inverse = study.solve_matrix(sensitivity, offset)
+    offset = estimate.offset_column(nominal(), domain)
+    condition = estimate.projected_condition(sensitivity, offset)
+    inverse = estimate.solve_matrix(sensitivity, offset)
     for scale in (1e9, 1e-9):
-        assert study.projected_condition(sensitivity, scale * offset) == near(condition, rel=1e-9)
-        assert study.solve_matrix(sensitivity, scale * offset) == near(inverse, rel=1e-6)
+        assert estimate.projected_condition(sensitivity, scale * offset) == near(condition, rel=1e-9)
+        assert estimate.solve_matrix(sensitivity, scale * offset) == near(inverse, rel=1e-6)
 
 
 def test_solve_matrix_refuses_fewer_rows_than_unknowns():
-    with pytest.raises(StudyError, match="3 rows cannot fix 4 unknowns"):
-        study.solve_matrix(image("frequency")[:3], study.offset_column(nominal()[:3], "frequency"))
+    with pytest.raises(EstimateError, match="3 rows cannot fix 4 unknowns"):
+        estimate.solve_matrix(image("frequency")[:3], estimate.offset_column(nominal()[:3], "frequency"))
 
 
 def test_solve_matrix_refuses_a_zero_column():
     sensitivity = image("frequency")
     sensitivity[:, 1] = 0.0
-    with pytest.raises(StudyError, match=r"column of \[S \| u\] is zero"):
-        study.solve_matrix(sensitivity, study.offset_column(nominal(), "frequency"))
-    with pytest.raises(StudyError, match="is zero"):
-        study.solve_matrix(image("frequency"), np.zeros(len(SOLVE_ROWS)))
+    with pytest.raises(EstimateError, match=r"column of \[S \| u\] is zero"):
+        estimate.solve_matrix(sensitivity, estimate.offset_column(nominal(), "frequency"))
+    with pytest.raises(EstimateError, match="is zero"):
+        estimate.solve_matrix(image("frequency"), np.zeros(len(SOLVE_ROWS)))
 
 
 @pytest.mark.parametrize("where", ["sensitivity", "offset"])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_solve_matrix_refuses_non_finite_values(where, value):
     sensitivity = image("frequency")
-    offset = study.offset_column(nominal(), "frequency")
+    offset = estimate.offset_column(nominal(), "frequency")
     (sensitivity if where == "sensitivity" else offset)[2] = value
-    with pytest.raises(StudyError, match="not finite"):
-        study.solve_matrix(sensitivity, offset)
+    with pytest.raises(EstimateError, match="not finite"):
+        estimate.solve_matrix(sensitivity, offset)
 
 
 def test_observe_and_offset_column_refuse_an_unknown_domain():
-    with pytest.raises(StudyError, match="no solve domain 'hertz'"):
-        study.observe(nominal(), "hertz")
-    with pytest.raises(StudyError, match="no solve domain 'hertz'"):
-        study.offset_column(nominal(), "hertz")
+    with pytest.raises(EstimateError, match="no solve domain 'hertz'"):
+        estimate.observe(nominal(), "hertz")
+    with pytest.raises(EstimateError, match="no solve domain 'hertz'"):
+        estimate.offset_column(nominal(), "hertz")
 
 
 @pytest.mark.parametrize("domain", DOMAINS)
@@ -279,8 +279,8 @@ def test_observe_and_offset_column_refuse_an_unknown_domain():
 def test_observe_refuses_bad_periods(domain, bad):
     periods = nominal()
     periods[3] = bad
-    with pytest.raises(StudyError, match="not all positive"):
-        study.observe(periods, domain)
+    with pytest.raises(EstimateError, match="not all positive"):
+        estimate.observe(periods, domain)
 
 
 @pytest.mark.parametrize("domain", DOMAINS)
@@ -288,8 +288,8 @@ def test_observe_refuses_bad_periods(domain, bad):
 def test_offset_column_refuses_non_positive_periods(domain, bad):
     periods = nominal()
     periods[3] = bad
-    with pytest.raises(StudyError):
-        study.offset_column(periods, domain)
+    with pytest.raises(EstimateError):
+        estimate.offset_column(periods, domain)
 
 
 # ----------------------------------------------------------------------------
@@ -304,7 +304,7 @@ def test_offset_column_refuses_non_positive_periods(domain, bad):
     (NFET, 2.0,  0.5,  "pull-down",    3.36),
 ])
 def test_local_sigma_hand_values(model, w, l, role, sigma):
-    assert study.local_sigma(device("xstage.xm", model, w, l, role)) == near(sigma * MV,
+    assert chips.local_sigma(device("xstage.xm", model, w, l, role)) == near(sigma * MV,
                                                                           absolute=0.01 * MV)
 
 
@@ -314,20 +314,20 @@ def test_local_sigma_hand_values(model, w, l, role, sigma):
 def test_local_sigma_of_the_committed_stage(path, sigma):
     # sizes come from the netlist's own parameters: switches 4/0.5 n and 8/0.5 p
     devices = {found.path: found for found in loops.loop_devices(loops.kind("inv_1"))}
-    assert study.local_sigma(devices[path]) == near(sigma * MV, absolute=0.001 * MV)
+    assert chips.local_sigma(devices[path]) == near(sigma * MV, absolute=0.001 * MV)
 
 
 def test_local_sigma_pass_gate_factor():
-    plain = study.local_sigma(device("xstage.xm", NFET, 1.0, 1.0))
-    pass_gate = study.local_sigma(device("xstage.xpg1", NFET, 1.0, 1.0, "pass-gate 1"))
-    assert plain == near(study.PELGROM_N)
+    plain = chips.local_sigma(device("xstage.xm", NFET, 1.0, 1.0))
+    pass_gate = chips.local_sigma(device("xstage.xpg1", NFET, 1.0, 1.0, "pass-gate 1"))
+    assert plain == near(chips.PELGROM_N)
     assert pass_gate == near(1.5 * plain)
 
 
 @pytest.mark.parametrize("w, l", [(0.0, 0.15), (1.0, 0.0), (-1.0, 0.15), (math.nan, 0.15)])
 def test_local_sigma_refuses_no_area(w, l):
-    with pytest.raises(StudyError, match="xcell1.mn: .* has no area"):
-        study.local_sigma(device("xcell1.mn", NFET, w, l))
+    with pytest.raises(ChipError, match="xcell1.mn: .* has no area"):
+        chips.local_sigma(device("xcell1.mn", NFET, w, l))
 
 
 # ----------------------------------------------------------------------------
@@ -341,7 +341,7 @@ def test_small_signal_against_the_period_model():
 
     inverse = np.linalg.pinv(np.column_stack([slopes(), np.ones(len(SOLVE_ROWS))]))[:3]
     assert found.solve.inverse == near(inverse, rel=1e-6)
-    sigmas = {device.path: study.local_sigma(device) for device in DEVICES}
+    sigmas = {device.path: chips.local_sigma(device) for device in DEVICES}
     assert found.sigmas == sigmas
 
     # leak states are rounded to 0.1 uV, hence the looser match
@@ -444,7 +444,7 @@ def bounded(condition=10.0, share=0.5, total=0.1e-3, corner=0.1e-3, loop="nor2_2
     sensitivity[0, 0], sensitivity[1, 1], sensitivity[2, 2] = condition, 1.0, 1.0
     offset = np.zeros(len(SOLVE_ROWS))
     offset[-1] = 1.0
-    solve = Solve("frequency", sensitivity, offset, study.solve_matrix(sensitivity, offset), nominal())
+    solve = Solve("frequency", sensitivity, offset, estimate.solve_matrix(sensitivity, offset), nominal())
     shares = {row: 0.5 for row in SOLVE_ROWS}
     shares["nc_pd"] = share
     shares["h"] = 0.1
@@ -531,8 +531,8 @@ TINY_NOISE     = 1e-9    # relative period noise that leaves the leaks alone
 
 def frequency_solve():
     sensitivity = image("frequency")
-    offset = study.offset_column(nominal(), "frequency")
-    return Solve("frequency", sensitivity, offset, study.solve_matrix(sensitivity, offset), nominal())
+    offset = estimate.offset_column(nominal(), "frequency")
+    return Solve("frequency", sensitivity, offset, estimate.solve_matrix(sensitivity, offset), nominal())
 
 
 def loop_figures(name, couplings=None):
@@ -543,7 +543,7 @@ def loop_figures(name, couplings=None):
         solve=frequency_solve(),
         pass_gate_condition=1.0,
         leaks={path: np.array(leak) * MV for path, leak in figures["leaks"].items()},
-        sigmas={device.path: study.local_sigma(device) for device in DEVICES},
+        sigmas={device.path: chips.local_sigma(device) for device in DEVICES},
         couplings={polarity: np.array(value) for polarity, value in couplings.items()},
         homogeneous={path: value * PS / MV for path, value in zip(PATHS, figures["homogeneous"])},
         common_homogeneous={polarity: value * PS / MV for polarity, value in figures["common"].items()},
@@ -876,22 +876,22 @@ def test_run_period_hand_value():
     # three periods settle, and the next four average exactly 4 ns
     lengths = np.array([4.3, 4.2, 4.1, 3.9, 4.1, 3.95, 4.05, 5.0]) * 1e3 * PS
     rises = 100 * PS + np.concatenate([[0.0], np.cumsum(lengths)])
-    assert study.run_period(ring_plot(rises, 4000 * PS), TT.vdd, "case") == near(4000 * PS)
+    assert loops.run_period(ring_plot(rises, 4000 * PS), TT.vdd, "case") == near(4000 * PS)
 
 
 @pytest.mark.parametrize("count, message", [(6, "stopped after 6 rising"),
                                             (1, "does not oscillate")])
 def test_run_period_too_few_crossings(count, message):
     rises = 100 * PS + 4000 * PS * np.arange(count)
-    with pytest.raises(StudyError, match=f"loop inv_1 state nom_0 row h.*{message}"):
-        study.run_period(ring_plot(rises, 4000 * PS), TT.vdd, "loop inv_1 state nom_0 row h")
+    with pytest.raises(LoopError, match=f"loop inv_1 state nom_0 row h.*{message}"):
+        loops.run_period(ring_plot(rises, 4000 * PS), TT.vdd, "loop inv_1 state nom_0 row h")
 
 
 def test_state_runs_one_run_a_row():
     state = State("cnom_s0p", (("xstage.xpg1", 2e-3), ("xcell1.mp", -1e-3)), SOLVE_ROWS,
                   CORNER_PERIODS)
     entry = row_entry()
-    runs = study.state_runs("inv_1", entry, state, DEVICES, TT)
+    runs = loops.state_runs("inv_1", entry, state, DEVICES, TT)
 
     assert [run.name for run in runs] == [f"inv_1__cnom_s0p__{row}" for row in SOLVE_ROWS]
     for run, row in zip(runs, SOLVE_ROWS):
@@ -906,13 +906,13 @@ def test_state_runs_one_run_a_row():
 def test_state_runs_refuse_a_shift_beyond_the_limit(volts):
     state = State("leak_xcell1_mn_p", (("xcell1.mn", volts),), ("na_pg",))
     with pytest.raises(LoopError, match=r"shift of xcell1.mn .* beyond 0.2 V"):
-        study.state_runs("inv_1", row_entry(), state, DEVICES, TT)
+        loops.state_runs("inv_1", row_entry(), state, DEVICES, TT)
 
 
 def test_state_runs_refuse_an_unknown_device():
     state = State("leak_xcell9_mn_p", (("xcell9.mn", 1e-3),), ("na_pg",))
     with pytest.raises(LoopError, match="no device xcell9.mn"):
-        study.state_runs("inv_1", row_entry(), state, DEVICES, TT)
+        loops.state_runs("inv_1", row_entry(), state, DEVICES, TT)
 
 
 # ----------------------------------------------------------------------------
