@@ -11,7 +11,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from altoloop import budget, liberty, loops, ngspice, precision, report, study, trinv
+import numpy as np
+
+from altoloop import (budget, chips, estimate, liberty, loops, ngspice, precision, report,
+                      standin, study, trinv)
 from altoloop import characterize as chars
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
@@ -222,6 +225,8 @@ def run_study(args):
     keys = loops.pending_keys()
     if args.sample:
         return study_sample(args, corner, table, settings, keys, chosen_paths)
+    if args.standin:
+        return write_standin(args, corner, table, settings, chosen_paths)
 
     revision = report.git_revision()
     precision_found = precision.precision_study(
@@ -272,6 +277,19 @@ def run_study(args):
     return status
 
 
+def write_standin(args, corner, table, settings, chosen_paths):
+    """The linear period model of the five loops from the study's small-signal runs."""
+    cases = [study.loop_case(name, table, corner, stage_path=chosen_paths.stage)
+             for name in loops.KINDS]
+    loops.run_states(cases, {case.name: study.small_signal_states(case.devices)
+                             for case in cases}, corner, settings, "stand-in: small-signal states")
+    model = standin.model_from_cases(cases)
+    standin.write_model(model, args.standin, f"alto-loop study --corner {args.corner} --standin "
+                                             f"{args.standin}", report.git_revision())
+    print(f"{args.standin}: linear period model of {', '.join(model)}")
+    return 0
+
+
 def precision_lines(found):
     lines = [f"{'steps':>5} {'reltol':>7} {'row':<6} {'noise (fs)':>10} {'rule (mV)':>9} "
              f"{'share':>6} {'s a run':>7}"]
@@ -290,11 +308,11 @@ def precision_lines(found):
     return "\n".join(lines)
 
 
-def report_misses(misses, keys):
-    """Print each miss; only plan:stage rows of the pending list may stand."""
+def report_misses(misses, keys, listable="plan:stage:"):
+    """Print each miss; only rows of the pending list under listable may stand."""
     status = 0
     for key, text in misses:
-        listed = key in keys and key.startswith("plan:stage:")
+        listed = key in keys and key.startswith(listable)
         print(f"{'listed' if listed else 'miss'}: {text}",
               file=sys.stdout if listed else sys.stderr)
         status = status or (0 if listed else 1)
@@ -343,6 +361,143 @@ def sample_misses(loop, condition, committed, source="committed study"):
 
 
 # ----------------------------------------------------------------------------
+# Virtual chips and the estimator
+# ----------------------------------------------------------------------------
+
+def estimator_for(args, corner, table):
+    settings = loops.Settings(Path(args.runs) / "estimate" / args.corner, ngspice.cache_folder(),
+                              args.workers, args.runs_per_session)
+    cases = [loops.loop_case(name, table, corner) for name in loops.KINDS]
+
+    def run(chosen, states_by_loop, label):
+        loops.run_states(chosen, states_by_loop, corner, settings, label)
+
+    return estimate.Estimator(cases, run)
+
+
+def run_chips(args):
+    corner = chars.Corner.from_name(args.corner)
+    devices = chips.chip_devices(corner)
+    args.out = args.out or ("build/pilot" if args.pilot else "build/chips")
+    if args.pilot:
+        return run_pilot(args, corner, devices)
+    generator = (f"alto-loop chips --seed {args.seed} --count {args.count}"
+                 + (f" --apart {args.apart:g}" if args.apart else "") + f" --out {args.out}")
+    for seed in range(args.seed, args.seed + args.count):
+        chip = chips.draw(seed, devices, args.apart * 1e-3)
+        path = chips.write_chip(chip, Path(args.out) / f"{chip.name}.json", generator)
+        print(f"{path}: globals n {chip.globals['n'] * 1e3:+.3f} mV, p "
+              f"{chip.globals['p'] * 1e3:+.3f} mV")
+    return 0
+
+
+def chip_lines(result):
+    chip = result.chip
+    lines = [f"chip {chip.name}: globals n {chip.globals['n'] * 1e3:+.3f} p "
+             f"{chip.globals['p'] * 1e3:+.3f} mV, coarse n {result.coarse[0] * 1e3:+.3f} p "
+             f"{result.coarse[1] * 1e3:+.3f} mV, refined n {result.refined[0] * 1e3:+.3f} p "
+             f"{result.refined[1] * 1e3:+.3f} mV, {result.updates} update",
+             f"  {'loop':<9} {'device':<12} {'injected':>9} {'first':>9} {'updated':>9} "
+             f"{'error before':>12} {'error after':>11}  (mV)"]
+    for loop, stage in result.stages.items():
+        for index, path in enumerate(loops.MEASURED_PATHS):
+            lines.append(f"  {loop:<9} {path:<12} {stage.truth[index] * 1e3:>+9.3f} "
+                         f"{stage.first[index] * 1e3:>+9.3f} {stage.updated[index] * 1e3:>+9.3f} "
+                         f"{stage.first_error[index] * 1e3:>+12.3f} "
+                         f"{stage.error[index] * 1e3:>+11.3f}")
+    for loop, stage in result.stages.items():
+        lines.append(f"  {loop}: condition number of P S {stage.first_condition:.2f} in the first "
+                     f"solve, {stage.update_condition:.2f} in the update; pass-gate 3 by 3 "
+                     f"{stage.first_pass_gate:.1f} and {stage.update_pass_gate:.1f}")
+    return lines
+
+
+def chips_of(args, devices):
+    if args.chips:
+        return [chips.read_chip(path, devices) for path in args.chips]
+    return [chips.draw(seed, devices) for seed in range(args.seed, args.seed + args.count)]
+
+
+def run_estimate(args):
+    corner = chars.Corner.from_name(args.corner)
+    devices = chips.chip_devices(corner)
+    chosen = chips_of(args, devices)
+    table = loops.stage_table(loops.table_path(args.corner))
+    estimator = estimator_for(args, corner, table)
+    results = estimator.estimate(chosen)
+    for result in results:
+        print("\n".join(chip_lines(result)))
+    misses = estimate.recovery_misses(results)
+    if args.check:
+        for result in results:
+            found = estimate.playback(estimator, result)
+            print(f"period model of chip {result.chip.name} at unseen states (estimate plus and "
+                  f"minus {estimate.PLAYBACK_SHIFT * 1e3:g} mV, signs from the chip's seed)")
+            for loop, check in found.items():
+                worst = float(np.max(np.abs(check.error)))
+                share = float(np.max(np.abs(check.error) / check.bound))
+                print(f"  {loop:<9} signs {' '.join(f'{s:+d}' for s in check.signs)}: worst "
+                      f"error {worst * 1e12:.3f} ps, {share:.3f} of the bound")
+            misses += estimate.playback_misses(found)
+        result = results[0]
+        cross = estimate.cross_check(estimator, result)
+        print(f"S of chip {result.chip.name} loop {cross.loop} at its update state, "
+              f"{loops.SENSITIVITY_STEP * 1e3:g} mV against {estimate.CROSS_STEP * 1e3:g} mV "
+              f"(ps/mV; PG1, PG2, PD)")
+        for row, single, double in zip(loops.SOLVE_ROWS, cross.single, cross.double):
+            print(f"  {row:<6} " + " ".join(f"{a * 1e9:9.4f} {b * 1e9:9.4f}"
+                                            for a, b in zip(single, double)))
+        misses += estimate.cross_misses(cross)
+    for _, text in misses:
+        print(f"miss: {text}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+def run_pilot(args, corner, devices):
+    table = loops.stage_table(loops.table_path(args.corner))
+    estimator = estimator_for(args, corner, table)
+    estimator.prepare()
+
+    # the outside devices' design point from the stage study's leak table
+    cases = list(estimator.cases.values())
+    loops.run_states(cases, {case.name: study.small_signal_states(case.devices) for case in cases},
+                     corner, loops.Settings(Path(args.runs) / "estimate" / args.corner,
+                                            ngspice.cache_folder(), args.workers,
+                                            args.runs_per_session), "pilot: leak table")
+    outside, estimates = {}, {}
+    for case in cases:
+        small = study.small_signal(case)
+        outside[case.name], estimates[case.name] = chips.design_point(small.leaks, small.sigmas)
+
+    zero = {"n": 0.0, "p": 0.0}
+    corner_chips = [chips.pilot_chip(f"pilot_{study.corner_tag(signs)}",
+                                     {loop: signs for loop in loops.KINDS}, zero, outside, devices)
+                    for signs in study.corner_signs()]
+    first = estimator.estimate(corner_chips)
+    worst = {}
+    for loop in loops.KINDS:
+        errors = {signs: result.stages[loop].error
+                  for signs, result in zip(study.corner_signs(), first)}
+        worst[loop] = study.worst_corner(errors)
+    global_chips = [chips.pilot_chip(f"pilot_worst_{study.global_tag(n, p)}", worst,
+                                     {"n": n, "p": p}, outside, devices)
+                    for n, p in study.global_corners()]
+    results = first + estimator.estimate(global_chips)
+
+    generator = f"alto-loop chips --pilot --out {args.out}"
+    for result in results:
+        chips.write_chip(result.chip, Path(args.out) / f"{result.chip.name}.json", generator)
+        print("\n".join(chip_lines(result)))
+    misses = estimate.recovery_misses(results, "plan:pilot")
+    if args.report:
+        out = Path("reports") / f"pilot_{args.corner}.md"
+        out.write_text(report.pilot_report(results, worst, estimates, args.report,
+                                           report.git_revision(), args.out))
+        print(out)
+    return report_misses(misses, loops.pending_keys(), "plan:pilot:")
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -353,6 +508,27 @@ def count(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
+def seed(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{value} is below 0")
+    return value
+
+
+def millivolts(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of mV") from None
+    if not 0 <= value <= 2 * chips.TOTAL_LIMIT * 1e3:
+        raise argparse.ArgumentTypeError(f"{value:g} mV is not between 0 and "
+                                         f"{2 * chips.TOTAL_LIMIT * 1e3:g} mV")
     return value
 
 
@@ -406,8 +582,38 @@ def parser():
                      help="the precision study alone, and its report with --report")
     sub.add_argument("--report", metavar="LABEL", default=None,
                      help="write reports/stage_study_CORNER.md and the precision report")
+    sub.add_argument("--standin", metavar="PATH", default=None,
+                     help="write the linear period model of the five loops from the "
+                          "small-signal states alone")
     candidate_options(sub)
     sub.set_defaults(func=run_study)
+
+    sub = steps.add_parser("chips", help="draw virtual chips, or run the pilot's corner chips")
+    common(sub)
+    sub.add_argument("--seed", type=seed, default=chips.BASE_SEED,
+                     help="seed of the first chip; chip k draws from seed plus k")
+    sub.add_argument("--count", type=count, default=1)
+    sub.add_argument("--apart", type=millivolts, default=0.0, metavar="MV",
+                     help="redraw each stage's measured totals until they differ pairwise by MV")
+    sub.add_argument("--out", default=None,
+                     help="chip files go here (default build/chips, build/pilot with --pilot)")
+    sub.add_argument("--pilot", action="store_true",
+                     help="build the pilot's corner chips, estimate them and write their files")
+    sub.add_argument("--report", metavar="LABEL", default=None,
+                     help="with --pilot, write reports/pilot_CORNER.md, naming the run")
+    sub.set_defaults(func=run_chips)
+
+    sub = steps.add_parser("estimate", help="measure chips through the five loops and estimate "
+                                            "each stage's measured shifts")
+    common(sub)
+    chosen = sub.add_mutually_exclusive_group()
+    chosen.add_argument("--chips", nargs="+", metavar="FILE", default=None)
+    chosen.add_argument("--seed", type=seed, default=chips.BASE_SEED)
+    sub.add_argument("--count", type=count, default=1)
+    sub.add_argument("--check", action="store_true",
+                     help="also play the period model back at unseen states of every chip, and "
+                          "take S at twice the step on the first")
+    sub.set_defaults(func=run_estimate)
 
     sub = steps.add_parser("report", help="write the library report from the last runs")
     sub.add_argument("--corner", default=DEFAULT_CORNER)

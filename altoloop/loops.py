@@ -799,14 +799,16 @@ def global_shifts(devices, n_shift, p_shift):
             for device in devices if (n_shift if device.transistor.polarity == "n" else p_shift)}
 
 
-def sensitivity_states(prefix, base, rows, periods=TRAN_PERIODS):
-    """The nominal state of base and its plus and minus steps of each measured device."""
-    states = [State(f"{prefix}_0", shifted(base, {}), rows, periods)]
+def sensitivity_states(prefix, base, rows, periods=TRAN_PERIODS, step=SENSITIVITY_STEP,
+                       predict=None):
+    """The state of base and its plus and minus steps of each measured device; with
+    predict, each state runs for the periods that predict(shifts) gives it."""
+    found = [(f"{prefix}_0", shifted(base, {}))]
     for index, path in enumerate(MEASURED_PATHS):
         for sign, name in ((1, "p"), (-1, "m")):
-            states.append(State(f"{prefix}_s{index}{name}",
-                                shifted(base, {path: sign * SENSITIVITY_STEP}), rows, periods))
-    return states
+            found.append((f"{prefix}_s{index}{name}", shifted(base, {path: sign * step})))
+    return [State(tag, shifts, rows, periods, predict(dict(shifts)) if predict else ())
+            for tag, shifts in found]
 
 
 # ----------------------------------------------------------------------------

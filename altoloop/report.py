@@ -721,3 +721,135 @@ def stage_study_report(data, precision, run_label, revision, listed):
         "",
     ]
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Pilot of the estimator
+# ----------------------------------------------------------------------------
+
+def signs_text(signs):
+    return "".join("+" if sign > 0 else "-" for sign in signs)
+
+
+def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bound=3e-3):
+    """Markdown of the pilot's corner chips, each shift before and after the update."""
+    if not results:
+        raise ReportError("the pilot holds no chips")
+    paths = loops.MEASURED_PATHS
+    corner_count = sum(1 for result in results if result.chip.globals == {"n": 0.0, "p": 0.0})
+    before = [abs(float(v)) for r in results for s in r.stages.values() for v in s.first_error]
+    after = [abs(float(v)) for r in results for s in r.stages.values() for v in s.error]
+    lines = [
+        "# Pilot of the estimator at tt_025C_1v80",
+        "",
+        "The pilot runs committed corner chips through the five loops and the estimator with "
+        "one update, before any drawn chip. In the first "
+        f"{corner_count} chips the three measured totals of every stage stand at one corner of "
+        "the plus or minus 30 mV cube and the global shifts are zero. The last "
+        f"{len(results) - corner_count} put each loop's stage at the corner whose error after "
+        "the update was largest in that loop, with the global shifts at their plus or minus "
+        "10 mV corners. In every chip each device outside the solve is shifted by its global "
+        "plus four times its share of the leak sum's root sum of squares, in its own sigmas, "
+        "along its leak into the loop's estimate of largest leak sum, so that the outside "
+        "devices together move that estimate by four times its leak term of the random error "
+        "to first order. Every total of a chip stays within plus or minus 30 mV, the range of "
+        "the specification, so the corner chips' measured totals stand at plus or minus 30 mV "
+        "with the global shifts on the other devices and in the estimator's global steps. "
+        f"The chip files are in {chip_folder}. Generated from {run_label} at revision "
+        f"{revision}.",
+        "",
+        "Each run lasts the settling and measured periods plus two, nine periods of its own "
+        "state's period predicted to first order from S at the nominal state.",
+        "",
+        "## 1 Summary",
+        "",
+        "The largest errors over every shift of every chip are below, against the bound of "
+        f"{bound * 1e3:g} mV on each recovered total.",
+        "",
+        "| Shifts | Largest error before the update (mV) | Largest error after it (mV) | "
+        "Beyond the bound |",
+        "|---:|---:|---:|---:|",
+        f"| {len(after)} | {max(before) * 1e3:.3f} | {max(after) * 1e3:.3f} | "
+        f"{sum(1 for value in after if not value <= bound)} |",
+        "",
+        "The worst corner of each loop, and the estimate into which its outside devices were "
+        "placed, are below.",
+        "",
+        "| Loop | Worst corner (PG1, PG2, PD) | Outside devices placed along |",
+        "|---|---|---|",
+    ]
+    for loop, signs in worst.items():
+        lines.append(f"| {loop} | {signs_text(signs)} | {paths[estimates[loop]]} |")
+
+    lines += [
+        "",
+        "## 2 Chips",
+        "",
+        "Each chip's global shifts as injected, from the H periods (coarse) and after the "
+        "first solve (refined), are below with its largest errors.",
+        "",
+        "| Chip | Global n (mV) | Global p (mV) | Coarse n, p (mV) | Refined n, p (mV) | "
+        "Updates | Largest before (mV) | Largest after (mV) |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|",
+    ]
+    for result in results:
+        chip = result.chip
+        first = max(abs(float(v)) for s in result.stages.values() for v in s.first_error)
+        last = max(abs(float(v)) for s in result.stages.values() for v in s.error)
+        lines.append(f"| {chip.name} | {chip.globals['n'] * 1e3:+.1f} | "
+                     f"{chip.globals['p'] * 1e3:+.1f} | {result.coarse[0] * 1e3:+.2f}, "
+                     f"{result.coarse[1] * 1e3:+.2f} | {result.refined[0] * 1e3:+.2f}, "
+                     f"{result.refined[1] * 1e3:+.2f} | {result.updates} | {first * 1e3:.3f} | "
+                     f"{last * 1e3:.3f} |")
+
+    first_conditions = [s.first_condition for r in results for s in r.stages.values()]
+    update_conditions = [s.update_condition for r in results for s in r.stages.values()]
+    pass_gates = [s.update_pass_gate for r in results for s in r.stages.values()]
+    lines += [
+        "",
+        "## 3 Condition numbers",
+        "",
+        "The 2-norm condition number of P S of every solve, and of the plain 3 by 3 S of the "
+        "pass-gate rows in the update, are below.",
+        "",
+        "| Solve | Least | Median | Greatest |",
+        "|---|---:|---:|---:|",
+    ]
+    for name, values in (("first, S at the nominal state", first_conditions),
+                         ("update, S at the first estimates", update_conditions),
+                         ("pass-gate 3 by 3 in the update", pass_gates)):
+        lines.append(f"| {name} | {min(values):.2f} | {float(np.median(values)):.2f} | "
+                     f"{max(values):.2f} |")
+
+    lines += [
+        "",
+        "## 4 Every shift",
+        "",
+        "Every recovered total is below against the injected one. The errors are the "
+        "estimate less the injected total.",
+        "",
+        "| Chip | Loop | Device | Injected (mV) | First (mV) | Updated (mV) | Error before (mV) "
+        "| Error after (mV) |",
+        "|---|---|---|---:|---:|---:|---:|---:|",
+    ]
+    for result in results:
+        for loop, stage in result.stages.items():
+            for index, path in enumerate(paths):
+                lines.append(f"| {result.chip.name} | {loop} | {path} | "
+                             f"{stage.truth[index] * 1e3:+.3f} | {stage.first[index] * 1e3:+.3f} | "
+                             f"{stage.updated[index] * 1e3:+.3f} | "
+                             f"{stage.first_error[index] * 1e3:+.3f} | "
+                             f"{stage.error[index] * 1e3:+.3f} |")
+    missed = [(result.chip.name, loop, path, float(stage.error[index]))
+              for result in results for loop, stage in result.stages.items()
+              for index, path in enumerate(paths) if not abs(stage.error[index]) <= bound]
+    lines += ["", "## 5 Misses", ""]
+    if missed:
+        lines.append("The shifts below miss the bound and stand on signoff/pending by chip, "
+                     "loop and device.")
+        lines.append("")
+        lines += [f"- {chip} {loop} {path}: {error * 1e3:+.3f} mV" for chip, loop, path, error
+                  in missed]
+    else:
+        lines.append(f"Every recovered total lies within {bound * 1e3:g} mV of the injected one.")
+    return "\n".join(lines) + "\n"

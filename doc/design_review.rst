@@ -13,8 +13,9 @@ Each finding below names the failing case, its severity, the fix that the
 plan took, and the test or run that covers it. Where the part is not built
 yet, the build step that will cover it is named and the part stands on
 signoff/pending. Findings DR-1 to DR-10 are those of "Design review of the
-alto-loop plan", and DR-11 to DR-15 those of its section "Review of the stage
-change". Findings R2-1 and R2-2 come from a second reading of the plan and
+alto-loop plan", DR-11 to DR-15 those of its section "Review of the stage
+change", and DR-16 to DR-19 those of its section "Review of the estimator
+plan". Findings R2-1 and R2-2 come from a second reading of the plan and
 its specification, which simulated nothing, and R3-1 onwards from the design
 review of the change that R2-1 made to the stage requirements
 (doc/stage.rst). R4-1 to R4-4 come from the design review of the stage
@@ -254,8 +255,8 @@ stage alone at tt in decks of its own, and emulated slow points with
      - costs a gate
      - The budget is recounted from the six-row solve with the one-core
        times measured on the starting stage.
-     - The budget table of reports/loops_tt_025C_1v80.md. The CI chip sample
-       itself comes with the estimator (``plan:step3:estimate``).
+     - The budget table of reports/loops_tt_025C_1v80.md, and the CI chip of
+       ``.ci/run`` (DR-19).
    * - DR-14
      - With C1 and C2 wired straight to the pass-gates' gates, signoff would
        drive them from the rails while the rows were made at VB.
@@ -264,9 +265,8 @@ stage alone at tt in decks of its own, and emulated slow points with
        the bias pin VB through a transmission gate and a pull-down inside
        the cell, so the characteriser and signoff drive the same circuit.
      - The stage netlist of this step. signoff's arcs check of the stage at
-       each bias corner comes with the stage's library (not built,
-       ``alto_loop:liberty:alto_loop__trinv_1/tt_025C_1v80/present`` on
-       signoff/pending).
+       each bias corner comes with the stage's libraries (not built,
+       ``plan:step4:stage_libraries`` on signoff/pending).
    * - DR-15
      - In the N rows the stage carries most of the period, so a kit-table
        error is diluted in the timed half-period.
@@ -276,6 +276,56 @@ stage alone at tt in decks of its own, and emulated slow points with
      - The correlation report of build step 5 (not built,
        ``plan:step4:correlate``). The stage's share of each row is measured
        now (reports/loops_tt_025C_1v80.md).
+   * - DR-16
+     - With the pull-down's column of S exchanged with PG1's, the first
+       estimates come back swapped and the update moves them further, so the
+       error is about twice the PG1 to PD difference. A chip whose two totals
+       lie 0.8 mV apart ends 1.6 mV off and passes a 3 mV check.
+     - costs a gate
+     - The fault fixture tests/cases/fixture_chip/chip901.json is drawn with
+       its measured totals redrawn until they differ pairwise by 10 mV or
+       more in every stage (``alto-loop chips --apart 10``), and the file
+       states that rule, which the reader enforces.
+     - ``test_fixture_chip_holds_its_rule`` in tests/test_chips.py, and the
+       ``swapped_column`` fault entry of signoff/alto_loop.toml, which must
+       fail ``test_fixture_chip_recovered_on_the_stand_in`` on a recovered
+       value.
+   * - DR-17
+     - Runs lasted 11 nominal periods, and a slow state of a faulted update
+       left 7 of the 8 crossings that the period needs, so the fault failed
+       on a missing crossing, not on a value.
+     - costs a gate
+     - Every run of a chip's state lasts nine of its own periods, predicted
+       to first order from S at the nominal state (``State.stop``). S at
+       the nominal state and the global H sensitivities keep the row
+       table's 11 nominal periods, because they are the stage study's own
+       runs, 2 mV and 5 mV from nominal. The planted faults run on the
+       stand-in, which answers every state.
+     - ``test_state_stop_follows_its_predicted_period`` and
+       ``test_run_with_one_crossing_too_few_fails_by_name`` (a ring one
+       crossing short fails by run name, one with exactly 8 passes) in
+       tests/test_estimate.py, and both fault entries.
+   * - DR-18
+     - A fixture of one loop cannot run the estimator, whose global step
+       needs two or more H periods and whose refined nMOS global is the mean
+       of 15 totals.
+     - costs a gate
+     - The fixture chip carries all five loops, and the stand-in
+       tests/cases/standin_tt_025C_1v80.json holds every row's nominal
+       period and its slope to every device of the five loops, from the
+       stage study's small-signal runs (``alto-loop study --standin``).
+     - ``test_fixture_chip_recovered_on_the_stand_in`` runs the product's
+       estimator whole on it, and ``test_stand_in_against_a_fresh_run``
+       holds the stand-in to a fresh ngspice run at the fixture chip's
+       inv_1 state.
+   * - DR-19
+     - The CI sample was counted as 275 runs and left out S at the nominal
+       state, the global H sensitivities, the playback and the sensitivity
+       cross-check, about 570 runs in all.
+     - costs time
+     - CI runs one seeded chip with all of them, reusing the stage sample's
+       inv_1 runs from the same cache, and the faults run on the stand-in.
+     - The times that ``.ci/run`` prints for its parts.
    * - R4-1
      - At tt, G no longer charges when Z trips, but swings around VP by 1.5
        to 2 mV through two couplings: H's edge through D.pass's gate overlap

@@ -216,3 +216,49 @@ def test_probe_calibration_refuses_a_garbled_table_before_any_run(tmp_path,
     assert calibrate_probe(stage, rows, "inv_1") == 1
     assert calls == [] and rows.read_text() == "{ not json"
     assert "cannot read the row table" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Chips and the estimator
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", ["chips", "estimate"])
+def test_chip_count_of_zero_refused(step, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.parser().parse_args([step, "--count", "0"])
+    assert stop.value.code == 2
+    assert "--count: 0 is below 1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["-1", "seven"])
+def test_chip_seed_refused(value, capsys):
+    with pytest.raises(SystemExit):
+        cli.parser().parse_args(["chips", "--seed", value])
+    assert "--seed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["-0.5", "60.1", "ten"])
+def test_chip_apart_refused(value, capsys):
+    with pytest.raises(SystemExit):
+        cli.parser().parse_args(["chips", "--apart", value])
+    assert "--apart" in capsys.readouterr().err
+
+
+def test_estimate_refuses_a_missing_chip_file(tmp_path, capsys):
+    missing = tmp_path / "nochip.json"
+    assert cli.main(["estimate", "--chips", str(missing), "--runs", str(tmp_path)]) == 1
+    assert f"chip file {missing} does not exist" in capsys.readouterr().err
+
+
+def test_estimate_refuses_a_chip_of_an_unknown_loop(tmp_path, capsys):
+    path = tmp_path / "chip.json"
+    path.write_text('{"name": "chip1", "seed": 1, "globals_mv": {"n": 0, "p": 0}, '
+                    '"shifts_mv": {"nokit_inv": {}}}')
+    assert cli.main(["estimate", "--chips", str(path), "--runs", str(tmp_path)]) == 1
+    assert "no loop kind 'nokit_inv'" in capsys.readouterr().err
+
+
+def test_chips_writes_seeded_files(tmp_path, capsys):
+    assert cli.main(["chips", "--seed", "1000", "--count", "2", "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["chip1000.json", "chip1001.json"]
+    assert "alto-loop chips --seed 1000 --count 2" in (tmp_path / "chip1000.json").read_text()

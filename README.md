@@ -2,7 +2,7 @@
 
 alto-loop tells a shuttle team how far OpenSTA's view of a ring-oscillator loop sits from transistor-level truth on sky130A, and which transistors explain the gap. It implements the in-situ method of "In-Situ Variability Characterization of Individual Transistors Using Topology-Reconfigurable Ring Oscillators" (Islam and Onodera), with configuration selection from "Extracting Device-Parameter Variations using a Single Sensitivity-Configurable Ring Oscillator" (Higuchi et al.). Every number comes from the project's own ngspice 45 batch runs, read from binary raw files with NumPy and SciPy.
 
-This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, and the stage's identifiability and precision studies. The estimator, the STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
+This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, the stage's identifiability and precision studies, and virtual chips with the estimator of every stage's three measured shifts, its pilot and its CI chip. The 50-chip proof, the STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
 
 ## 1 Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools of section 2, the first command runs the main 
     python3 -m pip install . && alto-loop all
     python3 -m pip install . && python3 -m pytest -q
 
-CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises both cells afresh, runs the rows of the inv_1 loop afresh against the committed row table, takes S and the condition numbers of the inv_1 loop afresh against the committed stage study, and runs `signoff run signoff/alto_loop.toml` whole.
+CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises both cells afresh, runs the rows of the inv_1 loop afresh against the committed row table, takes S and the condition numbers of the inv_1 loop afresh against the committed stage study, runs one seeded chip through the estimator (section 6), and runs `signoff run signoff/alto_loop.toml` whole.
 
 ## 2 Tools
 
