@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from altoloop import loops
+from altoloop import loops, trinv
 from altoloop.loops import MEASURED_PATHS, PASS_GATE_ROWS, SENSITIVITY_STEP, SOLVE_ROWS
 
 
@@ -154,7 +154,7 @@ CROSS_STEP        = 2 * SENSITIVITY_STEP
 CROSS_RELATIVE    = 0.02       # S at 2 mV against S at 4 mV
 CROSS_FLOOR       = 0.05e-12 / 1e-3   # 0.05 ps/mV in s/V
 CROSS_LOOP        = "inv_1"
-ROWS              = loops.trinv.ROW_NAMES
+ROWS              = trinv.ROW_NAMES
 POLARITIES        = ("n", "p")
 
 

@@ -12,6 +12,7 @@ from altoloop import chips, estimate, loops, standin, trinv
 from altoloop.characterize import Corner
 from altoloop.estimate import EstimateError
 from altoloop.loops import MEASURED_PATHS, SOLVE_ROWS, LoopCase, LoopError, State
+from plots import Plot
 
 TT = Corner.from_name("tt_025C_1v80")
 ROWS = trinv.ROW_NAMES
@@ -148,15 +149,6 @@ def test_state_stop_follows_its_predicted_period(table):
     assert plain.stop("na_pd", values) == pytest.approx(values["stop"], rel=1e-15)
     with pytest.raises(LoopError, match="state chip_meas: no positive predicted period of row h"):
         state.stop("h", values)
-
-
-class Plot:
-    def __init__(self, time, vectors):
-        self.time = time
-        self.vectors = vectors
-
-    def __getitem__(self, name):
-        return self.vectors[name]
 
 
 def cut_ring(first, period, stop, ramp=20 * PS):

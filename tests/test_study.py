@@ -13,8 +13,11 @@ from altoloop.cells import Transistor
 from altoloop.characterize import Corner
 from altoloop.chips import ChipError
 from altoloop.estimate import DOMAINS, EstimateError, Solve
-from altoloop.loops import MEASURED_PATHS, SOLVE_ROWS, LoopCase, LoopDevice, LoopError, State
-from altoloop.study import CORNER_PERIODS, RULE_NOISE, CornerResult, RandomError, SmallSignal, StudyError
+from altoloop.loops import (MEASURED_PATHS, SOLVE_ROWS, LoopCase, LoopDevice, LoopError,
+                            State)
+from altoloop.study import (CORNER_PERIODS, RULE_NOISE, CornerResult, RandomError,
+                            SmallSignal, StudyError)
+from plots import Plot
 
 TT = Corner.from_name("tt_025C_1v80")
 
@@ -850,15 +853,6 @@ def test_full_study_runs_pairs_where_the_leak_check_misses(monkeypatch):
 # ----------------------------------------------------------------------------
 # Runs and periods
 # ----------------------------------------------------------------------------
-
-class Plot:
-    def __init__(self, time, vectors):
-        self.time = time
-        self.vectors = vectors
-
-    def __getitem__(self, name):
-        return self.vectors[name]
-
 
 def ring_plot(rises, period, ramp=20 * PS):
     """v(n1) swinging rail to rail, rising at each of rises and falling half a period later."""

@@ -64,7 +64,28 @@ Every run is keyed by the SHA-256 of its whole text (deck, alter lines, analysis
 
 The precision study sweeps the `delvto` of PG1 (row na_pg) and PD (row na_pd) of the inv_1 loop over plus and minus 1 mV in 0.1 mV steps at five run settings (100 to 800 steps a period). The period noise is the residual of a quadratic fit, and the rule holds when that noise in frequency times the 2-norm of the estimate rows of pinv([S | u]) stays under 0.1 mV. The report names the setting of least one-core time a run whose rule figure stays within 25% of that limit in both sweeps. `alto-loop study --report L` runs it first and writes reports/precision_tt_025C_1v80.md, and the study takes the noisiest sweep at its own settings for the noise of its leak table. `alto-loop study --precision` runs the precision study alone.
 
-## 6 Commands
+## 6 Virtual chips and the estimator
+
+A virtual chip carries the five loops, and every transistor of them (kit cells, the enable NAND and the stage) gets a threshold shift. The shift is a chip-wide global of its type, drawn uniform within plus or minus 10 mV, plus a local shift drawn by Pelgrom's law with 3.356 mV um for nMOS and 5.5 mV um for pMOS (`sw_mm_vth0` of the kit's model files), the stage's pass-gates taking 1.5 times the nMOS coefficient. Each total is redrawn until it lies within plus or minus 30 mV. Chip k of a batch draws from a NumPy Generator seeded with the base seed plus k (1000 by default). A chip file holds its seed, its globals and the total of every device in mV, by loop and instance path. The reader refuses a missing or unknown loop or device, a total beyond 30 mV, a global beyond 10 mV, a file that breaks its own stated rule, and garbled JSON, each by name.
+
+The estimator takes every chip through the steps below, and each step is one batch of runs through the cache. S and the prediction are in frequency, the offset column is -1/T^2 of the prediction, and every solve is [S | u] (v, c) = d by least squares with d = 1/T_meas - 1/T_pred.
+
+| Step | Runs a chip | Does |
+|---|---:|---|
+| measurement | 35 | the seven rows of the five loops at the chip's shifts |
+| coarse globals | 0 | the nMOS and pMOS globals by least squares on the five H periods |
+| prediction | 30 | the six solve rows at the coarse globals with no local shift |
+| first solve | 0 | each stage with S at the nominal state, totals are the coarse nMOS global plus v |
+| refined globals | 0 | the nMOS global is the mean of the 15 first totals, the pMOS global is solved from the H periods with it held |
+| update | 210 | S and the prediction at the refined globals with each stage's devices at their first estimates, then one Newton step |
+
+S at the nominal state (seven rows, central differences of 2 mV) and the H row with every device of one type at plus and minus 5 mV are run once a revision. They are the stage study's own runs of 11 nominal periods. Every run of a chip's state lasts nine of its own periods, its settling and measured periods plus two, predicted to first order from S at the nominal state, and a run with too few crossings fails by name. The estimator makes exactly one update, counts it, and prints each shift before and after it with the condition number of P S and of the pass-gate rows' 3 by 3 in both solves. Every recovered total is held to 3 mV of the injected one. With `--check`, the period model of every stage (the prediction at the first estimates plus S times the move from them plus the update's common time) is played back at two unseen states, the estimate plus and minus 5 mV on each measured device with signs drawn from the chip's seed, in fresh runs held to 5% or 2 ps. S at the first chip's inv_1 update state is taken again at 4 mV and held to the 2 mV figure within 2% or 0.05 ps/mV.
+
+The pilot (`alto-loop chips --pilot`) runs twelve corner chips, whose files are in tests/cases/pilot. In the first eight the three measured totals of every stage stand at one corner of plus or minus 30 mV with the globals at zero. The last four take each loop's worst corner of those eight with the globals at their plus or minus 10 mV corners. Every other device stands at its global plus its design point, which is four times its share of the leak sum's root sum of squares, in its own sigmas, along its leak into the loop's estimate of largest leak sum. reports/pilot_tt_025C_1v80.md gives every shift before and after the update.
+
+The planted faults run the estimator whole on a stand-in. tests/cases/standin_tt_025C_1v80.json holds each row's nominal period and its slope to every device of the five loops, from the stage study's small-signal runs (`alto-loop study --standin PATH`), and the stand-in answers every run from it, linear in frequency. The fixture chip tests/cases/fixture_chip/chip901.json keeps the PG1, PG2 and PD totals of every stage 10 mV or more apart (`alto-loop chips --apart 10`), so that a swapped column moves an estimate by about 20 mV.
+
+## 7 Commands
 
 The command `alto-loop` has one subcommand a step. Those of this release are listed below.
 
@@ -77,12 +98,16 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | `alto-loop study [--loops ...] [--report L]` | runs the precision and stage studies, prints each loop's figures and misses, and with `--report` writes both reports |
 | `alto-loop study --loops inv_1 --sample` | S and the condition numbers of a loop afresh, against the committed study within 1% and the bound of 20 |
 | `alto-loop loops\|study --stage PATH --rows PATH` | a probe of another stage netlist with its own row table; calibration writes that table, and the reports go to build/reports, so the committed table and reports are never touched |
+| `alto-loop chips --seed N --count K [--apart MV]` | draws K chips from seed N on and writes their files to build/chips |
+| `alto-loop chips --pilot [--report L]` | builds the pilot's corner chips, estimates them and writes their files and reports/pilot_C.md |
+| `alto-loop estimate (--seed N --count K \| --chips FILE ...) [--check]` | measures the chips, estimates every stage's shifts with one update, and with `--check` plays the period model back and takes S at twice the step |
+| `alto-loop study --standin PATH` | writes the stand-in's linear period model of the five loops |
 | `alto-loop characterize --corner C --cells ...` | writes build/lib/C/alto_loop.lib and its summary |
 | `alto-loop report --label L` | writes reports/library_C.md from the last characterisation and sign-off |
 | `alto-loop benchmark --label L` | characterises both cells in sessions and one process a run |
 
 Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
 
-## 7 Verification
+## 8 Verification
 
-The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The planted fault `delvto_mv` (shifts written in mV) must fail the read-back test in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
+The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
