@@ -731,7 +731,8 @@ def signs_text(signs):
     return "".join("+" if sign > 0 else "-" for sign in signs)
 
 
-def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bound=3e-3):
+def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bound=3e-3,
+                 corner_bound=1.5e-3):
     """Markdown of the pilot's corner chips, each shift before and after the update."""
     if not results:
         raise ReportError("the pilot holds no chips")
@@ -767,10 +768,19 @@ def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bo
         f"{bound * 1e3:g} mV on each recovered total.",
         "",
         "| Shifts | Largest error before the update (mV) | Largest error after it (mV) | "
-        "Beyond the bound |",
-        "|---:|---:|---:|---:|",
+        f"Beyond {corner_bound * 1e3:g} mV | Beyond {bound * 1e3:g} mV |",
+        "|---:|---:|---:|---:|---:|",
         f"| {len(after)} | {max(before) * 1e3:.3f} | {max(after) * 1e3:.3f} | "
+        f"{sum(1 for value in after if not value <= corner_bound)} | "
         f"{sum(1 for value in after if not value <= bound)} |",
+        "",
+        f"The stage's requirements bound the error after one update at the cube's corners to "
+        f"{corner_bound * 1e3:g} mV, which the stage study measured with the injected global "
+        "shifts as the prediction's base. Here the base is the refined globals of the chain. "
+        "The refined nMOS global is the mean of the 15 measured totals, and in a corner chip "
+        "those totals share one corner, so it stands about 30 mV from the injected global, and "
+        "its coupling enters every estimate through the update's prediction. Section 2 gives "
+        "the refined globals chip by chip.",
         "",
         "The worst corner of each loop, and the estimate into which its outside devices were "
         "placed, are below.",
@@ -843,10 +853,21 @@ def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bo
     missed = [(result.chip.name, loop, path, float(stage.error[index]))
               for result in results for loop, stage in result.stages.items()
               for index, path in enumerate(paths) if not abs(stage.error[index]) <= bound]
+    beyond = [(result.chip.name, loop, path, float(stage.error[index]))
+              for result in results for loop, stage in result.stages.items()
+              for index, path in enumerate(paths)
+              if not abs(stage.error[index]) <= corner_bound]
     lines += ["", "## 5 Misses", ""]
+    if beyond:
+        lines.append(f"The shifts below lie beyond the {corner_bound * 1e3:g} mV corner bound "
+                     f"after the update.")
+        lines.append("")
+        lines += [f"- {chip} {loop} {path}: {error * 1e3:+.3f} mV" for chip, loop, path, error
+                  in beyond]
+        lines.append("")
     if missed:
-        lines.append("The shifts below miss the bound and stand on signoff/pending by chip, "
-                     "loop and device.")
+        lines.append(f"The shifts below miss the {bound * 1e3:g} mV bound and stand on "
+                     f"signoff/pending by chip, loop and device.")
         lines.append("")
         lines += [f"- {chip} {loop} {path}: {error * 1e3:+.3f} mV" for chip, loop, path, error
                   in missed]

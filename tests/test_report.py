@@ -6,9 +6,10 @@ import json
 import pathlib
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from altoloop import report
+from altoloop import chips, estimate, report
 from altoloop.cells import Cell
 from altoloop.characterize import CellModel, Corner, Grid, Library
 from altoloop.report import ReportError, kit_errors, library_report
@@ -281,3 +282,34 @@ def test_stage_study_report_refuses_a_leak_check_on_no_measured_device(estimate)
     data["loops"]["inv_1"]["leak_check"]["estimate"] = estimate
     with pytest.raises(ReportError, match="the leak check names no measured device"):
         report.stage_study_report(data, PRECISION, "run", "abc", set())
+
+
+# ----------------------------------------------------------------------------
+# Pilot report
+# ----------------------------------------------------------------------------
+
+def pilot_result(name, errors, globals_=(0.0, 0.0)):
+    truth = np.array([30.0, -30.0, 30.0]) * 1e-3
+    stage = estimate.Stage("inv_1", truth, truth + 0.5e-3, truth + np.array(errors) * 1e-3,
+                           8.7, 320.0, 9.1, 330.0)
+    chip = chips.Chip(name, None, {"n": globals_[0], "p": globals_[1]}, {})
+    return estimate.ChipResult(chip, {"inv_1": stage}, (1e-3, 2e-3), (29e-3, 20e-3), 1)
+
+
+def test_pilot_report_counts_shifts_just_past_each_bound():
+    results = [pilot_result("pilot_pmp", [1.501, -1.499, 0.2]),
+               pilot_result("pilot_worst_gpp", [-3.001, 2.999, -1.501], (10e-3, 10e-3))]
+    text = report.pilot_report(results, {"inv_1": (1, -1, 1)}, {"inv_1": 0}, "a test run",
+                               "abc1234", "tests/cases/pilot")
+    assert "Generated from a test run at revision abc1234." in text
+    assert "| 6 | 0.500 | 3.001 | 4 | 1 |" in text
+    assert "- pilot_worst_gpp inv_1 xstage.xpg1: -3.001 mV" in text
+    assert "miss the 3 mV bound" in text
+    assert "pilot_pmp inv_1 xstage.xpg1: +1.501 mV" in text
+    assert "pilot_pmp inv_1 xstage.xpg2" not in text.split("## 5 Misses")[1]
+    assert "| inv_1 | +-+ | xstage.xpg1 |" in text
+
+
+def test_pilot_report_refuses_no_chips():
+    with pytest.raises(report.ReportError, match="holds no chips"):
+        report.pilot_report([], {}, {}, "a test run", "abc1234", "tests/cases/pilot")
