@@ -778,9 +778,10 @@ def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bo
         f"{corner_bound * 1e3:g} mV, which the stage study measured with the injected global "
         "shifts as the prediction's base. Here the base is the refined globals of the chain. "
         "The refined nMOS global is the mean of the 15 measured totals, and in a corner chip "
-        "those totals share one corner, so it stands about 30 mV from the injected global, and "
-        "its coupling enters every estimate through the update's prediction. Section 2 gives "
-        "the refined globals chip by chip.",
+        "those totals share one corner, so it stands up to "
+        f"{max(abs(r.refined[0] - r.chip.globals['n']) for r in results) * 1e3:.1f} mV from "
+        "the injected global in these chips, and its coupling enters every estimate through "
+        "the update's prediction. Section 2 gives the refined globals chip by chip.",
         "",
         "The worst corner of each loop, and the estimate into which its outside devices were "
         "placed, are below.",
