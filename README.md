@@ -81,7 +81,7 @@ The estimator takes every chip through the steps below, and each step is one bat
 
 S at the nominal state (seven rows, central differences of 2 mV) and the H row with every device of one type at plus and minus 5 mV are run once a revision. They are the stage study's own runs of 11 nominal periods. Every run of a chip's state lasts nine of its own periods, its settling and measured periods plus two, predicted to first order from S at the nominal state, and a run with too few crossings fails by name. The estimator makes exactly one update, counts it, and prints each shift before and after it with the condition number of P S and of the pass-gate rows' 3 by 3 in both solves. Every recovered total is held to 3 mV of the injected one. With `--check`, the period model of every stage (the prediction at the first estimates plus S times the move from them plus the update's common time) is played back at two unseen states, the estimate plus and minus 5 mV on each measured device with signs drawn from the chip's seed, in fresh runs held to 5% or 2 ps. S at the first chip's inv_1 update state is taken again at 4 mV and held to the 2 mV figure within 2% or 0.05 ps/mV.
 
-The pilot (`alto-loop chips --pilot`) runs twelve corner chips, whose files are in tests/cases/pilot. In the first eight the three measured totals of every stage stand at one corner of plus or minus 30 mV with the globals at zero. The last four take each loop's worst corner of those eight with the globals at their plus or minus 10 mV corners. Every other device stands at its global plus its design point, which is four times its share of the leak sum's root sum of squares, in its own sigmas, along its leak into the loop's estimate of largest leak sum. reports/pilot_tt_025C_1v80.md gives every shift before and after the update.
+The pilot (`alto-loop chips --pilot`) runs twelve corner chips, whose files are in tests/cases/pilot. In the first eight the three measured totals of every stage stand at one corner of plus or minus 30 mV with the globals at zero. The last four take each loop's worst corner of those eight with the globals at their plus or minus 10 mV corners. Every other device stands at its global plus its design point, which is four times its share of the leak sum's root sum of squares, in its own sigmas, along its leak into the loop's estimate of largest leak sum. reports/pilot_tt_025C_1v80.md gives every shift before and after the update. In its run every one of the 180 shifts came within 3 mV, the largest at 7.441 mV before the update and 2.097 mV after it. Four shifts lie beyond the 1.5 mV corner bound of the stage's requirements, because the refined nMOS global of a corner chip is the mean of 15 totals that share one corner, and they stand on signoff/pending.
 
 The planted faults run the estimator whole on a stand-in. tests/cases/standin_tt_025C_1v80.json holds each row's nominal period and its slope to every device of the five loops, from the stage study's small-signal runs (`alto-loop study --standin PATH`), and the stand-in answers every run from it, linear in frequency. The fixture chip tests/cases/fixture_chip/chip901.json keeps the PG1, PG2 and PD totals of every stage 10 mV or more apart (`alto-loop chips --apart 10`), so that a swapped column moves an estimate by about 20 mV.
 
