@@ -731,6 +731,14 @@ def signs_text(signs):
     return "".join("+" if sign > 0 else "-" for sign in signs)
 
 
+def shifts_beyond(results, limit):
+    """(chip, loop, device, error) of every shift whose error after the update exceeds limit."""
+    return [(result.chip.name, loop, path, float(stage.error[index]))
+            for result in results for loop, stage in result.stages.items()
+            for index, path in enumerate(loops.MEASURED_PATHS)
+            if not abs(stage.error[index]) <= limit]
+
+
 def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bound=3e-3,
                  corner_bound=1.5e-3):
     """Markdown of the pilot's corner chips, each shift before and after the update."""
@@ -851,13 +859,7 @@ def pilot_report(results, worst, estimates, run_label, revision, chip_folder, bo
                              f"{stage.updated[index] * 1e3:+.3f} | "
                              f"{stage.first_error[index] * 1e3:+.3f} | "
                              f"{stage.error[index] * 1e3:+.3f} |")
-    missed = [(result.chip.name, loop, path, float(stage.error[index]))
-              for result in results for loop, stage in result.stages.items()
-              for index, path in enumerate(paths) if not abs(stage.error[index]) <= bound]
-    beyond = [(result.chip.name, loop, path, float(stage.error[index]))
-              for result in results for loop, stage in result.stages.items()
-              for index, path in enumerate(paths)
-              if not abs(stage.error[index]) <= corner_bound]
+    missed, beyond = shifts_beyond(results, bound), shifts_beyond(results, corner_bound)
     lines += ["", "## 5 Misses", ""]
     if beyond:
         lines.append(f"The shifts below lie beyond the {corner_bound * 1e3:g} mV corner bound "
