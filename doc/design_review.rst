@@ -315,9 +315,12 @@ stage alone at tt in decks of its own, and emulated slow points with
        period and its slope to every device of the five loops, from the
        stage study's small-signal runs (``alto-loop study --standin``).
      - ``test_fixture_chip_recovered_on_the_stand_in`` runs the product's
-       estimator whole on it, and ``test_stand_in_against_a_fresh_run``
-       holds the stand-in to a fresh ngspice run at the fixture chip's
-       inv_1 state.
+       estimator whole on it (worst error +0.228 mV after the update), and
+       ``test_stand_in_against_a_fresh_run`` holds the stand-in, linear in
+       frequency, to a fresh ngspice run at the fixture chip's inv_1 state
+       within 5% or 2 ps. In its run at revision 408ad95 the stand-in lay
+       -3.34 to +5.67 ps from ngspice over the seven rows (0.13% at most),
+       where a model linear in period lay up to 26.0 ps off.
    * - DR-19
      - The CI sample was counted as 275 runs and left out S at the nominal
        state, the global H sensitivities, the playback and the sensitivity
@@ -325,7 +328,10 @@ stage alone at tt in decks of its own, and emulated slow points with
      - costs time
      - CI runs one seeded chip with all of them, reusing the stage sample's
        inv_1 runs from the same cache, and the faults run on the stand-in.
-     - The times that ``.ci/run`` prints for its parts.
+     - The times that ``.ci/run`` prints for its parts. On a clean clone at
+       revision efe74b7, run on 2 cores with an empty HOME and an empty
+       cache, the CI chip took 778 s and the whole of ``.ci/run`` 17 min
+       53 s, of which signoff took 36 s with its three fault copies.
    * - R4-1
      - At tt, G no longer charges when Z trips, but swings around VP by 1.5
        to 2 mV through two couplings: H's edge through D.pass's gate overlap
