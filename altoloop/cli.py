@@ -279,7 +279,7 @@ def run_study(args):
 
 def write_standin(args, corner, table, settings, chosen_paths):
     """The linear period model of the five loops from the study's small-signal runs."""
-    cases = [study.loop_case(name, table, corner, stage_path=chosen_paths.stage)
+    cases = [loops.loop_case(name, table, corner, stage_path=chosen_paths.stage)
              for name in loops.KINDS]
     loops.run_states(cases, {case.name: study.small_signal_states(case.devices)
                              for case in cases}, corner, settings, "stand-in: small-signal states")
@@ -460,10 +460,8 @@ def run_pilot(args, corner, devices):
 
     # the outside devices' design point from the stage study's leak table
     cases = list(estimator.cases.values())
-    loops.run_states(cases, {case.name: study.small_signal_states(case.devices) for case in cases},
-                     corner, loops.Settings(Path(args.runs) / "estimate" / args.corner,
-                                            ngspice.cache_folder(), args.workers,
-                                            args.runs_per_session), "pilot: leak table")
+    estimator.batch({case.name: study.small_signal_states(case.devices) for case in cases},
+                    "pilot: leak table")
     outside, estimates = {}, {}
     for case in cases:
         small = study.small_signal(case)

@@ -82,11 +82,6 @@ def projected_condition(sensitivity, offset):
     return condition_number(projector @ np.asarray(sensitivity, dtype=float))
 
 
-def solve(sensitivity, offset, deviation):
-    """The three shifts of one least-squares solve of [S | u] (v, c) = d."""
-    return solve_matrix(sensitivity, offset) @ np.asarray(deviation, dtype=float)
-
-
 # ----------------------------------------------------------------------------
 # Sensitivity and the solve at one state
 # ----------------------------------------------------------------------------
@@ -138,6 +133,14 @@ def pass_gate_condition(case, prefix="nom"):
 def frequency_deviation(measured, predicted):
     """d = 1/T_meas - 1/T_pred, the frequency deviation of each row."""
     return observe(measured, "frequency") - observe(predicted, "frequency")
+
+
+def stage_solve(sensitivity, measured, predicted):
+    """One solve of a stage in frequency about its prediction: the three shifts, the
+    common time (s) and the condition number of P S."""
+    offset = offset_column(predicted, "frequency")
+    found = full_inverse(sensitivity, offset) @ frequency_deviation(measured, predicted)
+    return found[:-1], float(found[-1]), projected_condition(sensitivity, offset)
 
 
 # ----------------------------------------------------------------------------
@@ -356,13 +359,12 @@ class Estimator:
         for result in results:
             for loop in loops.KINDS:
                 case, nominal = self.cases[loop], self.nominal[loop]
-                predicted = case.vector(f"{result.chip.name}_coarse")
-                measured = case.vector(f"{result.chip.name}_meas")
-                offset = offset_column(predicted, "frequency")
-                deviation = frequency_deviation(measured, predicted)
+                shifts, _, condition = stage_solve(nominal.frequency,
+                                                   case.vector(f"{result.chip.name}_meas"),
+                                                   case.vector(f"{result.chip.name}_coarse"))
                 stage = Stage(loop, result.chip.measured(loop))
-                stage.first = result.coarse[0] + solve(nominal.frequency, offset, deviation)
-                stage.first_condition = projected_condition(nominal.frequency, offset)
+                stage.first = result.coarse[0] + shifts
+                stage.first_condition = condition
                 stage.first_pass_gate = nominal.pass_gate_condition
                 result.stages[loop] = stage
 
@@ -399,15 +401,10 @@ class Estimator:
     def update(self, result, stage):
         case = self.cases[stage.loop]
         prefix = self.update_prefix(result)
-        sensitivity = sensitivity_matrix(case, prefix, "frequency")
-        predicted = case.vector(f"{prefix}_0")
-        measured = case.vector(f"{result.chip.name}_meas")
-        offset = offset_column(predicted, "frequency")
-        deviation = frequency_deviation(measured, predicted)
-        found = full_inverse(sensitivity, offset) @ deviation
-        stage.updated = stage.first + found[:-1]
-        stage.offset = float(found[-1])
-        stage.update_condition = projected_condition(sensitivity, offset)
+        step, stage.offset, stage.update_condition = stage_solve(
+            sensitivity_matrix(case, prefix, "frequency"),
+            case.vector(f"{result.chip.name}_meas"), case.vector(f"{prefix}_0"))
+        stage.updated = stage.first + step
         stage.update_pass_gate = pass_gate_condition(case, prefix)
 
 

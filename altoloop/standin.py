@@ -6,7 +6,7 @@ import json
 import math
 from pathlib import Path
 
-from altoloop import chips, loops, trinv
+from altoloop import chips, estimate, loops, trinv
 
 ROWS = trinv.ROW_NAMES
 
@@ -59,11 +59,9 @@ def model_from_cases(cases):
     model = {}
     for case in cases:
         periods = {row: case.period("nom_0", row) for row in ROWS}
-        slopes = {}
-        for index, path in enumerate(loops.MEASURED_PATHS):
-            slopes[path] = {row: (case.period(f"nom_s{index}p", row)
-                                  - case.period(f"nom_s{index}m", row))
-                            / (2 * loops.SENSITIVITY_STEP) for row in ROWS}
+        measured = estimate.sensitivity_matrix(case, "nom", "period", ROWS)
+        slopes = {path: dict(zip(ROWS, (float(value) for value in measured[:, index])))
+                  for index, path in enumerate(loops.MEASURED_PATHS)}
         for device in case.devices:
             if device.path in slopes:
                 continue

@@ -10,10 +10,9 @@ import numpy as np
 
 from altoloop import loops, trinv
 from altoloop.chips import local_sigma
-from altoloop.estimate import (DOMAINS, Solve, central, observe, pass_gate_condition,
-                               projected_condition, solve_at)
-from altoloop.loops import (MEASURED_PATHS, SENSITIVITY_STEP, SOLVE_ROWS, LoopCase, State,
-                            global_shifts, loop_case, run_states, sensitivity_states, shifted)
+from altoloop.estimate import DOMAINS, Solve, central, observe, pass_gate_condition, solve_at
+from altoloop.loops import (MEASURED_PATHS, SENSITIVITY_STEP, SOLVE_ROWS, State, global_shifts,
+                            loop_case, run_states, sensitivity_states, shifted)
 
 
 class StudyError(RuntimeError):

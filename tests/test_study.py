@@ -180,8 +180,9 @@ def test_ones_column_in_frequency_moves_estimates():
     deviation = estimate.observe(periods + COMMON_TIME, "frequency") - estimate.observe(periods, "frequency")
     sensitivity = image("frequency")
 
-    kept = estimate.solve(sensitivity, estimate.offset_column(periods, "frequency"), deviation)
-    moved = estimate.solve(sensitivity, np.ones(len(periods)), deviation)
+    offset = estimate.offset_column(periods, "frequency")
+    kept = estimate.solve_matrix(sensitivity, offset) @ deviation
+    moved = estimate.solve_matrix(sensitivity, np.ones(len(periods))) @ deviation
     assert np.max(np.abs(kept)) < 0.2 * UV
     assert np.min(np.abs(moved)) > 10 * UV
 
