@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import os
 import resource
 import shutil
 import sys
@@ -13,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from altoloop import (budget, chips, estimate, liberty, loops, ngspice, precision, report,
-                      standin, study, trinv)
+from altoloop import (budget, chips, estimate, liberty, loops, ngspice, precision, proof,
+                      report, standin, study, trinv)
 from altoloop import characterize as chars
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
@@ -68,12 +69,62 @@ def run_characterize(args):
 
 
 def run_all(args):
+    """The tt library, the five loops' rows and the proof's chips through the estimator.
+
+    A failed run is reported by chip and loop and never run again; the proof's figures go
+    to build/proof, and reports/proof_CORNER.md is written from them by `alto-loop report
+    --proof`."""
+    command = " ".join(["alto-loop", *sys.argv[1:]]) if args.command is None else args.command
+    clock = proof.Clock()
+    revision = report.git_revision()
     args.cells = list(FIRST_CELLS)
     args.out = None
+    mark = clock.mark()
     status = run_characterize(args)
+    clock.part("library", mark)
+    if status:
+        return status
     args.loops, args.calibrate, args.report = list(loops.KINDS), False, None
     args.stage, args.rows = None, None
-    return status or run_loops(args)
+    mark = clock.mark()
+    status = run_loops(args)
+    clock.part("loops", mark)
+    if status:
+        return status
+
+    mark = clock.mark()
+    corner = chars.Corner.from_name(args.corner)
+    devices = chips.chip_devices(corner)
+    table = loops.stage_table(loops.table_path(args.corner))
+    tally = []
+    estimator = estimator_for(args, corner, table, keep_going=True, tally=tally)
+    results = estimator.estimate(proof.proof_chips(devices, args.seed, args.count))
+    clock.part("proof", mark)
+    run = {"command": command, "revision": revision, "cores": len(os.sched_getaffinity(0)),
+           "workers": ngspice.worker_count(args.workers), "scheduler": ngspice.SCHEDULER,
+           "runs_per_session": args.runs_per_session, "cache": str(ngspice.cache_folder()),
+           **clock.whole(), "parts": clock.parts, "batches": tally,
+           "peak_memory": proof.peak_memory_kb(), "ended": time.strftime("%Y-%m-%d %H:%M:%S %Z")}
+    path = proof.write_data(proof.proof_data(results, run, devices, args.seed, args.count,
+                                             estimator.cases.values()),
+                            Path(args.figures or proof_figures(args.corner)))
+    for result in results:
+        if result.failed:
+            for loop, tag, error in result.failures:
+                print(f"chip {result.chip.name} loop {loop}: state {tag} failed: {error}",
+                      file=sys.stderr)
+        else:
+            print("\n".join(chip_lines(result)))
+    misses = estimate.recovery_misses(results, "plan:proof")
+    print(f"{path}: {args.count} chips from seed {args.seed}, {len(misses)} misses, "
+          f"{run['wall_seconds']:.0f} s wall, {run['cpu_seconds']:.0f} s CPU")
+    for _, text in misses:
+        print(f"miss: {text}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+def proof_figures(corner):
+    return Path("build") / "proof" / f"proof_{corner}.json"
 
 
 def run_report(args):
@@ -364,13 +415,13 @@ def sample_misses(loop, condition, committed, source="committed study"):
 # Virtual chips and the estimator
 # ----------------------------------------------------------------------------
 
-def estimator_for(args, corner, table):
+def estimator_for(args, corner, table, keep_going=False, tally=None):
     settings = loops.Settings(Path(args.runs) / "estimate" / args.corner, ngspice.cache_folder(),
-                              args.workers, args.runs_per_session)
+                              args.workers, args.runs_per_session, tally)
     cases = [loops.loop_case(name, table, corner) for name in loops.KINDS]
 
     def run(chosen, states_by_loop, label):
-        loops.run_states(chosen, states_by_loop, corner, settings, label)
+        return loops.run_states(chosen, states_by_loop, corner, settings, label, keep_going)
 
     return estimate.Estimator(cases, run)
 
@@ -543,6 +594,9 @@ def parser():
                          help="sessions at once (default: the cores)")
         sub.add_argument("--runs-per-session", type=count, default=64)
         sub.add_argument("--runs", default="build/runs", help="run folders go under this")
+        sub.add_argument("--scheduler", metavar="ADDRESS", default=None,
+                         help="hand the sessions to the dask.distributed scheduler at ADDRESS "
+                              "in place of the local pool (README section 7)")
 
     sub = steps.add_parser("characterize", help="characterise kit cells into Liberty")
     common(sub)
@@ -550,9 +604,15 @@ def parser():
     sub.add_argument("--out", default=None)
     sub.set_defaults(func=run_characterize)
 
-    sub = steps.add_parser("all", help="the embedded default: the tt library and the five loops")
+    sub = steps.add_parser("all", help="the embedded default: the tt library, the five loops and "
+                                       "the proof's chips through the estimator")
     common(sub)
-    sub.set_defaults(func=run_all)
+    sub.add_argument("--seed", type=seed, default=proof.PROOF_SEED,
+                     help="seed of the proof's first chip; chip k draws from seed plus k")
+    sub.add_argument("--count", type=count, default=proof.PROOF_CHIPS, help="chips of the proof")
+    sub.add_argument("--figures", metavar="PATH", default=None,
+                     help="the proof's figures (default build/proof/proof_CORNER.json)")
+    sub.set_defaults(func=run_all, command=None)
 
     sub = steps.add_parser("loops", help="run the RO loops' rows and check them against the row table")
     common(sub)
@@ -624,6 +684,8 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        if getattr(args, "scheduler", None) is not None:
+            ngspice.set_scheduler(args.scheduler)
         return args.func(args)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"alto-loop: {error}", file=sys.stderr)

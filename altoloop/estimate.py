@@ -244,6 +244,11 @@ class ChipResult:
     coarse: tuple = (math.nan, math.nan)            # nMOS and pMOS globals of step 1 (V)
     refined: tuple = (math.nan, math.nan)           # after step 5 (V)
     updates: int = 0
+    failures: list = field(default_factory=list)    # (loop, state tag, error) of failed runs
+
+    @property
+    def failed(self):
+        return bool(self.failures)
 
     @property
     def worst(self):
@@ -267,6 +272,12 @@ def recovery_misses(results, prefix="estimate:recovery", bound=RECOVERY_BOUND):
     """Every recovered total beyond bound of its injected total, as (key, text)."""
     misses = []
     for result in results:
+        for loop, tag, error in result.failures:
+            misses.append((f"{prefix}:{result.chip.name}:{loop}:failed",
+                           f"chip {result.chip.name} loop {loop}: state {tag} failed, so the "
+                           f"chip has no estimate: {error}"))
+        if result.failed:
+            continue
         for loop, stage in result.stages.items():
             for index, path in enumerate(MEASURED_PATHS):
                 error = float(stage.error[index])
@@ -288,7 +299,9 @@ class Estimator:
     """Steps 1 to 6 of the estimation for a batch of chips, each step one batch of runs.
 
     run(cases, states_by_loop, label) adds the periods of every state to the cases; it is
-    loops.run_states on a corner and settings, or a stand-in."""
+    loops.run_states on a corner and settings, or a stand-in. It may return the states
+    that failed as {(loop, tag): error}: a chip with a failed state is set aside with its
+    failures and goes no further, and no run is made again."""
 
     def __init__(self, cases, run):
         self.cases = {case.name: case for case in cases}
@@ -299,11 +312,16 @@ class Estimator:
         self.nominal = None
 
     def batch(self, states_by_loop, label):
-        self.run(list(self.cases.values()), states_by_loop, label)
+        return self.run(list(self.cases.values()), states_by_loop, label) or {}
 
     def prepare(self):
-        self.batch({name: nominal_states(case.devices) for name, case in self.cases.items()},
-                   "estimator: S and the global H sensitivities at the nominal state")
+        failures = self.batch({name: nominal_states(case.devices)
+                               for name, case in self.cases.items()},
+                              "estimator: S and the global H sensitivities at the nominal state")
+        if failures:
+            raise EstimateError("the nominal state failed, so no chip can be estimated: "
+                                + "; ".join(f"loop {loop} state {tag}: {error}"
+                                            for (loop, tag), error in sorted(failures.items())))
         self.nominal = {name: nominal_of(case) for name, case in self.cases.items()}
         homogeneous = self.homogeneous()
         if np.linalg.matrix_rank(homogeneous) < 2 or not np.all(np.any(homogeneous, axis=0)):
@@ -319,9 +337,21 @@ class Estimator:
         return np.array([self.nominal[loop].homogeneous for loop in loops.KINDS])
 
     def measure(self, chips):
-        self.batch({loop: [self.state(f"{chip.name}_meas", loop, chip.loop_shifts(loop))
-                           for chip in chips] for loop in loops.KINDS},
-                   "estimator: measured periods")
+        return self.batch({loop: [self.state(f"{chip.name}_meas", loop, chip.loop_shifts(loop))
+                                  for chip in chips] for loop in loops.KINDS},
+                          "estimator: measured periods")
+
+    @staticmethod
+    def set_aside(results, failures):
+        """The results with no failed state; each failure goes to its chip, found as the
+        longest chip name that starts its state tag."""
+        for (loop, tag), error in sorted(failures.items()):
+            owners = [result for result in results if tag.startswith(f"{result.chip.name}_")]
+            if not owners:
+                raise EstimateError(f"loop {loop}: failed state {tag} belongs to no chip")
+            owner = max(owners, key=lambda result: len(result.chip.name))
+            owner.failures.append((loop, tag, error))
+        return [result for result in results if not result.failed]
 
     def h_change(self, chip):
         return np.array([self.cases[loop].period(f"{chip.name}_meas", "h")
@@ -339,24 +369,25 @@ class Estimator:
             raise EstimateError(f"chip names {', '.join(repeated)} repeat; each chip needs a "
                                 f"name of its own")
         results = [ChipResult(chip) for chip in chips]
-        self.measure(chips)
+        live = self.set_aside(results, self.measure(chips))
 
         # 1 coarse globals from the five H periods
         matrix = self.homogeneous()
-        for result in results:
+        for result in live:
             result.coarse = tuple(float(value) for value in
                                   np.linalg.lstsq(matrix, self.h_change(result.chip),
                                                   rcond=None)[0])
 
         # 2 prediction at the coarse globals
-        self.batch({loop: [self.state(f"{result.chip.name}_coarse", loop,
-                                      loops.global_shifts(self.cases[loop].devices,
-                                                          *result.coarse), SOLVE_ROWS)
-                           for result in results] for loop in loops.KINDS},
-                   "estimator: prediction at the coarse globals")
+        failures = self.batch({loop: [self.state(f"{result.chip.name}_coarse", loop,
+                                                 loops.global_shifts(self.cases[loop].devices,
+                                                                     *result.coarse), SOLVE_ROWS)
+                                      for result in live] for loop in loops.KINDS},
+                              "estimator: prediction at the coarse globals")
+        live = self.set_aside(live, failures)
 
         # 3 and 4 first solve with S at the nominal state
-        for result in results:
+        for result in live:
             for loop in loops.KINDS:
                 case, nominal = self.cases[loop], self.nominal[loop]
                 shifts, _, condition = stage_solve(nominal.frequency,
@@ -370,16 +401,17 @@ class Estimator:
 
         # 5 refined globals
         n_column, p_column = matrix[:, 0], matrix[:, 1]
-        for result in results:
+        for result in live:
             refined_n = float(np.mean([stage.first for stage in result.stages.values()]))
             change = self.h_change(result.chip) - n_column * refined_n
             result.refined = (refined_n, float(p_column @ change / (p_column @ p_column)))
 
         # 6 one update at the refined globals and the first estimates
-        self.batch({loop: [state for result in results
-                           for state in self.update_states(result, loop)]
-                    for loop in loops.KINDS}, "estimator: S and prediction at the first estimates")
-        for result in results:
+        failures = self.batch({loop: [state for result in live
+                                      for state in self.update_states(result, loop)]
+                               for loop in loops.KINDS},
+                              "estimator: S and prediction at the first estimates")
+        for result in self.set_aside(live, failures):
             for loop, stage in result.stages.items():
                 self.update(result, stage)
             result.updates += 1

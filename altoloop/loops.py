@@ -414,6 +414,7 @@ class Settings:
     cache: object = None
     workers: object = None
     runs_per_session: int = 64
+    tally: list = None      # a tally_line of every batch of run_states, when a list
 
 
 def simulate(batches, settings, label):
@@ -874,8 +875,13 @@ def loop_case(name, table, corner, paths=None, stage_path=None):
     return LoopCase(name, entry, deck, devices)
 
 
-def run_states(cases, states_by_loop, corner, settings, label):
-    """Periods of every state in every loop, added to each case."""
+def run_states(cases, states_by_loop, corner, settings, label, keep_going=False):
+    """Periods of every state in every loop, added to each case.
+
+    Without keep_going the first failed run is raised. With it, a state whose run
+    failed or gave no period gets no periods, and is returned in {(loop, tag): error};
+    nothing is run again."""
+    failures = {}
     batches = []
     for case in cases:
         runs = []
@@ -886,15 +892,38 @@ def run_states(cases, states_by_loop, corner, settings, label):
         if runs:
             batches.append((case.deck, runs))
     if not batches:
-        return
-    plots = ngspice.run_batch(batches, settings.folder, cache=settings.cache,
-                              workers=settings.workers, runs_per_session=settings.runs_per_session,
-                              label=label).plots
+        return failures
+    result = ngspice.run_batch(batches, settings.folder, cache=settings.cache,
+                               workers=settings.workers, runs_per_session=settings.runs_per_session,
+                               label=label, keep_going=keep_going)
+    if settings.tally is not None:
+        settings.tally.append(tally_line(label, result))
     for case in cases:
         for state in states_by_loop.get(case.name, ()):
             if state.tag in case.periods:
                 continue
-            case.periods[state.tag] = {
-                row_name: run_period(plots[run_name(case.name, state.tag, row_name)], corner.vdd,
-                                     f"loop {case.name} state {state.tag} row {row_name}")
-                for row_name in state.rows}
+            periods = {}
+            for row_name in state.rows:
+                name = run_name(case.name, state.tag, row_name)
+                try:
+                    if name in result.failures:
+                        raise LoopError(result.failures[name])
+                    periods[row_name] = run_period(result.plots[name], corner.vdd,
+                                                   f"loop {case.name} state {state.tag} "
+                                                   f"row {row_name}")
+                except LoopError as error:
+                    if not keep_going:
+                        raise
+                    failures[(case.name, state.tag)] = f"row {row_name}: {error}"
+                    break
+            else:
+                case.periods[state.tag] = periods
+    return failures
+
+
+def tally_line(label, result):
+    """What a batch ran: its runs, what the cache gave, sessions, ngspice CPU and peak RSS."""
+    return {"label": label, "planned": result.planned, "cached": result.cached,
+            "simulated": result.simulated, "sessions": len(result.sessions),
+            "failed": len(result.failures), "cpu_seconds": result.cpu_seconds,
+            "peak_rss_kb": result.peak_rss_kb}

@@ -323,7 +323,7 @@ def run_all(jobs, workers=None, progress=""):
     return sessions
 
 
-def finished_sessions(jobs, workers=None, progress=""):
+def finished_sessions(jobs, workers=None, progress="", keep_going=False):
     """Yield (job index, SessionResult) as each session ends.
 
     With a progress label, a line goes to stderr after every session once
@@ -332,28 +332,92 @@ def finished_sessions(jobs, workers=None, progress=""):
     planned = sum(len(runs) for _, runs, _ in jobs)
     start = time.monotonic()
     done = 0
-    for index, session in ended_sessions(jobs, workers):
+    for index, session in ended_sessions(jobs, workers, keep_going):
         done += len(session.results)
         if progress and time.monotonic() - start > PROGRESS_DELAY:
             print(f"{progress}: {done} of {planned} runs", file=sys.stderr, flush=True)
         yield index, session
 
 
-def ended_sessions(jobs, workers):
-    if workers == 1 or len(jobs) <= 1:
+def ended_sessions(jobs, workers, keep_going=False):
+    """Yield (job index, SessionResult) as each session ends.
+
+    With keep_going, a session that raises (a lost worker, a launcher that
+    fails) yields a SessionResult whose every run failed with that error, and
+    the other sessions go on; without it the error is raised."""
+    if SCHEDULER is None and (workers == 1 or len(jobs) <= 1):
         for index, job in enumerate(jobs):
-            yield index, run_session(*job)
+            try:
+                yield index, run_session(*job)
+            except NgspiceError as error:
+                if not keep_going:
+                    raise
+                yield index, lost_session(job, error)
         return
 
     # Sessions not yet started are cancelled when the caller stops early or a
     # session raises, so a failed batch does not wait for the whole queue.
-    pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs)))
+    executor, close = session_executor(workers, len(jobs))
     try:
-        futures = {pool.submit(run_session, *job): index for index, job in enumerate(jobs)}
+        futures = {executor.submit(run_session, *job): index for index, job in enumerate(jobs)}
         for future in concurrent.futures.as_completed(futures):
-            yield futures[future], future.result()
+            index = futures[future]
+            try:
+                session = future.result()
+            except Exception as error:
+                if not keep_going:
+                    raise
+                session = lost_session(jobs[index], error)
+            yield index, session
     finally:
-        pool.shutdown(cancel_futures=True)
+        close()
+
+
+def lost_session(job, error):
+    """A session that ended without a log: every run of it failed with error."""
+    deck, runs, folder = job
+    text = f"session {folder} was lost: {type(error).__name__}: {error}"
+    return SessionResult(Path(folder), {run.name: RunResult(run, error=f"run {run.name}: {text}")
+                                        for run in runs}, 0, -1, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# A Dask farm in place of the local pool
+# ----------------------------------------------------------------------------
+
+SCHEDULER = None     # address of a dask.distributed scheduler, or None for the local pool
+
+
+def set_scheduler(address):
+    """Hand every later batch's sessions to the Dask scheduler at address (None: the
+    local process pool). Each worker needs this package, ngspice and the kit, and the
+    run folders and the cache on a file system that every worker shares."""
+    global SCHEDULER
+    if address is not None and (not isinstance(address, str) or not address.strip()):
+        raise NgspiceError(f"scheduler address {address!r} is not an address")
+    SCHEDULER = address
+
+
+def session_executor(workers, jobs):
+    """(executor, close) for a batch: the local process pool, or the Dask client's."""
+    if SCHEDULER is None:
+        pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, jobs))
+        return pool, lambda: pool.shutdown(cancel_futures=True)
+    try:
+        import distributed
+    except ImportError as error:
+        raise NgspiceError(f"--scheduler needs dask.distributed: {error}") from None
+    try:
+        client = distributed.Client(SCHEDULER, timeout=30, set_as_default=False)
+    except (OSError, TimeoutError) as error:
+        raise NgspiceError(f"no Dask scheduler at {SCHEDULER}: {error}") from None
+    # pure=False: two sessions of equal text are still two tasks
+    executor = client.get_executor(pure=False)
+
+    def close():
+        executor.shutdown(wait=False)
+        client.close()
+    return executor, close
 
 
 def accepted_plots(sessions):
@@ -534,6 +598,11 @@ class BatchResult:
     sessions: list
     planned: int
     cached: int
+    failures: dict = field(default_factory=dict)    # run name -> error, with keep_going
+
+    @property
+    def peak_rss_kb(self):
+        return max((session.peak_rss_kb for session in self.sessions), default=0)
 
     @property
     def simulated(self):
@@ -544,11 +613,13 @@ class BatchResult:
         return sum(session.cpu_seconds for session in self.sessions)
 
 
-def run_batch(batches, folder, cache=None, workers=None, runs_per_session=64, label="ngspice"):
+def run_batch(batches, folder, cache=None, workers=None, runs_per_session=64, label="ngspice",
+              keep_going=False):
     """Run (deck, runs) pairs, each run read from the cache when its key is there.
 
     Every accepted run is stored as soon as its session ends, and failures
-    are raised once the accepted runs are stored."""
+    are raised once the accepted runs are stored; with keep_going they are
+    returned in the result's failures instead, and never run again here."""
     workers = worker_count(workers)
     names = Counter(run.name for _, runs in batches for run in runs)
     repeated = sorted(name for name, count in names.items() if count > 1)
@@ -579,14 +650,16 @@ def run_batch(batches, folder, cache=None, workers=None, runs_per_session=64, la
     result = BatchResult(plots, [None] * len(jobs), sum(names.values()), len(plots))
 
     # sessions, stored as each one ends
-    for index, session in finished_sessions(jobs, workers, label):
+    for index, session in finished_sessions(jobs, workers, label, keep_going):
         result.sessions[index] = session
         for name, outcome in session.results.items():
             if outcome.accepted:
                 if cache is not None:
                     store_entry(cache, keys[name], outcome.plot.path)
                 plots[name] = outcome.plot
+            else:
+                result.failures[name] = outcome.error
 
-    raise_failures([outcome.error for session in result.sessions
-                    for outcome in session.results.values() if not outcome.accepted])
+    if not keep_going:
+        raise_failures(list(result.failures.values()))
     return result

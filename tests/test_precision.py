@@ -502,7 +502,8 @@ def stand_in(monkeypatch, case, tmp_path):
         planted[run.name] = period
         return period
 
-    def run_batch(batch_list, folder, cache=None, workers=None, runs_per_session=64, label=""):
+    def run_batch(batch_list, folder, cache=None, workers=None, runs_per_session=64, label="",
+                  keep_going=False):
         batches.append((label, batch_list))
         plots, sessions = {}, []
         for deck, runs in batch_list:
