@@ -128,6 +128,8 @@ def proof_figures(corner):
 
 
 def run_report(args):
+    if args.proof:
+        return run_proof_report(args)
     folder = library_folder(args.corner)
     text = report.library_report(
         folder / "summary.json", Path("build/signoff/alto_loop/report.json"),
@@ -138,7 +140,93 @@ def run_report(args):
     return 0
 
 
+def run_proof_report(args):
+    """reports/proof_CORNER.md, its PNG and JSON, from the figures of one run of
+    alto-loop all, with the performance sample and the cached pass where they exist."""
+    figures = Path(args.figures or proof_figures(args.corner))
+    data = proof.read_data(figures)
+    performance = optional_json(Path(args.performance or figures.with_name(
+        f"performance_{args.corner}.json")), bool(args.performance))
+    cached = None
+    cached_path = Path(args.cached) if args.cached else None
+    if cached_path:
+        again = proof.read_data(cached_path)
+        if again["chips"] != data["chips"]:
+            raise proof.ProofError(f"{cached_path}: the pass from the cache does not give the "
+                                   f"first pass's figures in {figures}")
+        cached = again["run"]
+    stem = Path("reports") / f"proof_{args.corner}"
+    text, found = proof.report(data, args.label, performance, cached,
+                               image=f"{stem.name}.png")
+    proof.write_histograms(found, stem.with_suffix(".png"))
+    stem.with_suffix(".md").write_text(text)
+    stem.with_suffix(".json").write_text(json.dumps(
+        proof.report_figures(data, found, args.label, performance, cached), indent=1) + "\n")
+    if args.fixture:
+        fixture = proof.known_answer(data, estimate.CROSS_LOOP, f"alto-loop report --proof "
+                                                                f"--fixture {args.fixture}")
+        Path(args.fixture).write_text(json.dumps(fixture, indent=1) + "\n")
+        print(args.fixture)
+    print(stem.with_suffix(".md"))
+    return report_misses(found["misses"], loops.pending_keys(), "plan:proof:")
+
+
+def optional_json(path, required):
+    if not path.exists() and not required:
+        return None
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise proof.ProofError(f"{path}: not a figures file: {error}") from None
+
+
+def run_proof_benchmark(args):
+    """The performance sample: the first 100 measured runs of the proof, afresh without the
+    cache, in sessions on one worker, one process a run, and sessions on every worker."""
+    corner = chars.Corner.from_name(args.corner)
+    devices = chips.chip_devices(corner)
+    table = loops.stage_table(loops.table_path(args.corner))
+    estimator = estimator_for(args, corner, table)
+    estimator.prepare()
+    batches = proof.sample_batches(estimator, devices, corner)
+    folder = Path(args.runs) / "proof-sample"
+    workers = ngspice.worker_count(args.workers)
+    found = {"revision": report.git_revision(), "command": " ".join(["alto-loop", *sys.argv[1:]]),
+             "sample": {"runs": sum(len(runs) for _, runs in batches),
+                        "runs_per_session": proof.SAMPLE_SESSION,
+                        "chips": proof.SAMPLE_CHIPS}}
+    plots = {}
+    for name, count, size in (("sessions_one_worker", 1, proof.SAMPLE_SESSION),
+                              ("single_one_worker", 1, 1),
+                              ("sessions_many_workers", workers, proof.SAMPLE_SESSION)):
+        started = time.monotonic()
+        result = ngspice.run_batch(batches, folder / name, workers=count, runs_per_session=size,
+                                   label=f"sample: {name}")
+        found[name] = {"wall_seconds": time.monotonic() - started,
+                       "cpu_seconds": result.cpu_seconds, "sessions": len(result.sessions),
+                       "workers": count, "peak_rss_kb": result.peak_rss_kb}
+        plots[name] = result.plots
+        print(f"{name}: {found[name]['wall_seconds']:.1f} s wall, "
+              f"{found[name]['cpu_seconds']:.1f} s CPU in {len(result.sessions)} sessions")
+    names = list(plots)
+    found["identical"] = all(proof.same_plots(plots[names[0]], plots[other])
+                             for other in names[1:])
+    jobs = [(deck, [], folder / "load" / f"{deck.name}.{repeat}")
+            for deck, _ in batches for repeat in range(proof.LOAD_REPEATS)]
+    loads = ngspice.run_all(jobs, 1)
+    found["load"] = {"sessions": len(loads),
+                     "cpu_seconds": float(np.mean([session.cpu_seconds for session in loads]))}
+    out = proof_figures(args.corner).with_name(f"performance_{args.corner}.json")
+    out.write_text(json.dumps(found, indent=1) + "\n")
+    print(out)
+    return 0 if found["identical"] else 1
+
+
 def run_benchmark(args):
+    if args.proof:
+        return run_proof_benchmark(args)
+    if not args.label:
+        raise ValueError("the session benchmark needs --label")
     revision = report.git_revision()
     runs = Path(args.runs) / "benchmark"
     session, session_wall, session_cpu = characterize_once(
@@ -596,7 +684,7 @@ def parser():
         sub.add_argument("--runs", default="build/runs", help="run folders go under this")
         sub.add_argument("--scheduler", metavar="ADDRESS", default=None,
                          help="hand the sessions to the dask.distributed scheduler at ADDRESS "
-                              "in place of the local pool (README section 7)")
+                              "in place of the local pool (README section 8)")
 
     sub = steps.add_parser("characterize", help="characterise kit cells into Liberty")
     common(sub)
@@ -672,11 +760,26 @@ def parser():
     sub = steps.add_parser("report", help="write the library report from the last runs")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--label", required=True, help="names the run, e.g. '.ci/run of 2026-12-19'")
+    sub.add_argument("--proof", action="store_true",
+                     help="write reports/proof_CORNER.md from the figures of alto-loop all")
+    sub.add_argument("--figures", metavar="PATH", default=None,
+                     help="with --proof, the first pass's figures (default "
+                          "build/proof/proof_CORNER.json)")
+    sub.add_argument("--performance", metavar="PATH", default=None,
+                     help="with --proof, the sample of alto-loop benchmark --proof (default "
+                          "build/proof/performance_CORNER.json where it exists)")
+    sub.add_argument("--cached", metavar="PATH", default=None,
+                     help="with --proof, the figures of the same proof run again from the "
+                          "full cache")
+    sub.add_argument("--fixture", metavar="PATH", default=None,
+                     help="with --proof, also write the known-answer fixture of the first chip")
     sub.set_defaults(func=run_report)
 
     sub = steps.add_parser("benchmark", help="sessions against one ngspice process a run")
     common(sub)
-    sub.add_argument("--label", required=True)
+    sub.add_argument("--label", default=None, help="names the run in the session benchmark")
+    sub.add_argument("--proof", action="store_true",
+                     help="time a sample of the proof's runs instead, into build/proof")
     sub.set_defaults(func=run_benchmark)
     return top
 

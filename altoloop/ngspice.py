@@ -199,17 +199,33 @@ def run_session(deck, runs, folder, ngspice="ngspice"):
 # ngspice is started from a small launcher. On Linux a process takes on the
 # peak RSS of the image it replaces at exec, so a direct child of this
 # process, or of a pool worker, would report the Python peak when larger.
+# The launcher asks for SIGTERM when the thread that started it ends, and then
+# kills ngspice. A lost pool or Dask worker would otherwise leave ngspice
+# writing into a run folder that the session's next attempt clears. ctypes is
+# loaded after the fork to keep it out of the ngspice peak.
 LAUNCHER = """\
-import os, sys
+import os, signal, sys
+parent = int(sys.argv[1])
 pid = os.fork()
 if pid == 0:
     null = os.open(os.devnull, os.O_RDWR)
     for fd in (0, 1, 2):
         os.dup2(null, fd)
     try:
-        os.execv(sys.argv[1], sys.argv[1:])
+        os.execv(sys.argv[2], sys.argv[2:])
     finally:
         os._exit(127)
+
+def end(signum, frame):
+    os.kill(pid, signal.SIGKILL)
+    os._exit(128 + signal.SIGTERM)
+
+import ctypes
+PR_SET_PDEATHSIG = 1
+signal.signal(signal.SIGTERM, end)
+ctypes.CDLL(None).prctl(PR_SET_PDEATHSIG, signal.SIGTERM)
+if os.getppid() != parent:
+    end(None, None)
 _, status, usage = os.wait4(pid, 0)
 print(status, usage.ru_maxrss, repr(usage.ru_utime + usage.ru_stime))
 """
@@ -222,7 +238,7 @@ def run_ngspice(folder, ngspice="ngspice"):
     if executable is None:
         raise NgspiceError(f"{ngspice} is not on PATH")
     process = subprocess.run(
-        [sys.executable, "-I", "-S", "-c", LAUNCHER, os.path.abspath(executable),
+        [sys.executable, "-I", "-S", "-c", LAUNCHER, str(os.getpid()), os.path.abspath(executable),
          "-b", "-o", "session.log", "session.sp"],
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     words = process.stdout.split()
@@ -345,14 +361,15 @@ def ended_sessions(jobs, workers, keep_going=False):
     With keep_going, a session that raises (a lost worker, a launcher that
     fails) yields a SessionResult whose every run failed with that error, and
     the other sessions go on; without it the error is raised."""
+    if not jobs:
+        return
     if SCHEDULER is None and (workers == 1 or len(jobs) <= 1):
         for index, job in enumerate(jobs):
             try:
-                yield index, run_session(*job)
-            except NgspiceError as error:
-                if not keep_going:
-                    raise
-                yield index, lost_session(job, error)
+                session = run_session(*job)
+            except Exception as error:
+                session = lost_or_raised(job, error, keep_going)
+            yield index, session
         return
 
     # Sessions not yet started are cancelled when the caller stops early or a
@@ -361,16 +378,29 @@ def ended_sessions(jobs, workers, keep_going=False):
     try:
         futures = {executor.submit(run_session, *job): index for index, job in enumerate(jobs)}
         for future in concurrent.futures.as_completed(futures):
-            index = futures[future]
+            # Drop every handle on a finished future. Dask keeps a session's
+            # result on its worker while the future lives, and runs the whole
+            # session again elsewhere if that worker is lost.
+            index = futures.pop(future)
             try:
                 session = future.result()
             except Exception as error:
-                if not keep_going:
-                    raise
-                session = lost_session(jobs[index], error)
+                session = lost_or_raised(jobs[index], error, keep_going)
+            del future
             yield index, session
     finally:
         close()
+
+
+def lost_or_raised(job, error, keep_going):
+    """The lost session of a job whose session raised, or with keep_going off the error
+    itself, as an NgspiceError that names the session (a lost worker raises Dask's
+    KilledWorker or a broken pool's error)."""
+    if keep_going:
+        return lost_session(job, error)
+    if isinstance(error, NgspiceError):
+        raise error
+    raise NgspiceError(f"session {job[2]} was lost: {type(error).__name__}: {error}") from error
 
 
 def lost_session(job, error):
@@ -385,7 +415,8 @@ def lost_session(job, error):
 # A Dask farm in place of the local pool
 # ----------------------------------------------------------------------------
 
-SCHEDULER = None     # address of a dask.distributed scheduler, or None for the local pool
+SCHEDULER         = None    # address of a dask.distributed scheduler, or None for the local pool
+SCHEDULER_TIMEOUT = 30      # seconds to reach the scheduler
 
 
 def set_scheduler(address):
@@ -408,8 +439,8 @@ def session_executor(workers, jobs):
     except ImportError as error:
         raise NgspiceError(f"--scheduler needs dask.distributed: {error}") from None
     try:
-        client = distributed.Client(SCHEDULER, timeout=30, set_as_default=False)
-    except (OSError, TimeoutError) as error:
+        client = distributed.Client(SCHEDULER, timeout=SCHEDULER_TIMEOUT, set_as_default=False)
+    except (OSError, TimeoutError, ValueError) as error:
         raise NgspiceError(f"no Dask scheduler at {SCHEDULER}: {error}") from None
     # pure=False: two sessions of equal text are still two tasks
     executor = client.get_executor(pure=False)

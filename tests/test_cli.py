@@ -222,7 +222,7 @@ def test_probe_calibration_refuses_a_garbled_table_before_any_run(tmp_path,
 # Chips and the estimator
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("step", ["chips", "estimate"])
+@pytest.mark.parametrize("step", ["chips", "estimate", "all"])
 def test_chip_count_of_zero_refused(step, capsys):
     with pytest.raises(SystemExit) as stop:
         cli.parser().parse_args([step, "--count", "0"])
@@ -230,11 +230,27 @@ def test_chip_count_of_zero_refused(step, capsys):
     assert "--count: 0 is below 1" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("step", ["chips", "all"])
 @pytest.mark.parametrize("value", ["-1", "seven"])
-def test_chip_seed_refused(value, capsys):
+def test_chip_seed_refused(step, value, capsys):
     with pytest.raises(SystemExit):
-        cli.parser().parse_args(["chips", "--seed", value])
+        cli.parser().parse_args([step, "--seed", value])
     assert "--seed" in capsys.readouterr().err
+
+
+def test_all_runs_the_proof_by_default():
+    args = cli.parser().parse_args(["all"])
+    assert (args.seed, args.count, args.scheduler) == (1000, 50, None)
+
+
+def test_session_benchmark_needs_a_label(capsys):
+    assert cli.main(["benchmark"]) == 1
+    assert "the session benchmark needs --label" in capsys.readouterr().err
+
+
+def test_scheduler_address_is_refused_when_empty(capsys):
+    assert cli.main(["estimate", "--scheduler", " ", "--seed", "900"]) == 1
+    assert "scheduler address ' ' is not an address" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("value", ["-0.5", "60.1", "ten"])

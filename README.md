@@ -85,13 +85,15 @@ The pilot (`alto-loop chips --pilot`) runs twelve corner chips, whose files are 
 
 The planted faults run the estimator whole on a stand-in. tests/cases/standin_tt_025C_1v80.json holds each row's nominal period and its slope to every device of the five loops, from the stage study's small-signal runs (`alto-loop study --standin PATH`), and the stand-in answers every run from it, linear in frequency. The fixture chip tests/cases/fixture_chip/chip901.json keeps the PG1, PG2 and PD totals of every stage 10 mV or more apart (`alto-loop chips --apart 10`), so that a swapped column moves an estimate by about 20 mV.
 
-## 7 Commands
+## 8 Commands
 
 The command `alto-loop` has one subcommand a step. Those of this release are listed below.
 
 | Command | Does |
 |---|---|
-| `alto-loop all` | the embedded default: characterises the tt library and runs the five loops |
+| `alto-loop all [--seed N --count K]` | the embedded default: characterises the tt library, runs the five loops and takes the proof's 50 chips through the estimator (section 7), writing their figures to build/proof |
+| `alto-loop report --proof --label L [--cached F] [--fixture F]` | writes reports/proof_C.md, its PNG and its JSON from the proof's figures |
+| `alto-loop benchmark --proof` | times the proof's sample of 100 runs without the cache, into build/proof |
 | `alto-loop loops [--loops ...]` | runs every row of the loops at the committed levels, checks each period against the row table within 0.01% and G against VP within 1 mV at Z's trip crossing, and prints G - VP signed with its least and greatest over the trip level plus and minus 50 mV |
 | `alto-loop loops --calibrate` | calibrates the bias levels first and rewrites the row table |
 | `alto-loop loops --report L` | also measures the one-core times and both benchmarks and writes reports/loops_C.md |
@@ -108,6 +110,14 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 
 Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
 
-## 8 Verification
+Where a team outgrows one machine, every command takes `--scheduler ADDRESS`, which hands the same sessions to a Dask distributed scheduler in place of the local pool. Each session is still one ngspice process with one thread in its own run folder. Every worker needs this package, ngspice and the kit, and the run folders and the cache folder (`ALTO_LOOP_CACHE`) must lie on a file system that every worker shares. A worker must run one session at a time, so it is started with one thread.
+
+    dask scheduler --port 8786                                   # on the head machine
+    dask worker tcp://HEAD:8786 --nthreads 1 --nworkers 8        # on each farm machine
+    ALTO_LOOP_CACHE=/shared/cache alto-loop all --scheduler tcp://HEAD:8786 --runs /shared/runs
+
+A worker that dies loses only the sessions that it had not finished, because every accepted run is stored in the cache as its session ends. Dask may run a lost session again on another worker with the same text. Otherwise the batch reports the lost runs by name, and a second run of the command simulates only those.
+
+## 9 Verification
 
 The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
