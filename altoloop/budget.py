@@ -180,9 +180,9 @@ def check_load(name, session):
     log = session.folder / "session.log"
     if session.exit_code != 0:
         raise BudgetError(f"loop {name}: the model load exited {session.exit_code} ({log})")
-    for line in log.read_text(errors="replace").splitlines():
-        if ngspice.ABORT.search(line):
-            raise BudgetError(f"loop {name}: the model load reported {line.strip()!r} ({log})")
+    line = ngspice.refusal(log.read_text(errors="replace").splitlines())
+    if line:
+        raise BudgetError(f"loop {name}: the model load reported {line!r} ({log})")
 
 
 # ----------------------------------------------------------------------------

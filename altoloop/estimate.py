@@ -167,20 +167,31 @@ POLARITIES        = ("n", "p")
 
 @dataclass(frozen=True)
 class Nominal:
-    """A loop kind at the nominal state: its periods, S and the global H sensitivities."""
+    """A loop kind at the nominal state: its periods, S and the global sensitivities."""
     loop: str
     periods: np.ndarray       # every row (s), in ROWS order
     frequency: np.ndarray     # S of the solve rows in frequency (1/(s V))
     period: np.ndarray        # S of every row in period (s/V)
     pass_gate_condition: float
     homogeneous: np.ndarray   # dT_H/dV of the nMOS and pMOS globals (s/V)
+    global_period: np.ndarray = None   # dT/dV of both globals in every row (s/V), rows by 2
+    outside: tuple = ((), ())          # paths of the nMOS and pMOS outside the solve
 
     def predict(self, shifts):
-        """Each row's period at a state to first order in its measured shifts, as the
-        (row, seconds) pairs that set its runs' stop times."""
-        measured = np.array([shifts.get(path, 0.0) for path in MEASURED_PATHS])
-        periods = self.periods + self.period @ measured
-        return tuple((row, float(period)) for row, period in zip(ROWS, periods))
+        """Each row's period at a state to first order in frequency, as the (row, seconds)
+        pairs that set its runs' stop times. The globals are taken as the mean shift of
+        each type outside the solve, and the measured devices move from the nMOS global."""
+        globals_ = np.array([np.mean([shifts.get(path, 0.0) for path in paths]) if paths
+                             else 0.0 for paths in self.outside])
+        measured = np.array([shifts.get(path, 0.0) for path in MEASURED_PATHS]) - globals_[0]
+        change = self.period @ measured
+        if self.global_period is not None:
+            change = change + self.global_period @ globals_
+        frequency = 1.0 / self.periods - change / self.periods ** 2
+        if not np.all(frequency > 0):
+            raise EstimateError(f"loop {self.loop}: the prediction at the state stops "
+                                f"oscillating")
+        return tuple((row, float(1.0 / value)) for row, value in zip(ROWS, frequency))
 
 
 def global_tag(polarity, sign):
@@ -188,7 +199,7 @@ def global_tag(polarity, sign):
 
 
 def nominal_states(devices):
-    """S at the nominal state in every row, the stage study's own runs, and the H row with
+    """S at the nominal state in every row, the stage study's own runs, and every row with
     every device of one type shifted both ways."""
     states = loops.sensitivity_states("nom", {}, ROWS)
     for polarity in POLARITIES:
@@ -197,18 +208,22 @@ def nominal_states(devices):
             shifts = loops.global_shifts(devices, step if polarity == "n" else 0.0,
                                          step if polarity == "p" else 0.0)
             states.append(loops.State(global_tag(polarity, sign), loops.shifted({}, shifts),
-                                      ("h",)))
+                                      ROWS))
     return states
 
 
 def nominal_of(case):
-    homogeneous = np.array([(case.period(global_tag(polarity, 1), "h")
-                             - case.period(global_tag(polarity, -1), "h")) / (2 * GLOBAL_STEP)
-                            for polarity in POLARITIES])
+    global_period = np.column_stack([(case.vector(global_tag(polarity, 1), ROWS)
+                                      - case.vector(global_tag(polarity, -1), ROWS))
+                                     / (2 * GLOBAL_STEP) for polarity in POLARITIES])
+    outside = tuple(tuple(device.path for device in case.devices
+                          if device.transistor.polarity == polarity
+                          and device.path not in MEASURED_PATHS) for polarity in POLARITIES)
     return Nominal(case.name, case.vector("nom_0", ROWS),
                    sensitivity_matrix(case, "nom", "frequency"),
                    sensitivity_matrix(case, "nom", "period", ROWS),
-                   pass_gate_condition(case, "nom"), homogeneous)
+                   pass_gate_condition(case, "nom"), global_period[ROWS.index("h")],
+                   global_period, outside)
 
 
 # ----------------------------------------------------------------------------

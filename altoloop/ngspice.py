@@ -32,9 +32,10 @@ CONTROL = ("set num_threads=1", "set filetype=binary")
 
 RUN_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 ABORT = re.compile(
-    r"timestep too small|aborted|error|singular matrix|no convergence"
-    r"|iteration limit|gmin stepping failed|source stepping failed",
+    r"timestep too small|aborted|error|singular matrix|no convergence|iteration limit",
     re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+STEPPING_DONE   = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 MARK = "@@alto"
 STOP_TOLERANCE = 1e-9
 
@@ -277,17 +278,32 @@ def split_log(text):
     return segments
 
 
+def refusal(lines, raw_name=""):
+    """The first log line that refuses a run, or "".
+
+    ngspice tries dynamic gmin, true gmin and source stepping in turn for an
+    operating point, and warns as each one fails. A failed method is a refusal
+    only when no later method completes. The raw file's name is left out of
+    each line first, because a run name may hold a word such as "error"."""
+    lines = [line.replace(raw_name, "") if raw_name else line for line in lines]
+    for index, line in enumerate(lines):
+        if ABORT.search(line):
+            return line.strip()
+        if STEPPING_FAILED.search(line) and not any(STEPPING_DONE.search(later)
+                                                    for later in lines[index + 1:]):
+            return line.strip()
+    return ""
+
+
 def accept(run, folder, segment):
     raw = folder / f"{run.name}.raw"
     if segment is None:
         return RunResult(run, error=f"run {run.name}: never started in {folder}/session.log")
     if not segment["ended"]:
         return RunResult(run, error=f"run {run.name}: did not finish in {folder}/session.log")
-    for line in segment["lines"]:
-        # Leave out the raw file name first, because a run name may hold a
-        # word such as "error".
-        if ABORT.search(line.replace(f"{run.name}.raw", "")):
-            return RunResult(run, error=f"run {run.name}: {line.strip()}")
+    line = refusal(segment["lines"], f"{run.name}.raw")
+    if line:
+        return RunResult(run, error=f"run {run.name}: {line}")
     try:
         plot = read_plot(raw, required=run.vectors)
     except RawFileError as exc:

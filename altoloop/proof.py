@@ -460,6 +460,10 @@ def report(data, label, performance=None, cached=None, image=None):
         f"{found['beyond_half']} | {found['beyond']['before']} | {found['beyond']['after']} |",
         "",
     ]
+    if found["failed"]:
+        lines += ["A chip with a failed run is set aside whole and its run is not made again, "
+                  "because its globals need the H periods of all five loops and the refined "
+                  "nMOS global needs all 15 first totals.", ""]
     if found["misses"]:
         lines += ["Every miss is below. Each stands on signoff/pending, and the release is "
                   "blocked until the list is empty.", ""]

@@ -244,3 +244,39 @@ def test_state_without_a_period_raised_without_keep_going(tmp_path, monkeypatch,
     stand_in(monkeypatch, case)
     with pytest.raises(LoopError, match="^loop inv_1 state flat row na_pg: does not oscillate"):
         loops.run_states([case], states(), TT, loops.Settings(tmp_path / "runs"), "states")
+
+
+# ----------------------------------------------------------------------------
+# Refusals in a run's log
+# ----------------------------------------------------------------------------
+
+DYNAMIC_FAILED = "Warning: Dynamic gmin stepping failed"
+TRUE_DONE      = "Note: True gmin stepping completed"
+
+
+def test_operating_point_recovered_by_true_gmin_stepping_is_accepted():
+    lines = ["Note: Starting dynamic gmin stepping", DYNAMIC_FAILED,
+             "Note: Starting true gmin stepping", TRUE_DONE, "Initial Transient Solution"]
+    assert ngspice.refusal(lines) == ""
+
+
+def test_every_stepping_method_failed_is_refused():
+    lines = [DYNAMIC_FAILED, "Warning: True gmin stepping failed",
+             "Warning: source stepping failed"]
+    assert ngspice.refusal(lines) == DYNAMIC_FAILED
+
+
+def test_a_completed_method_before_the_failure_does_not_recover_it():
+    assert ngspice.refusal([TRUE_DONE, DYNAMIC_FAILED]) == DYNAMIC_FAILED
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small",
+                                  "Error: no such vector v(x)", "simulation aborted"])
+def test_abort_lines_are_refused_whatever_follows(line):
+    assert ngspice.refusal(["Note: ok", line, TRUE_DONE]) == line
+
+
+def test_raw_file_name_is_left_out_of_the_refusal():
+    line = "binary raw file \"error_run.raw\""
+    assert ngspice.refusal([line], "error_run.raw") == ""
+    assert ngspice.refusal([line]) == line

@@ -138,7 +138,29 @@ def test_prediction_is_first_order_in_the_measured_shifts(devices, table):
     predicted = dict(nominal.predict({"xstage.xpg1": 10 * MV, "xstage.xpd": -2 * MV,
                                       "xcell1.x0": 30 * MV}))
     period = table["loops"]["inv_1"]["rows"]["na_pg"]["period"]
-    assert predicted["na_pg"] == pytest.approx(period + (143.0 - 6.8) * PS, rel=1e-12)
+    # linear in frequency: 1/T = 1/T0 - dT/T0^2 with dT = 143.0 - 6.8 ps
+    change = (143.0 - 6.8) * PS
+    assert predicted["na_pg"] == pytest.approx(1 / (1 / period - change / period ** 2),
+                                               rel=1e-12)
+
+
+def test_prediction_takes_the_globals_from_the_devices_outside_the_solve(table):
+    # PG1 10 mV above an nMOS global of 20 mV (its outside devices at 18 and 22 mV), and
+    # a pMOS global of -6 mV; dT/dV of the globals 1.5 and -0.8 ps/mV in na_pg
+    slopes = np.array([SLOPES[row] for row in ROWS]) * PS / MV
+    global_period = np.tile([1.5, -0.8], (len(ROWS), 1)) * PS / MV
+    periods = np.array(list(nominal_periods(table, "inv_1").values()))
+    nominal = estimate.Nominal("inv_1", periods, None, slopes, 1.0, global_period[-1],
+                               global_period, (("xn1", "xn2"), ("xp1",)))
+    shifts = {"xstage.xpg1": 30 * MV, "xstage.xpg2": 20 * MV, "xstage.xpd": 20 * MV,
+              "xn1": 18 * MV, "xn2": 22 * MV, "xp1": -6 * MV}
+    predicted = dict(nominal.predict(shifts))
+    period = periods[ROWS.index("na_pg")]
+    change = (14.3 * 10 + 1.5 * 20 - 0.8 * -6) * PS
+    assert predicted["na_pg"] == pytest.approx(1 / (1 / period - change / period ** 2),
+                                               rel=1e-12)
+    with pytest.raises(EstimateError, match="loop inv_1: the prediction at the state stops"):
+        nominal.predict({path: 5.0 for path in ("xn1", "xn2", *MEASURED_PATHS)})
 
 
 def test_state_stop_follows_its_predicted_period(table):
@@ -199,7 +221,7 @@ def test_estimator_makes_one_update_of_fifty_five_runs_a_stage(devices, table):
     estimator = estimate.Estimator(fresh_cases(devices, table), runner)
     estimator.prepare()
     nominal_runs = runner.answered
-    assert nominal_runs == len(loops.KINDS) * (7 * len(ROWS) + 4)
+    assert nominal_runs == len(loops.KINDS) * (7 * len(ROWS) + 4 * len(ROWS))
     result = estimator.estimate([chips.draw(1000, devices)])[0]
     assert result.updates == estimate.UPDATES == 1
     assert runner.answered - nominal_runs == len(loops.KINDS) * 55
@@ -210,7 +232,7 @@ def test_estimator_takes_global_shifts_alone_back_exactly(devices, table):
     # the globals exactly, so the prediction matches the measurement and the first
     # estimates are the globals
     def outside(found, row):
-        return (1.2 if found.transistor.polarity == "n" else -0.8) * PS / MV * (1 + ROWS.index(row))
+        return (0.12 if found.transistor.polarity == "n" else -0.08) * PS / MV * (1 + ROWS.index(row))
 
     runner = PeriodLinear(period_model(devices, table, outside))
     globals_ = {"n": 7 * MV, "p": -4 * MV}

@@ -88,11 +88,15 @@ def test_a_failed_chip_is_set_aside_and_listed_by_chip_and_loop():
     failed["failures"] = [{"loop": "mux2i_1", "state": "chip3_coarse",
                            "error": "row na_pg: run mux2i_1__chip3_coarse__na_pg: aborted"}]
     failed["stages"] = {}
-    found = proof.figures(made_data([made_chip("chip1", [0.1e-3] * 3), failed]))
+    data = made_data([made_chip("chip1", [0.1e-3] * 3), failed])
+    found = proof.figures(data)
     assert (found["chips"], found["estimated"], found["shifts"]) == (2, 1, 15)
     key, text = found["misses"][0]
     assert key == "plan:proof:chip3:mux2i_1:failed"
     assert "state chip3_coarse failed" in text and "aborted" in text
+    report, _ = proof.report(data, "run")
+    assert "A chip with a failed run is set aside whole" in report
+    assert "| 1 of 2 | 15 |" in report
 
 
 def test_a_chip_without_an_estimate_or_a_failure_is_refused():
@@ -320,3 +324,42 @@ def test_a_failure_is_given_to_the_longest_chip_name_that_starts_its_tag():
     results.reverse()
     with pytest.raises(estimate.EstimateError, match="failed state other_meas belongs to no chip"):
         estimate.Estimator.set_aside(results, {("inv_1", "other_meas"): "lost"})
+
+
+# ----------------------------------------------------------------------------
+# Performance sample
+# ----------------------------------------------------------------------------
+
+def test_sample_is_the_first_hundred_measured_runs_chip_by_chip():
+    devices = chips.chip_devices()
+    table = loops.read_table(loops.table_path(TT.name))
+    cases = [loops.loop_case(name, table, TT) for name in loops.KINDS]
+    estimator = estimate.Estimator(cases, standin.LinearPeriods(standin.read_model(STANDIN,
+                                                                                   devices)))
+    estimator.prepare()
+    batches = proof.sample_batches(estimator, devices, TT)
+    names = [run.name for _, runs in batches for run in runs]
+    assert len(names) == len(set(names)) == 100
+    assert [deck.name.split("_tt")[0] for deck, _ in batches] == list(loops.KINDS)
+    assert sum(1 for name in names if "chip1002_meas" in name) == 30
+    assert not any("chip1003" in name for name in names)
+    with pytest.raises(ProofError, match="hold 105 measured runs, fewer than 106"):
+        proof.sample_batches(estimator, devices, TT, count=106)
+
+
+class NamedPlot:
+    def __init__(self, vectors):
+        self.vectors = vectors
+        self.names = list(vectors)
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def test_same_plots_bit_for_bit_in_both_orders():
+    time_ = np.linspace(0.0, 1e-9, 5)
+    first = {"run": NamedPlot({"time": time_, "v(n1)": np.array([0.0, 0.9, 1.8, 0.9, 0.0])})}
+    other = {"run": NamedPlot({"time": time_, "v(n1)": np.array([0.0, 0.9, 1.8, 0.9, 1e-18])})}
+    assert proof.same_plots(first, dict(first))
+    assert not proof.same_plots(first, other) and not proof.same_plots(other, first)
+    assert not proof.same_plots(first, {}) and not proof.same_plots({}, first)

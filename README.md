@@ -2,11 +2,11 @@
 
 alto-loop tells a shuttle team how far OpenSTA's view of a ring-oscillator loop sits from transistor-level truth on sky130A, and which transistors explain the gap. It implements the in-situ method of "In-Situ Variability Characterization of Individual Transistors Using Topology-Reconfigurable Ring Oscillators" (Islam and Onodera), with configuration selection from "Extracting Device-Parameter Variations using a Single Sensitivity-Configurable Ring Oscillator" (Higuchi et al.). Every number comes from the project's own ngspice 45 batch runs, read from binary raw files with NumPy and SciPy.
 
-This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, the stage's identifiability and precision studies, and virtual chips with the estimator of every stage's three measured shifts, its pilot and its CI chip. The 50-chip proof, the STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
+This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, the stage's identifiability and precision studies, virtual chips with the estimator of every stage's three measured shifts, its pilot and its CI chip, and the 50-chip proof. The STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
 
 ## 1 Set-up
 
-On a fresh machine with the tools of section 2, the first command runs the main job on its embedded default (the tt library of this release, written to build/lib/tt_025C_1v80/alto_loop.lib, then every row of the five loops, checked against the committed row table). The second passes the tests. Both are run from the clone's root, which holds the stage netlist and the row table.
+On a fresh machine with the tools of section 2, the first command runs the main job on its embedded default (the tt library of this release, written to build/lib/tt_025C_1v80/alto_loop.lib, then every row of the five loops, checked against the committed row table, then the 50-chip proof of section 7, about 14,000 runs). The second passes the tests. Both are run from the clone's root, which holds the stage netlist and the row table.
 
     python3 -m pip install . && alto-loop all
     python3 -m pip install . && python3 -m pytest -q
@@ -23,7 +23,7 @@ The project needs the tools below on PATH, and the sky130A kit under `$PDK_ROOT`
 | OpenSTA (`sta`) | 3.1 | reads the library, table lookup cross-check |
 | Yosys | 0.69 | reads the library |
 | signoff | 1.6 | the project's sign-off |
-| Python | 3.11 | NumPy, SciPy and pytest |
+| Python | 3.11 | NumPy, SciPy, pytest, Matplotlib and Dask distributed |
 
 `signoff` is the project's sign-off. It re-simulates the written library against the kit's SPICE netlists, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
@@ -79,11 +79,19 @@ The estimator takes every chip through the steps below, and each step is one bat
 | refined globals | 0 | the nMOS global is the mean of the 15 first totals, the pMOS global is solved from the H periods with it held |
 | update | 210 | S and the prediction at the refined globals with each stage's devices at their first estimates, then one Newton step |
 
-S at the nominal state (seven rows, central differences of 2 mV) and the H row with every device of one type at plus and minus 5 mV are run once a revision. They are the stage study's own runs of 11 nominal periods. Every run of a chip's state lasts nine of its own periods, its settling and measured periods plus two, predicted to first order from S at the nominal state, and a run with too few crossings fails by name. The estimator makes exactly one update, counts it, and prints each shift before and after it with the condition number of P S and of the pass-gate rows' 3 by 3 in both solves. Every recovered total is held to 3 mV of the injected one. With `--check`, the period model of every stage (the prediction at the first estimates plus S times the move from them plus the update's common time) is played back at two unseen states, the estimate plus and minus 5 mV on each measured device with signs drawn from the chip's seed, in fresh runs held to 5% or 2 ps. S at the first chip's inv_1 update state is taken again at 4 mV and held to the 2 mV figure within 2% or 0.05 ps/mV.
+S at the nominal state (seven rows, central differences of 2 mV) and every row with every device of one type at plus and minus 5 mV are run once a revision, as runs of 11 nominal periods. Every run of a chip's state lasts nine of its own periods, its settling and measured periods plus two, predicted to first order in frequency. The prediction takes the mean shift of each type outside the solve as that type's global through the global sensitivities of the row, and the measured devices' moves from the nMOS global through S. A run with too few crossings fails by name. In the first proof run the prediction held the measured devices alone, and a coarse state 52 mV from the chip's nMOS global ran 25% longer than predicted and stopped short (section 7). The estimator makes exactly one update, counts it, and prints each shift before and after it with the condition number of P S and of the pass-gate rows' 3 by 3 in both solves. Every recovered total is held to 3 mV of the injected one. With `--check`, the period model of every stage (the prediction at the first estimates plus S times the move from them plus the update's common time) is played back at two unseen states, the estimate plus and minus 5 mV on each measured device with signs drawn from the chip's seed, in fresh runs held to 5% or 2 ps. S at the first chip's inv_1 update state is taken again at 4 mV and held to the 2 mV figure within 2% or 0.05 ps/mV.
 
 The pilot (`alto-loop chips --pilot`) runs twelve corner chips, whose files are in tests/cases/pilot. In the first eight the three measured totals of every stage stand at one corner of plus or minus 30 mV with the globals at zero. The last four take each loop's worst corner of those eight with the globals at their plus or minus 10 mV corners. Every other device stands at its global plus its design point, which is four times its share of the leak sum's root sum of squares, in its own sigmas, along its leak into the loop's estimate of largest leak sum. reports/pilot_tt_025C_1v80.md gives every shift before and after the update. In its run every one of the 180 shifts came within 3 mV, the largest at 7.441 mV before the update and 2.097 mV after it. Four shifts lie beyond the 1.5 mV corner bound of the stage's requirements, because the refined nMOS global of a corner chip is the mean of 15 totals that share one corner, and they stand on signoff/pending.
 
 The planted faults run the estimator whole on a stand-in. tests/cases/standin_tt_025C_1v80.json holds each row's nominal period and its slope to every device of the five loops, from the stage study's small-signal runs (`alto-loop study --standin PATH`), and the stand-in answers every run from it, linear in frequency. The fixture chip tests/cases/fixture_chip/chip901.json keeps the PG1, PG2 and PD totals of every stage 10 mV or more apart (`alto-loop chips --apart 10`), so that a swapped column moves an estimate by about 20 mV.
+
+## 7 The 50-chip proof
+
+`alto-loop all` ends with the proof of step 3. It draws 50 chips from seed 1000 on (`PROOF_SEED` and `PROOF_CHIPS` of altoloop/proof.py) and takes them through the five loops and the estimator with one update, each step one batch over every core. Every figure goes to build/proof/proof_tt_025C_1v80.json, with the command, revision, cores, wall and CPU time of the run and the periods of its first chip. A run that fails is never made again. Its chip is set aside whole and named with the loop and the failure, because the chip's globals need the H periods of all five loops and its refined nMOS global needs all 15 first totals.
+
+`alto-loop report --proof --label L` writes reports/proof_tt_025C_1v80.md from those figures, with the error histograms by role as a PNG and every figure in a JSON beside it. Every shift beyond 3 mV and every chip set aside stands on signoff/pending by chip, loop and device, and blocks the release. `alto-loop benchmark --proof` times a fixed sample of 100 of the proof's runs (the measured runs of its first three chips) without the cache, in sessions of 8 on one worker, one process a run, and sessions of 8 on every worker, and a session of no runs on each loop deck for the model load. The proof run again from the full cache (`--cached`) must give the first pass's figures exactly.
+
+@@PROOF_FIGURES@@
 
 ## 8 Commands
 
@@ -108,7 +116,7 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | `alto-loop report --label L` | writes reports/library_C.md from the last characterisation and sign-off |
 | `alto-loop benchmark --label L` | characterises both cells in sessions and one process a run |
 
-Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
+Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. ngspice tries dynamic gmin, true gmin and source stepping in turn for an operating point and warns as each one fails, so a failed method refuses the run only when no later method completes. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
 
 Where a team outgrows one machine, every command takes `--scheduler ADDRESS`, which hands the same sessions to a Dask distributed scheduler in place of the local pool. Each session is still one ngspice process with one thread in its own run folder. Every worker needs this package, ngspice and the kit, and the run folders and the cache folder (`ALTO_LOOP_CACHE`) must lie on a file system that every worker shares. A worker must run one session at a time, so it is started with one thread.
 
@@ -120,4 +128,4 @@ A worker that dies loses only the sessions that it had not finished, because eve
 
 ## 9 Verification
 
-The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
+The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The proof's tests count the error histograms with values just past each end and on an inner edge, take the spreads and their ratio against a hand calculation, pick the largest error and the condition numbers in both orders, hold a shift of 3.0001 mV as a miss and 2.9999 mV as none, refuse a missing or garbled figures file and a pass from the cache with other figures, and set aside a chip whose measured, coarse or update state failed while the other chip goes on. One stage of the proof's first chip (tests/cases/proof/known_answer_inv_1.json, written by `alto-loop report --proof --fixture`) is solved again with plain NumPy least squares from its periods, within 0.01 mV of the first estimate and of the update. The farm's tests run 20 runs on a Dask LocalCluster of two workers against the local pool, bit for bit, for the divider deck and for periods of the inv_1 loop, and kill a worker mid-batch: every run finished before the kill stays in the cache and is never run again, and a second batch simulates only the runs that are missing. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
