@@ -155,9 +155,10 @@ def run_proof_report(args):
             raise proof.ProofError(f"{cached_path}: the pass from the cache does not give the "
                                    f"first pass's figures in {figures}")
         cached = again["run"]
+    earlier = proof.read_data(args.earlier) if args.earlier else None
     stem = Path("reports") / f"proof_{args.corner}"
     text, found = proof.report(data, args.label, performance, cached,
-                               image=f"{stem.name}.png")
+                               image=f"{stem.name}.png", earlier=earlier)
     proof.write_histograms(found, stem.with_suffix(".png"))
     stem.with_suffix(".md").write_text(text)
     stem.with_suffix(".json").write_text(json.dumps(
@@ -773,6 +774,9 @@ def parser():
                           "full cache")
     sub.add_argument("--fixture", metavar="PATH", default=None,
                      help="with --proof, also write the known-answer fixture of the first chip")
+    sub.add_argument("--earlier", metavar="PATH", default=None,
+                     help="with --proof, the figures of an earlier run whose failures the "
+                          "report lists")
     sub.set_defaults(func=run_report)
 
     sub = steps.add_parser("benchmark", help="sessions against one ngspice process a run")

@@ -211,27 +211,36 @@ def spread(values):
 
 def spreads(chips_, drawn):
     """Local spread of pass-gates and pull-downs: estimated (each updated total less its
-    chip's refined nMOS global), realised (each injected local) and drawn."""
-    estimated = {"pass-gate": [], "pull-down": []}
-    realised = {"pass-gate": [], "pull-down": []}
+    chip's refined nMOS global) and realised (each injected local), each also about the
+    mean of the chip's own 15 totals, and drawn."""
+    kinds = ("estimated", "realised", "estimated_centred", "realised_centred")
+    values = {kind: {"pass-gate": [], "pull-down": []} for kind in kinds}
     for chip in chips_:
-        for loop in loops.KINDS:
-            stage = chip["stages"][loop]
-            for role, value, local in zip(ROLES, stage["updated"], stage["locals"]):
+        stages = [chip["stages"][loop] for loop in loops.KINDS]
+        mean_total = float(np.mean([stage["truth"] for stage in stages]))
+        mean_estimate = float(np.mean([stage["updated"] for stage in stages]))
+        for stage in stages:
+            for role, value, total, local in zip(ROLES, stage["updated"], stage["truth"],
+                                                 stage["locals"]):
                 group = "pull-down" if role == "PD" else "pass-gate"
-                estimated[group].append(value - chip["refined"][0])
-                realised[group].append(local)
+                values["estimated"][group].append(value - chip["refined"][0])
+                values["realised"][group].append(local)
+                values["estimated_centred"][group].append(value - mean_estimate)
+                values["realised_centred"][group].append(total - mean_total)
     if not math.isclose(drawn["PG1"], drawn["PG2"], rel_tol=1e-12):
         raise ProofError("the two pass-gates draw different spreads")
-    found = {group: {"estimated": spread(estimated[group]), "realised": spread(realised[group]),
+    found = {group: {**{kind: spread(values[kind][group]) for kind in kinds},
                      "drawn": drawn["PD" if group == "pull-down" else "PG1"],
-                     "count": len(estimated[group])} for group in estimated}
-    for kind in ("estimated", "realised", "drawn"):
+                     "count": len(values["estimated"][group])}
+             for group in ("pass-gate", "pull-down")}
+    for kind in (*kinds, "drawn"):
         if not found["pull-down"][kind] > 0:
             raise ProofError(f"the {kind} pull-down spread is zero, so it gives no ratio")
     ratios = {kind: found["pass-gate"][kind] / found["pull-down"][kind]
-              for kind in ("estimated", "realised", "drawn")}
+              for kind in (*kinds, "drawn")}
     ratios["estimated_against_realised"] = ratios["estimated"] / ratios["realised"] - 1
+    ratios["centred_against_centred"] = (ratios["estimated_centred"]
+                                         / ratios["realised_centred"] - 1)
     return found, ratios
 
 
@@ -425,7 +434,23 @@ def performance_lines(run, performance, cached):
     return lines
 
 
-def report(data, label, performance=None, cached=None, image=None):
+def earlier_lines(earlier):
+    """The chips that an earlier run of the proof set aside, by chip, loop and state."""
+    run = earlier["run"]
+    failed = [(chip["name"], failure) for chip in earlier["chips"]
+              for failure in chip["failures"]]
+    lines = [f"An earlier run of `{run['command']}` at {run['revision']} (ended {run['ended']}) "
+             f"set aside {len({name for name, _ in failed})} of {len(earlier['chips'])} chips "
+             "for the failures below. This run was made afresh, with the same seeds, at the "
+             "revision of section 1.", ""]
+    lines += [f"- chip {name} loop {failure['loop']} state {failure['state']}: "
+              f"{failure['error']}" for name, failure in failed]
+    if not failed:
+        lines.append("- none")
+    return lines
+
+
+def report(data, label, performance=None, cached=None, image=None, earlier=None):
     """Markdown of the proof, and the figures it was written from."""
     found = figures(data)
     run = data["run"]
@@ -470,6 +495,8 @@ def report(data, label, performance=None, cached=None, image=None):
         lines += [f"- {text}" for _, text in found["misses"]]
     else:
         lines.append(f"No shift misses {bound * 1e3:g} mV and no run failed.")
+    if earlier:
+        lines += ["", *earlier_lines(earlier)]
     lines += [
         "",
         "## 3 Errors by role",
@@ -504,12 +531,30 @@ def report(data, label, performance=None, cached=None, image=None):
                      f"{values['realised'] * 1e3:.3f} | {values['drawn'] * 1e3:.3f} |")
     lines += [
         "",
-        "The pass-gate to pull-down ratio of those spreads is below.",
+        "The refined nMOS global is the mean of the chip's 15 first totals, so the estimated "
+        "locals are taken about that mean, while the realised ones are taken about the "
+        "injected global. The same spreads taken about the mean of each chip's own 15 "
+        "updated totals, and of its 15 injected totals, are below.",
         "",
-        "| Estimated | Realised | Drawn | Estimated against realised |",
-        "|---:|---:|---:|---:|",
-        f"| {ratios['estimated']:.4f} | {ratios['realised']:.4f} | {ratios['drawn']:.4f} | "
+        "| Group | Estimated about the chip's mean (mV) | Realised about the chip's mean (mV) |",
+        "|---|---:|---:|",
+    ]
+    for group in ("pass-gate", "pull-down"):
+        values = spread_[group]
+        lines.append(f"| {group} | {values['estimated_centred'] * 1e3:.3f} | "
+                     f"{values['realised_centred'] * 1e3:.3f} |")
+    lines += [
+        "",
+        "The pass-gate to pull-down ratios of those spreads are below.",
+        "",
+        "| Spread | Estimated | Realised | Estimated against realised |",
+        "|---|---:|---:|---:|",
+        f"| about the globals | {ratios['estimated']:.4f} | {ratios['realised']:.4f} | "
         f"{ratios['estimated_against_realised']:+.2%} |",
+        f"| about the chip's mean | {ratios['estimated_centred']:.4f} | "
+        f"{ratios['realised_centred']:.4f} | {ratios['centred_against_centred']:+.2%} |",
+        "",
+        f"The drawn ratio is {ratios['drawn']:.4f}.",
         "",
         "## 5 Global shifts",
         "",

@@ -143,6 +143,15 @@ def test_spreads_and_their_ratio_against_a_hand_calculation():
     assert ratios["realised"] == pytest.approx(pass_gate / pull_down, rel=1e-12)
     assert ratios["estimated_against_realised"] == pytest.approx(0.0, abs=1e-12)
 
+    # about each chip's mean total (+2/3 mV in chip1, -2/3 mV in chip2): pass-gates at
+    # +-1/3 and +-5/3 mV, pull-downs at +-4/3 mV, five loops each
+    centred_pass_gate = math.sqrt(10 * (1 / 9 + 25 / 9) * 1e-6 / 19)
+    centred_pull_down = math.sqrt(10 * (16 / 9) * 1e-6 / 9)
+    assert found["pass-gate"]["realised_centred"] == pytest.approx(centred_pass_gate, rel=1e-9)
+    assert found["pull-down"]["realised_centred"] == pytest.approx(centred_pull_down, rel=1e-9)
+    assert found["pull-down"]["estimated_centred"] == pytest.approx(centred_pull_down, rel=1e-9)
+    assert ratios["centred_against_centred"] == pytest.approx(0.0, abs=1e-9)
+
 
 def test_a_spread_needs_two_values_and_a_ratio_a_pull_down_spread():
     with pytest.raises(ProofError, match="two values or more"):
@@ -180,6 +189,16 @@ def test_report_names_the_run_the_misses_and_the_blocked_release():
     assert "The sample's runs" in text and "not run again from the full cache" in text
     figures = proof.report_figures(data, found, "label")
     assert figures["shifts_mv"]["chip2"]["nor2_2"]["updated"] == [1.7, 1.7, 3.45]
+
+
+def test_report_lists_the_failures_of_an_earlier_run():
+    earlier = made_data([made_chip("chip1", [0.2e-3] * 3), made_chip("chip2", [0.0] * 3)])
+    earlier["run"]["revision"] = "0ld0ld0"
+    earlier["chips"][1]["failures"] = [{"loop": "clkinv_4", "state": "chip2_coarse",
+                                        "error": "row na_pd: stopped after 7 rising crossings"}]
+    text, _ = proof.report(made_data([made_chip("chip1", [0.2e-3] * 3)]), "run", earlier=earlier)
+    assert "at 0ld0ld0 (ended 2026-12-20 23:00:00 UTC) set aside 1 of 2 chips" in text
+    assert "- chip chip2 loop clkinv_4 state chip2_coarse: row na_pd: stopped after 7" in text
 
 
 def test_report_without_misses_says_so():
