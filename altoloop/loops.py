@@ -896,8 +896,7 @@ def run_states(cases, states_by_loop, corner, settings, label, keep_going=False)
     result = ngspice.run_batch(batches, settings.folder, cache=settings.cache,
                                workers=settings.workers, runs_per_session=settings.runs_per_session,
                                label=label, keep_going=keep_going)
-    if settings.tally is not None:
-        settings.tally.append(tally_line(label, result))
+    longest = (0.0, "")
     for case in cases:
         for state in states_by_loop.get(case.name, ()):
             if state.tag in case.periods:
@@ -911,6 +910,9 @@ def run_states(cases, states_by_loop, corner, settings, label, keep_going=False)
                     periods[row_name] = run_period(result.plots[name], corner.vdd,
                                                    f"loop {case.name} state {state.tag} "
                                                    f"row {row_name}")
+                    if state.predicted:
+                        ratio = periods[row_name] / dict(state.predicted)[row_name]
+                        longest = max(longest, (ratio, name))
                 except LoopError as error:
                     if not keep_going:
                         raise
@@ -918,12 +920,16 @@ def run_states(cases, states_by_loop, corner, settings, label, keep_going=False)
                     break
             else:
                 case.periods[state.tag] = periods
+    if settings.tally is not None:
+        settings.tally.append(tally_line(label, result, longest))
     return failures
 
 
-def tally_line(label, result):
-    """What a batch ran: its runs, what the cache gave, sessions, ngspice CPU and peak RSS."""
+def tally_line(label, result, longest=(0.0, "")):
+    """What a batch ran: its runs, what the cache gave, sessions, ngspice CPU, peak RSS, and
+    the greatest ratio of a run's period to its predicted period, with the run's name."""
     return {"label": label, "planned": result.planned, "cached": result.cached,
             "simulated": result.simulated, "sessions": len(result.sessions),
             "failed": len(result.failures), "cpu_seconds": result.cpu_seconds,
-            "peak_rss_kb": result.peak_rss_kb}
+            "peak_rss_kb": result.peak_rss_kb, "longest_ratio": longest[0],
+            "longest_run": longest[1]}

@@ -420,11 +420,23 @@ def lost_or_raised(job, error, keep_going):
 
 
 def lost_session(job, error):
-    """A session that ended without a log: every run of it failed with error."""
+    """A session whose worker was lost: each run that its log shows ended is read as usual,
+    and every other run failed with error."""
     deck, runs, folder = job
+    folder = Path(folder)
     text = f"session {folder} was lost: {type(error).__name__}: {error}"
-    return SessionResult(Path(folder), {run.name: RunResult(run, error=f"run {run.name}: {text}")
-                                        for run in runs}, 0, -1, 0.0)
+    try:
+        segments = split_log((folder / "session.log").read_text(errors="replace"))
+    except OSError:
+        segments = {}
+    results = {}
+    for run in runs:
+        segment = segments.get(run.name)
+        if segment is not None and segment["ended"]:
+            results[run.name] = accept(run, folder, segment)
+        else:
+            results[run.name] = RunResult(run, error=f"run {run.name}: {text}")
+    return SessionResult(folder, results, 0, -1, 0.0)
 
 
 # ----------------------------------------------------------------------------

@@ -270,6 +270,19 @@ def global_errors(chips_):
     return rows
 
 
+FAR_COARSE = 30e-3    # a coarse nMOS global this far off is reported apart (V)
+
+
+def far_coarse(chips_):
+    """The chips whose coarse nMOS global lies beyond FAR_COARSE of the injected one, and
+    their largest error after the update."""
+    far = [chip for chip in chips_ if abs(chip["coarse"][0] - chip["globals"]["n"]) > FAR_COARSE]
+    errors = [abs(value - truth) for chip in far for loop in loops.KINDS
+              for value, truth in zip(chip["stages"][loop]["updated"],
+                                      chip["stages"][loop]["truth"])]
+    return {"chips": len(far), "largest": max(errors, default=0.0)}
+
+
 def misses(data, chips_, failed):
     """Every shift beyond the bound and every chip set aside, as (key, text)."""
     bound = data["bound"]
@@ -320,6 +333,7 @@ def figures(data):
                         for name, values in (("before", before), ("after", after))},
         "spreads": spread_, "ratios": ratios, "conditions": conditions(good),
         "globals": global_errors(good), "misses": misses(data, good, failed),
+        "far_coarse": far_coarse(good),
         "failed": [{"chip": chip["name"], **failure} for chip in failed
                    for failure in chip["failures"]],
     }
@@ -353,6 +367,25 @@ def run_table(run):
         rows.append((f"Part {name}, wall and CPU",
                      f"{minutes(part['wall_seconds'])}, {minutes(part['cpu_seconds'])}"))
     return ["| Item | Value |", "|---|---|", *(f"| {a} | {b} |" for a, b in rows)]
+
+
+STOP_MARGIN = 9 / 8    # 8 rising crossings fit in 9 predicted periods from any start
+
+
+def batch_table(run):
+    """Each batch of the estimator: its runs, and the run longest against its prediction."""
+    lines = ["| Batch | Runs | From the cache | Simulated | Failed | Longest against its "
+             "prediction |", "|---|---:|---:|---:|---:|---|"]
+    for line in run["batches"]:
+        if "longest_run" not in line:
+            longest = "not recorded"
+        elif line["longest_run"]:
+            longest = f"{line['longest_ratio']:.4f} ({line['longest_run']})"
+        else:
+            longest = "no prediction"
+        lines.append(f"| {line['label']} | {line['planned']} | {line['cached']} | "
+                     f"{line['simulated']} | {line['failed']} | {longest} |")
+    return lines
 
 
 def histogram_table(found):
@@ -450,6 +483,16 @@ def earlier_lines(earlier):
     return lines
 
 
+def earlier_difference(data, earlier):
+    """Chips that both runs estimated, and the largest difference of their updated totals."""
+    before = {chip["name"]: chip for chip in earlier["chips"] if not chip["failures"]}
+    differences = [abs(a - b) for chip in data["chips"] if not chip["failures"]
+                   and chip["name"] in before for loop in loops.KINDS
+                   for a, b in zip(chip["stages"][loop]["updated"],
+                                   before[chip["name"]]["stages"][loop]["updated"])]
+    return len(differences) // (3 * len(loops.KINDS)), max(differences, default=0.0)
+
+
 def report(data, label, performance=None, cached=None, image=None, earlier=None):
     """Markdown of the proof, and the figures it was written from."""
     found = figures(data)
@@ -472,6 +515,12 @@ def report(data, label, performance=None, cached=None, image=None, earlier=None)
         "The run is given below.",
         "",
         *run_table(run),
+        "",
+        "Each run of a chip's state lasts nine of its predicted periods and needs eight "
+        "rising crossings, so it measures from any start while its period stays within "
+        f"{STOP_MARGIN:.3f} of its prediction. The estimator's batches are below.",
+        "",
+        *batch_table(run),
         "",
         "## 2 Recovery",
         "",
@@ -496,7 +545,10 @@ def report(data, label, performance=None, cached=None, image=None, earlier=None)
     else:
         lines.append(f"No shift misses {bound * 1e3:g} mV and no run failed.")
     if earlier:
-        lines += ["", *earlier_lines(earlier)]
+        shared, largest_difference = earlier_difference(data, earlier)
+        lines += ["", *earlier_lines(earlier), "",
+                  f"Over the {shared} chips that both runs estimated, the updated totals of "
+                  f"the two runs differ by {largest_difference * 1e3:.3f} mV at most."]
     lines += [
         "",
         "## 3 Errors by role",
@@ -571,12 +623,21 @@ def report(data, label, performance=None, cached=None, image=None, earlier=None)
                      f"{mv(row['refined'][0], 2)}, {mv(row['refined'][1], 2)} |")
     largest = {kind: [max(abs(row[kind][index]) for row in found["globals"]) for index in (0, 1)]
                for kind in ("coarse", "refined")}
+    deviation = {kind: [float(np.std([row[kind][index] for row in found["globals"]]))
+                        for index in (0, 1)] for kind in ("coarse", "refined")}
+    far = found["far_coarse"]
     lines += [
         "",
         f"The largest errors are {largest['coarse'][0] * 1e3:.2f} mV (n) and "
         f"{largest['coarse'][1] * 1e3:.2f} mV (p) for the coarse globals, and "
         f"{largest['refined'][0] * 1e3:.2f} mV (n) and {largest['refined'][1] * 1e3:.2f} mV (p) "
-        "for the refined ones.",
+        "for the refined ones. Their standard deviations over the chips are "
+        f"{deviation['coarse'][0] * 1e3:.2f} and {deviation['coarse'][1] * 1e3:.2f} mV (coarse "
+        f"n, p) and {deviation['refined'][0] * 1e3:.2f} and {deviation['refined'][1] * 1e3:.2f} "
+        f"mV (refined n, p). {far['chips']} chips had a coarse nMOS global more than "
+        f"{FAR_COARSE * 1e3:g} mV off"
+        + (f", and their largest error after the update is {far['largest'] * 1e3:.3f} mV."
+           if far["chips"] else "."),
         "",
         "## 6 Condition numbers",
         "",
@@ -622,7 +683,8 @@ def report_figures(data, found, label, performance=None, cached=None):
         "summary": {key: found[key] for key in ("chips", "estimated", "shifts", "largest",
                                                 "beyond", "beyond_half", "edges", "histograms",
                                                 "role_spread", "spreads", "ratios",
-                                                "conditions", "globals", "failed")},
+                                                "conditions", "globals", "failed",
+                                                "far_coarse")},
         "misses": [{"key": key, "text": text} for key, text in found["misses"]],
         "performance": performance, "cached_pass": cached,
         "shifts_mv": {chip["name"]: {loop: {key: [round(value * 1e3, 4) for value in

@@ -11,9 +11,9 @@ from altoloop import loops, ngspice
 from altoloop.characterize import Corner
 from altoloop.loops import LoopError
 from altoloop.ngspice import (NgspiceError, RunResult, SessionResult, cache_entry, ended_sessions,
-                              lost_session, ngspice_version, run_batch, run_key)
+                              lost_session, ngspice_version, run_batch, run_key, run_session)
 from plots import Plot
-from test_cache import ABORT, LOW_STEP, LOWER_STEP, abort_run, entries
+from test_cache import ABORT, LOW_STEP, LOWER_STEP, abort_run, divider, entries, step_run
 
 TT = Corner.from_name("tt_025C_1v80")
 
@@ -65,6 +65,24 @@ def test_lost_session_fails_every_run(tmp_path):
         assert result.error == (f"run {run.name}: session {tmp_path / 'abort.004'} was lost: "
                                 f"NgspiceError: launcher failed")
     assert (session.peak_rss_kb, session.cpu_seconds) == (0, 0.0)
+
+
+@pytest.mark.ngspice
+def test_lost_session_keeps_the_runs_its_log_shows_ended(tmp_path):
+    deck = divider(tmp_path)
+    runs = [step_run("first"), step_run("second", 0.5)]
+    folder = tmp_path / "divider.000"
+    run_session(deck, runs, folder)
+
+    # the worker was lost while the second run was still going
+    log = folder / "session.log"
+    text = log.read_text()
+    log.write_text(text[:text.index(f"{ngspice.MARK} end second")])
+    session = lost_session((deck, runs, folder), NgspiceError("worker lost"))
+    assert session.results["first"].accepted
+    assert not session.results["second"].accepted
+    assert session.results["second"].error == (f"run second: session {folder} was lost: "
+                                               f"NgspiceError: worker lost")
 
 
 def jobs_of(folder, count):
@@ -213,7 +231,25 @@ def test_failed_states_set_aside(tmp_path, monkeypatch, case):
     assert len(planned) == 8
     assert settings.tally == [{"label": "states", "planned": 8, "cached": 2, "simulated": 6,
                                "sessions": 1, "failed": 1, "cpu_seconds": 1.5,
-                               "peak_rss_kb": 2000}]
+                               "peak_rss_kb": 2000, "longest_ratio": 0.0, "longest_run": ""}]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tally_names_the_run_longest_against_its_prediction(tmp_path, monkeypatch, case,
+                                                             reverse):
+    # base runs at its nominal periods, predicted 1% short; up runs 2% long, predicted
+    # at nominal
+    nominal = {row: case.entry["rows"][row]["period"] for row in ROWS}
+    chosen = [loops.State("base", (), ROWS, predicted=tuple((row, 0.99 * period)
+                                                             for row, period in nominal.items())),
+              loops.State("up", (), ROWS, predicted=tuple(nominal.items()))]
+    stand_in(monkeypatch, case)
+    settings = loops.Settings(tmp_path / "runs", tally=[])
+    loops.run_states([case], {"inv_1": chosen[::-1] if reverse else chosen}, TT, settings,
+                     "longest", keep_going=True)
+    line, = settings.tally
+    assert line["longest_ratio"] == pytest.approx(1.02, rel=1e-6)
+    assert line["longest_run"].startswith("inv_1__up__")
 
 
 def test_states_with_periods_are_not_run_again(tmp_path, monkeypatch, case):
@@ -268,6 +304,19 @@ def test_every_stepping_method_failed_is_refused():
 
 def test_a_completed_method_before_the_failure_does_not_recover_it():
     assert ngspice.refusal([TRUE_DONE, DYNAMIC_FAILED]) == DYNAMIC_FAILED
+
+
+def test_an_abort_after_a_completed_method_is_refused():
+    lines = [DYNAMIC_FAILED, TRUE_DONE, "doAnalyses: TRAN:  Timestep too small"]
+    assert ngspice.refusal(lines) == "doAnalyses: TRAN:  Timestep too small"
+
+
+def test_a_completed_method_in_the_next_run_does_not_recover_a_failure():
+    text = "\n".join([f"{ngspice.MARK} begin one", DYNAMIC_FAILED, f"{ngspice.MARK} end one",
+                      f"{ngspice.MARK} begin two", TRUE_DONE, f"{ngspice.MARK} end two"])
+    segments = ngspice.split_log(text)
+    assert ngspice.refusal(segments["one"]["lines"]) == DYNAMIC_FAILED
+    assert ngspice.refusal(segments["two"]["lines"]) == ""
 
 
 @pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small",

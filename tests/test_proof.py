@@ -171,6 +171,40 @@ def test_condition_numbers_least_median_greatest_in_both_orders():
         assert proof.conditions(order)["first"] == [7.0, 10.0, 12.0]
 
 
+def test_chips_with_a_coarse_global_just_past_thirty_millivolts_off():
+    near = made_chip("chip1", [0.9e-3] * 3, globals_=(0.0, 0.0))
+    near["coarse"] = [29.999e-3, 0.0]
+    far = made_chip("chip2", [0.4e-3, -0.6e-3, 0.1e-3], globals_=(0.0, 0.0))
+    far["coarse"] = [-30.001e-3, 0.0]
+    for order in ([near, far], [far, near]):
+        found = proof.far_coarse(order)
+        assert found["chips"] == 1
+        assert found["largest"] == pytest.approx(0.6e-3, rel=1e-9)
+
+
+def test_earlier_run_compared_on_the_chips_both_estimated():
+    earlier = made_data([made_chip("chip1", [0.2e-3] * 3), made_chip("chip2", [0.0] * 3)])
+    earlier["chips"][1]["failures"] = [{"loop": "inv_1", "state": "chip2_meas", "error": "x"}]
+    now = made_data([made_chip("chip1", [0.25e-3, 0.2e-3, 0.2e-3]),
+                     made_chip("chip2", [1.0e-3] * 3)])
+    shared, largest = proof.earlier_difference(now, earlier)
+    assert shared == 1
+    assert largest == pytest.approx(0.05e-3, rel=1e-6)
+
+
+def test_batch_table_names_the_longest_run_or_says_why_not():
+    run = made_data([])["run"]
+    run["batches"] = [
+        {"label": "measured", "planned": 35, "cached": 0, "simulated": 35, "failed": 0,
+         "longest_ratio": 1.0312, "longest_run": "inv_1__chip1_meas__na_pd"},
+        {"label": "nominal", "planned": 7, "cached": 7, "simulated": 0, "failed": 0,
+         "longest_ratio": 0.0, "longest_run": ""},
+        {"label": "old", "planned": 1, "cached": 0, "simulated": 1, "failed": 1}]
+    lines = proof.batch_table(run)
+    assert lines[2] == "| measured | 35 | 0 | 35 | 0 | 1.0312 (inv_1__chip1_meas__na_pd) |"
+    assert lines[3].endswith("| no prediction |") and lines[4].endswith("| not recorded |")
+
+
 def test_global_errors_chip_by_chip():
     chip = made_chip("chip1", [0.0] * 3, globals_=(4e-3, -2e-3), refined=(5e-3, -2.5e-3))
     row, = proof.global_errors([chip])
