@@ -28,7 +28,12 @@ the gate switches' resizing (XS1N and XS2N from 1/0.15 um to 4/0.5 um, XS1P
 and XS2P from 2/0.15 um to 8/0.5 um), which saw only the plan, doc/stage.rst
 and the stage netlist. It ran about 576 transients of the inv_1 loop and the
 stage alone at tt in decks of its own, and emulated slow points with
-``delvto`` shifts on the switches.
+``delvto`` shifts on the switches. P1-1 and P1-2 are the two chips that the
+first proof run (``alto-loop all`` at revision c9a564d) set aside. R6-1 to
+R6-8 come from the design review of the changes that followed them (stop
+times with the globals of every row, the stepping refusal, chips set aside
+whole, and the farm's lost sessions), which saw only the plan, the proof's
+requirements and a description of the changes, and simulated nothing.
 
 .. list-table::
    :header-rows: 1
@@ -467,3 +472,114 @@ stage alone at tt in decks of its own, and emulated slow points with
      - note
      - None.
      - The loops report of this revision.
+   * - P1-1
+     - Chip chip1026's coarse nMOS global came out at -59.1 mV against
+       -6.6 mV injected, and the stop time of its coarse state in the
+       clkinv_4 loop was predicted from the measured devices alone. Row
+       na_pd ran about 25% longer a period than predicted and stopped with 7
+       of the 8 rising crossings, so the chip was set aside.
+     - costs a gate
+     - The prediction is first order in frequency and takes the mean shift
+       of each type outside the solve as that type's global, through the
+       global sensitivities of every row, which the nominal state now runs
+       in all seven rows (revision 0c66d0e). On the first run's cached
+       coarse runs the worst period is 3.3% longer than the new prediction,
+       25% with the old.
+     - ``test_prediction_takes_the_globals_from_the_devices_outside_the_solve``
+       in tests/test_estimate.py, and the proof run at 0c66d0e
+       (reports/proof_tt_025C_1v80.md).
+   * - P1-2
+     - Chip chip1047's measured H run of the mux2i_1 loop logged "Dynamic
+       gmin stepping failed" and then "True gmin stepping completed" at the
+       transient's operating point. The refusal list held "gmin stepping
+       failed", so the run was refused and the chip set aside.
+     - costs a gate
+     - A stepping failure refuses a run only when no later stepping method
+       of the same run's log block completes. The same run, accepted, gave
+       2.1304 ns against the nominal H period of 2.1289 ns.
+     - The refusal tests in tests/test_batches.py, and the proof run at
+       0c66d0e.
+   * - R6-1
+     - The new prediction was checked on the coarse runs only. The measured
+       and update runs hold measured devices up to about 40 mV from the
+       nMOS global, where a toy model of the na_pd row, concave in
+       frequency, puts the period 9.5 to 18% above a first-order
+       prediction. A run measures from any start while its period stays
+       within 9/8 of the prediction.
+     - costs time
+     - Every batch of the estimator records the run whose period is longest
+       against its prediction, and the proof report gives it beside the
+       9/8 margin. It is not gated, because a run past the margin already
+       fails by name on its crossings.
+     - ``test_tally_names_the_run_longest_against_its_prediction`` in
+       tests/test_batches.py, and the batch table of
+       reports/proof_tt_025C_1v80.md.
+   * - R6-2
+     - The global sensitivities of every row add 24 runs a loop kind at the
+       nominal state, 120 in all, which the budget of section 13 and the CI
+       time do not count.
+     - note
+     - The H row of those sensitivities is the coarse step's matrix, so one
+       set of global sensitivities serves both. The CI chip's part of
+       ``.ci/run`` carries the 120 runs.
+     - ``test_estimator_makes_one_update_of_fifty_five_runs_a_stage`` (77
+       nominal runs a loop kind), and the times that ``.ci/run`` prints.
+   * - R6-3
+     - A completion that belongs to the next run, or an abort after the
+       completion, must not let a stepping failure pass.
+     - note
+     - The refusal reads one run's own log block, and an abort line refuses
+       whatever follows it. The count of runs accepted after a stepping
+       failure is not reported.
+     - ``test_a_completed_method_in_the_next_run_does_not_recover_a_failure``
+       and ``test_an_abort_after_a_completed_method_is_refused`` in
+       tests/test_batches.py.
+   * - R6-4
+     - Spreads of 50 chips set against estimates of 49 would compare
+       different chip sets, and a set-aside chip is likely an extreme one.
+     - note
+     - The realised spreads, the histograms and the estimates are all taken
+       over the estimated chips, and the report states their count.
+     - ``test_a_failed_chip_is_set_aside_and_listed_by_chip_and_loop`` in
+       tests/test_proof.py.
+   * - R6-5
+     - A failed run stores nothing, so a second ``alto-loop all`` simulates
+       it again, and a failure that depends on the machine can vanish from
+       the second report.
+     - note
+     - Not built. A failure record beside the cache, reported on every
+       later run, stands on signoff/pending as
+       ``plan:proof:failure_records``.
+     - None yet.
+   * - R6-6
+     - Runs were stored as each session ended, so a lost worker lost the
+       finished runs of its session too. Dask runs a lost session again in
+       the same folder, where a worker lost only by its heartbeat may still
+       be writing.
+     - costs time
+     - A lost session's runs whose log block ended are read and stored as
+       usual. A fresh folder for each attempt is not built and stands on
+       signoff/pending as ``plan:farm:attempt_folders``.
+     - ``test_lost_session_keeps_the_runs_its_log_shows_ended`` in
+       tests/test_batches.py, and
+       ``test_lost_worker_loses_only_unfinished_runs`` in tests/test_farm.py.
+   * - R6-7
+     - A death signal tied to a short-lived thread, or set through
+       ``preexec_fn`` in a threaded worker, could end or hang a session.
+     - note
+     - None. The launcher sets the signal itself after its fork, from the
+       worker thread that waits for it, and checks its parent's pid after.
+     - ``test_ngspice_ends_with_its_worker`` in tests/test_farm.py.
+   * - R6-8
+     - The coarse globals of the first run lay up to 55 mV off, with a
+       spread of 22.4 mV (n) and 18.8 mV (p). The pilot's outside devices
+       carry small fixed shifts, so its coarse step is nearly exact and it
+       does not cover that range.
+     - note
+     - The proof report gives the coarse errors' spread and the largest
+       error after the update of the chips whose coarse nMOS global lies
+       beyond 30 mV (9 chips and 0.387 mV in the first run). A pilot chip
+       at the coarse extremes is not built and stands on signoff/pending as
+       ``plan:pilot:far_coarse``.
+     - ``test_chips_with_a_coarse_global_just_past_thirty_millivolts_off``
+       in tests/test_proof.py, and reports/proof_tt_025C_1v80.md.
