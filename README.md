@@ -100,7 +100,7 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | Command | Does |
 |---|---|
 | `alto-loop all [--seed N --count K]` | the embedded default: characterises the tt library, runs the five loops and takes the proof's 50 chips through the estimator (section 7), writing their figures to build/proof |
-| `alto-loop report --proof --label L [--cached F] [--fixture F]` | writes reports/proof_C.md, its PNG and its JSON from the proof's figures |
+| `alto-loop report --proof --label L [--cached F] [--earlier F] [--fixture F]` | writes reports/proof_C.md, its PNG and its JSON from the proof's figures, with the pass from the full cache, an earlier run's failures and the known-answer fixture |
 | `alto-loop benchmark --proof` | times the proof's sample of 100 runs without the cache, into build/proof |
 | `alto-loop loops [--loops ...]` | runs every row of the loops at the committed levels, checks each period against the row table within 0.01% and G against VP within 1 mV at Z's trip crossing, and prints G - VP signed with its least and greatest over the trip level plus and minus 50 mV |
 | `alto-loop loops --calibrate` | calibrates the bias levels first and rewrites the row table |
