@@ -372,13 +372,22 @@ def run_table(run):
 STOP_MARGIN = 9 / 8    # 8 rising crossings fit in 9 predicted periods from any start
 
 
-def batch_table(run):
-    """Each batch of the estimator: its runs, and the run longest against its prediction."""
+def batch_table(run, cached=None):
+    """Each batch of the estimator: its runs, and the run longest against its prediction,
+    taken from the pass from the cache where the run did not record it, because that pass
+    reads the same runs."""
+    again = {(line["label"], line["planned"]): line for line in (cached or {}).get("batches", ())}
     lines = ["| Batch | Runs | From the cache | Simulated | Failed | Longest against its "
              "prediction |", "|---|---:|---:|---:|---:|---|"]
     for line in run["batches"]:
-        if "longest_run" not in line:
+        other = again.get((line["label"], line["planned"]), {})
+        if "longest_run" not in line and other.get("longest_run"):
+            longest = (f"{other['longest_ratio']:.4f} ({other['longest_run']}), from the pass "
+                       "from the cache")
+        elif "longest_run" not in line and "longest_run" not in other:
             longest = "not recorded"
+        elif "longest_run" not in line:
+            longest = "no prediction"
         elif line["longest_run"]:
             longest = f"{line['longest_ratio']:.4f} ({line['longest_run']})"
         else:
@@ -441,6 +450,9 @@ def performance_lines(run, performance, cached):
                          f"{load['cpu_seconds'] * sessions / ngspice_cpu:.2%}",
                          f"{sessions} sessions"))
         rows += [
+            ("CPU a run of the sample, sessions, "
+             f"{eight['workers']} workers", f"{eight['cpu_seconds'] / count:.3f} s",
+             f"{eight['cpu_seconds'] / one['cpu_seconds'] - 1:+.1%} against 1 worker"),
             ("Wall time of the sample, 1 worker against "
              f"{eight['workers']} workers", f"{one['wall_seconds']:.1f} s against "
                                             f"{eight['wall_seconds']:.1f} s",
@@ -459,7 +471,10 @@ def performance_lines(run, performance, cached):
               "holds every plot of a batch")]
     lines += ["| Figure | Value | Note |", "|---|---:|---|",
               *(f"| {a} | {b} | {c} |" for a, b, c in rows)]
-    if not performance:
+    if performance:
+        lines += ["", f"The sample was run by `{performance['command']}` at "
+                      f"{performance['revision']}."]
+    else:
         lines += ["", "The sample's runs (sessions against one process a run, the model load "
                       "and the workers) were not measured."]
     if not cached:
@@ -520,7 +535,7 @@ def report(data, label, performance=None, cached=None, image=None, earlier=None)
         "rising crossings, so it measures from any start while its period stays within "
         f"{STOP_MARGIN:.3f} of its prediction. The estimator's batches are below.",
         "",
-        *batch_table(run),
+        *batch_table(run, cached),
         "",
         "## 2 Recovery",
         "",
@@ -548,7 +563,9 @@ def report(data, label, performance=None, cached=None, image=None, earlier=None)
         shared, largest_difference = earlier_difference(data, earlier)
         lines += ["", *earlier_lines(earlier), "",
                   f"Over the {shared} chips that both runs estimated, the updated totals of "
-                  f"the two runs differ by {largest_difference * 1e3:.3f} mV at most."]
+                  "the two runs "
+                  + (f"differ by {largest_difference * 1e3:.6f} mV at most." if largest_difference
+                     else "are the same to the last bit.")]
     lines += [
         "",
         "## 3 Errors by role",

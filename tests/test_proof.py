@@ -203,6 +203,10 @@ def test_batch_table_names_the_longest_run_or_says_why_not():
     lines = proof.batch_table(run)
     assert lines[2] == "| measured | 35 | 0 | 35 | 0 | 1.0312 (inv_1__chip1_meas__na_pd) |"
     assert lines[3].endswith("| no prediction |") and lines[4].endswith("| not recorded |")
+    cached = {"batches": [{"label": "old", "planned": 1, "longest_ratio": 1.01,
+                           "longest_run": "inv_1__chip1_u_0__h"}]}
+    assert proof.batch_table(run, cached)[4].endswith(
+        "| 1.0100 (inv_1__chip1_u_0__h), from the pass from the cache |")
 
 
 def test_global_errors_chip_by_chip():
@@ -416,3 +420,28 @@ def test_same_plots_bit_for_bit_in_both_orders():
     assert proof.same_plots(first, dict(first))
     assert not proof.same_plots(first, other) and not proof.same_plots(other, first)
     assert not proof.same_plots(first, {}) and not proof.same_plots({}, first)
+
+
+def test_performance_table_against_a_hand_calculation():
+    data = made_data([made_chip("chip1", [0.2e-3] * 3)])
+    performance = {"command": "alto-loop benchmark --proof", "revision": "abc1234",
+                   "sample": {"runs": 100, "runs_per_session": 8, "chips": 3},
+                   "sessions_one_worker": {"wall_seconds": 200.0, "cpu_seconds": 200.0,
+                                           "sessions": 14, "workers": 1},
+                   "single_one_worker": {"wall_seconds": 800.0, "cpu_seconds": 800.0,
+                                         "sessions": 100, "workers": 1},
+                   "sessions_many_workers": {"wall_seconds": 50.0, "cpu_seconds": 300.0,
+                                             "sessions": 14, "workers": 8},
+                   "identical": True, "load": {"sessions": 15, "cpu_seconds": 6.0}}
+    cached = dict(data["run"], wall_seconds=30.0, cpu_seconds=120.0, command="alto-loop all",
+                  revision="def5678")
+    text = "\n".join(proof.performance_lines(data["run"], performance, cached))
+    assert "| One process a run against sessions, CPU | 4.000 | ratio |" in text
+    assert "| Share of CPU spent loading models, one process a run | 75.0% | sample |" in text
+    # 2 sessions of the proof's batch at 6 s a load against its 30 s of ngspice CPU
+    assert "| Share of CPU spent loading models, the proof | 40.00% | 2 sessions |" in text
+    assert "| CPU a run of the sample, sessions, 8 workers | 3.000 s | +50.0% against 1 worker |" \
+        in text
+    assert "speed-up 4.00" in text
+    assert "| 0.5 min, 2.0 min | first pass 10.0 min, 66.7 min;" in text
+    assert "| Peak RSS of an ngspice session | 200 MiB |" in text

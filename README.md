@@ -91,7 +91,7 @@ The planted faults run the estimator whole on a stand-in. tests/cases/standin_tt
 
 `alto-loop report --proof --label L` writes reports/proof_tt_025C_1v80.md from those figures, with the error histograms by role as a PNG and every figure in a JSON beside it. Every shift beyond 3 mV and every chip set aside stands on signoff/pending by chip, loop and device, and blocks the release. `alto-loop benchmark --proof` times a fixed sample of 100 of the proof's runs (the measured runs of its first three chips) without the cache, in sessions of 8 on one worker, one process a run, and sessions of 8 on every worker, and a session of no runs on each loop deck for the model load. The proof run again from the full cache (`--cached`) must give the first pass's figures exactly.
 
-@@PROOF_FIGURES@@
+In the proof run of 2026-12-21 (`alto-loop all` at revision 0c66d0e on the 8 cores of the machine, 58.5 minutes and 429 CPU minutes, 14,135 estimator runs and none failed), all 750 shifts of the 50 chips came within 3 mV. The largest error was 7.940 mV before the update and 0.706 mV after it, so no shift lay beyond the stage's 1.5 mV corner bound. The estimated pass-gate to pull-down spread ratio was 1.5574 against 1.6688 realised from the injected locals, 6.67% under it, because the refined nMOS global is the mean of each chip's own 15 first totals while the realised locals are taken about the injected global. Taken about each chip's own mean, the two ratios agree within 0.45%. The expected 3% is missed, and that stands on signoff/pending. An earlier run at c9a564d set aside two chips: a coarse state 52 mV from its chip's nMOS global, whose stop time ignored the globals, stopped one crossing short (P1-1 of doc/design_review.rst), and an operating point that true gmin stepping completed after dynamic gmin stepping failed was refused (P1-2). Both were fixed before the proof run, and the 48 chips that both runs estimated gave the same updated totals. On a sample of 100 of the proof's runs, one ngspice process a run took 3.50 times the CPU of sessions, because a model load costs 6.2 s, 78.8% of a single run's CPU against 5.6% of the proof's in sessions of 64. Eight workers ran the sample 3.90 times faster than one, at 47% more CPU a run. The whole proof again from the full cache took 36 s, most of it the library's characterisation, which is not cached. The report's performance table names the runs that made these figures.
 
 ## 8 Commands
 
