@@ -1,6 +1,6 @@
 # 50-chip proof at tt_025C_1v80
 
-The proof draws 50 virtual chips and takes them through the five loops and the estimator with one update. Chip k draws from the seed 1000 plus k (chips chip1000 to chip1049), the base seed PROOF_SEED of altoloop/proof.py. Every recovered total of a stage's three measured devices is held to 3 mV of the injected total. Written by `alto-loop report --proof` from the figures of the proof run of 2026-12-21 (alto-loop all on the 8 cores of the machine, empty cache in build/cache-proof2), the run that section 1 names.
+The proof draws 50 virtual chips and takes them through the five loops and the estimator with one update. Chip k draws from the seed 1000 plus k (chips chip1000 to chip1049), the base seed PROOF_SEED of altoloop/proof.py. Every recovered total of a stage's three measured devices is held to 3 mV of the injected total. Written by `alto-loop report --proof` from the figures of the proof run of 2026-12-21 (alto-loop all on the 8 cores of the machine, with an empty cache in build/cache-proof2), the run that section 1 names.
 
 ## 1 Run
 
@@ -25,7 +25,7 @@ Each run of a chip's state lasts nine of its predicted periods and needs eight r
 
 | Batch | Runs | From the cache | Simulated | Failed | Longest against its prediction |
 |---|---:|---:|---:|---:|---|
-| estimator: S and the global H sensitivities at the nominal state | 385 | 0 | 385 | 0 | not recorded |
+| estimator: S and the global H sensitivities at the nominal state | 385 | 0 | 385 | 0 | no prediction |
 | estimator: measured periods | 1750 | 0 | 1750 | 0 | 1.0126 (mux2i_1__chip1015_meas__h), from the pass from the cache |
 | estimator: prediction at the coarse globals | 1500 | 0 | 1500 | 0 | 1.0328 (mux2i_1__chip1048_coarse__nc_pd), from the pass from the cache |
 | estimator: S and prediction at the first estimates | 10500 | 0 | 10500 | 0 | 1.0033 (mux2i_1__chip1033_u_s2p__na_pd), from the pass from the cache |
@@ -45,7 +45,7 @@ An earlier run of `alto-loop all` at c9a564d (ended 2026-12-20 23:23:06 UTC) set
 - chip chip1026 loop clkinv_4 state chip1026_coarse: row na_pd: loop clkinv_4 state chip1026_coarse row na_pd: stopped after 7 rising crossings of 0.9 V, 8 are needed to skip 3 and average 4 periods
 - chip chip1047 loop mux2i_1 state chip1047_meas: row h: run mux2i_1__chip1047_meas__h: Warning: Dynamic gmin stepping failed
 
-Over the 48 chips that both runs estimated, the updated totals of the two runs differ by 0.000000 mV at most.
+Over the 48 chips that both runs estimated, the updated totals of the two runs are the same to the last bit.
 
 ## 3 Errors by role
 
@@ -197,11 +197,14 @@ The cost of the run is below. The sample is the first 100 measured runs of the p
 | CPU of one model load (a session of no runs) | 6.223 s | mean of 15 sessions over the five loop decks |
 | Share of CPU spent loading models, one process a run | 78.8% | sample |
 | Share of CPU spent loading models, the proof | 5.61% | 230 sessions |
+| CPU a run of the sample, sessions, 8 workers | 3.317 s | +46.8% against 1 worker |
 | Wall time of the sample, 1 worker against 8 workers | 226.5 s against 58.1 s | speed-up 3.90 |
 | Sample periods the same in all three runs | yes | bit for bit |
-| The whole proof again from the full cache, wall and CPU | 0.6 min, 2.2 min | first pass 58.5 min, 429.0 min; `alto-loop all --figures build/proof/cached_tt_025C_1v80.json` at 30eb418 with uncommitted changes |
+| The whole proof again from the full cache, wall and CPU | 0.6 min, 2.1 min | first pass 58.5 min, 429.0 min; `alto-loop all --figures build/proof/cached_tt_025C_1v80.json` at cc91491 |
 | Peak RSS of an ngspice session | 94 MiB | largest session |
 | Peak RSS of the main process | 707 MiB | holds every plot of a batch |
+
+The sample was run by `alto-loop benchmark --proof` at 30eb418 with uncommitted changes.
 
 ## 8 Every shift
 
