@@ -725,11 +725,10 @@ def write_histograms(found, path):
             counts = found["histograms"][name][role]
             axis = axes[row][column]
             axis.bar(edges[:-1], counts[1:-1], width=width, align="edge", color="0.35")
-            axis.set_title(f"{role}, {name} the update", fontsize=8)
+            beyond = (f"\n{counts[0]} below and {counts[-1]} above the range"
+                      if counts[0] or counts[-1] else "")
+            axis.set_title(f"{role}, {name} the update{beyond}", fontsize=8)
             axis.tick_params(labelsize=7)
-            if counts[0] or counts[-1]:
-                axis.text(0.02, 0.9, f"beyond: {counts[0]} below, {counts[-1]} above",
-                          transform=axis.transAxes, fontsize=6)
             if row == 1:
                 axis.set_xlabel("error (mV)", fontsize=7)
     figure.tight_layout()
