@@ -102,7 +102,7 @@ def run_all(args):
     clock.part("proof", mark)
     run = {"command": command, "revision": revision, "cores": len(os.sched_getaffinity(0)),
            "workers": ngspice.worker_count(args.workers), "scheduler": ngspice.SCHEDULER,
-           "runs_per_session": args.runs_per_session, "cache": str(ngspice.cache_folder()),
+           "runs_per_session": args.runs_per_session, "cache": proof.shown_path(ngspice.cache_folder()),
            **clock.whole(), "parts": clock.parts, "batches": tally,
            "peak_memory": proof.peak_memory_kb(), "ended": time.strftime("%Y-%m-%d %H:%M:%S %Z")}
     path = proof.write_data(proof.proof_data(results, run, devices, args.seed, args.count,

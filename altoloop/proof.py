@@ -691,11 +691,26 @@ def report(data, label, performance=None, cached=None, image=None, earlier=None)
     return "\n".join(lines) + "\n", found
 
 
+def shown_path(path, root=None):
+    """A path as the report shows it: relative to root (the working folder) where it lies
+    inside it."""
+    path = Path(path)
+    root = Path(root or Path.cwd())
+    try:
+        return str(path.relative_to(root)) if path.is_absolute() else str(path)
+    except ValueError:
+        return str(path)
+
+
+def shown_run(run):
+    return dict(run, cache=shown_path(run["cache"])) if run and "cache" in run else run
+
+
 def report_figures(data, found, label, performance=None, cached=None):
     """The JSON beside the report: its figures and every total in mV."""
     good, _ = estimated_chips(data)
     return {
-        "generator": "alto-loop report --proof", "run_label": label, "run": data["run"],
+        "generator": "alto-loop report --proof", "run_label": label, "run": shown_run(data["run"]),
         "seed": data["seed"], "count": data["count"], "bound_mv": data["bound"] * 1e3,
         "summary": {key: found[key] for key in ("chips", "estimated", "shifts", "largest",
                                                 "beyond", "beyond_half", "edges", "histograms",
@@ -703,7 +718,7 @@ def report_figures(data, found, label, performance=None, cached=None):
                                                 "conditions", "globals", "failed",
                                                 "far_coarse")},
         "misses": [{"key": key, "text": text} for key, text in found["misses"]],
-        "performance": performance, "cached_pass": cached,
+        "performance": performance, "cached_pass": shown_run(cached),
         "shifts_mv": {chip["name"]: {loop: {key: [round(value * 1e3, 4) for value in
                                                   chip["stages"][loop][key]]
                                             for key in ("truth", "first", "updated")}

@@ -445,3 +445,9 @@ def test_performance_table_against_a_hand_calculation():
     assert "speed-up 4.00" in text
     assert "| 0.5 min, 2.0 min | first pass 10.0 min, 66.7 min;" in text
     assert "| Peak RSS of an ngspice session | 200 MiB |" in text
+
+
+def test_paths_inside_the_working_folder_are_shown_relative(tmp_path):
+    assert proof.shown_path(tmp_path / "build" / "cache", tmp_path) == "build/cache"
+    assert proof.shown_path("/elsewhere/cache", tmp_path) == "/elsewhere/cache"
+    assert proof.shown_path("build/cache", tmp_path) == "build/cache"
