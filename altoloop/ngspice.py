@@ -421,13 +421,16 @@ def lost_or_raised(job, error, keep_going):
 
 def lost_session(job, error):
     """A session whose worker was lost: each run that its log shows ended is read as usual,
-    and every other run failed with error."""
+    and every other run failed with error. The folder is read only when it holds this
+    session's own text, because a worker lost before it cleared the folder leaves an
+    earlier session there."""
     deck, runs, folder = job
     folder = Path(folder)
     text = f"session {folder} was lost: {type(error).__name__}: {error}"
     try:
-        segments = split_log((folder / "session.log").read_text(errors="replace"))
-    except OSError:
+        own = (folder / "session.sp").read_text() == session_text(deck, runs)
+        segments = split_log((folder / "session.log").read_text(errors="replace")) if own else {}
+    except (OSError, NgspiceError):
         segments = {}
     results = {}
     for run in runs:

@@ -84,6 +84,10 @@ def test_lost_session_keeps_the_runs_its_log_shows_ended(tmp_path):
     assert session.results["second"].error == (f"run second: session {folder} was lost: "
                                                f"NgspiceError: worker lost")
 
+    # an earlier session's folder, left by a worker lost before it cleared it, is not read
+    stale = lost_session((deck, [step_run("first", 0.7)], folder), NgspiceError("worker lost"))
+    assert not stale.results["first"].accepted
+
 
 def jobs_of(folder, count):
     return [(ABORT, [abort_run(f"run_{index}")], folder / f"abort.{index:03d}")
