@@ -74,7 +74,7 @@ def run_all(args):
     A failed run is reported by chip and loop and never run again; the proof's figures go
     to build/proof, and reports/proof_CORNER.md is written from them by `alto-loop report
     --proof`."""
-    command = " ".join(["alto-loop", *sys.argv[1:]]) if args.command is None else args.command
+    command = command_line(args)
     clock = proof.Clock()
     revision = report.git_revision()
     args.cells = list(FIRST_CELLS)
@@ -121,6 +121,10 @@ def run_all(args):
     for _, text in misses:
         print(f"miss: {text}", file=sys.stderr)
     return 1 if misses else 0
+
+
+def command_line(args):
+    return " ".join(["alto-loop", *args.argv])
 
 
 def proof_figures(corner):
@@ -192,7 +196,7 @@ def run_proof_benchmark(args):
     batches = proof.sample_batches(estimator, devices, corner)
     folder = Path(args.runs) / "proof-sample"
     workers = ngspice.worker_count(args.workers)
-    found = {"revision": report.git_revision(), "command": " ".join(["alto-loop", *sys.argv[1:]]),
+    found = {"revision": report.git_revision(), "command": command_line(args),
              "sample": {"runs": sum(len(runs) for _, runs in batches),
                         "runs_per_session": proof.SAMPLE_SESSION,
                         "chips": proof.SAMPLE_CHIPS}}
@@ -701,7 +705,7 @@ def parser():
     sub.add_argument("--count", type=count, default=proof.PROOF_CHIPS, help="chips of the proof")
     sub.add_argument("--figures", metavar="PATH", default=None,
                      help="the proof's figures (default build/proof/proof_CORNER.json)")
-    sub.set_defaults(func=run_all, command=None)
+    sub.set_defaults(func=run_all)
 
     sub = steps.add_parser("loops", help="run the RO loops' rows and check them against the row table")
     common(sub)
@@ -790,6 +794,7 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         if getattr(args, "scheduler", None) is not None:
             ngspice.set_scheduler(args.scheduler)

@@ -332,7 +332,7 @@ class Estimator:
     def prepare(self):
         failures = self.batch({name: nominal_states(case.devices)
                                for name, case in self.cases.items()},
-                              "estimator: S and the global H sensitivities at the nominal state")
+                              "estimator: S and the global sensitivities at the nominal state")
         if failures:
             raise EstimateError("the nominal state failed, so no chip can be estimated: "
                                 + "; ".join(f"loop {loop} state {tag}: {error}"

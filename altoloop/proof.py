@@ -157,8 +157,6 @@ def read_data(path):
 
 HISTOGRAM_STEP  = 0.25e-3    # bin width of the error histograms (V)
 HISTOGRAM_SPAN  = 3e-3       # bins cover plus and minus this, with one bin beyond each end (V)
-SPREAD_RATIO    = 1.5        # pass-gate to pull-down spread of the mismatch law
-RATIO_TOLERANCE = 0.03       # expected agreement of the estimated and realised ratios
 
 
 def estimated_chips(data):

@@ -278,3 +278,10 @@ def test_chips_writes_seeded_files(tmp_path, capsys):
     assert cli.main(["chips", "--seed", "1000", "--count", "2", "--out", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == ["chip1000.json", "chip1001.json"]
     assert "alto-loop chips --seed 1000 --count 2" in (tmp_path / "chip1000.json").read_text()
+
+
+def test_all_records_the_command_it_was_given(monkeypatch):
+    seen = []
+    monkeypatch.setattr(cli, "run_all", lambda args: seen.append(cli.command_line(args)) or 0)
+    assert cli.main(["all", "--count", "2", "--seed", "1010"]) == 0
+    assert seen == ["alto-loop all --count 2 --seed 1010"]
