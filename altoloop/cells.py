@@ -142,6 +142,11 @@ class Arc:
 
 @dataclass(frozen=True)
 class Cell:
+    """A cell's pins, functions and arcs.
+
+    The project's own cells add a netlist of their own, bias ports that the
+    corner's params drive (port to param), a legal expression of their inputs,
+    dont_use, and a settling time beyond the kit cells' window."""
     name: str
     ports: tuple
     inputs: tuple
@@ -149,6 +154,11 @@ class Cell:
     functions: dict
     arcs: tuple
     area: float
+    netlist: object = None
+    bias: tuple = ()
+    legal: str = None
+    dont_use: bool = False
+    settle: float = 0.0
 
     @property
     def short(self):
@@ -160,9 +170,14 @@ class Cell:
     def output_value(self, output, values):
         return evaluate(self.functions[output], values)
 
+    def is_legal(self, values):
+        return self.legal is None or bool(evaluate(self.legal, values))
+
     def states(self):
         for bits in itertools.product((0, 1), repeat=len(self.inputs)):
-            yield dict(zip(self.inputs, bits))
+            state = dict(zip(self.inputs, bits))
+            if self.is_legal(state):
+                yield state
 
 
 def subckt_ports(spice, name):
@@ -173,7 +188,7 @@ def subckt_ports(spice, name):
     match = pattern.search(text)
     if not match:
         raise CellError(f"{spice}: no subckt {name}")
-    return tuple(match.group(1).split())
+    return tuple(word for word in match.group(1).split() if "=" not in word)
 
 
 # ----------------------------------------------------------------------------
@@ -289,12 +304,18 @@ def lef_area(lef, name):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
-def sensitising_states(function, related, inputs):
-    """Side-input states in which a change of related changes the output."""
+def sensitising_states(function, related, inputs, legal=None):
+    """Side-input states in which a change of related changes the output.
+
+    With a legal expression, a state counts only where both levels of related
+    are legal."""
     sides = [pin for pin in inputs if pin != related]
     found = []
     for bits in itertools.product((0, 1), repeat=len(sides)):
         state = dict(zip(sides, bits))
+        if legal is not None and not (evaluate(legal, {**state, related: 0})
+                                      and evaluate(legal, {**state, related: 1})):
+            continue
         low = evaluate(function, {**state, related: 0})
         high = evaluate(function, {**state, related: 1})
         if low != high:

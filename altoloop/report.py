@@ -26,9 +26,10 @@ def summary(library, seconds, revision):
     cells = {}
     for model in library.cells + library.left_out:
         between = {}
-        for (related, output, sense, kind), worst in model.between.items():
+        for (related, output, sense, when, kind), worst in model.between.items():
             score, slew, load, value, predicted = worst
-            between[f"{related}-{output} {sense} {kind}"] = {
+            condition = f" when {when}" if when else ""
+            between[f"{related}-{output} {sense}{condition} {kind}"] = {
                 "share_of_bound": score, "slew_ps": slew * 1e12, "load_ff": load * 1e15,
                 "ngspice": value, "table": predicted}
         cells[model.cell.name] = {
@@ -40,10 +41,13 @@ def summary(library, seconds, revision):
             "capacitance_spread_ff": {p: [c * 1e15 for c in v]
                                       for p, v in model.capacitance_spread.items()},
             "leakage_pw": {w: p * 1e12 for w, p in model.leakage.items()},
+            "bias_leakage_pw": {w: {k: v * 1e12 for k, v in sources.items()}
+                                for w, sources in model.bias_leakage.items()},
             "between": between,
         }
     return {
         "library": library.name, "corner": library.corner.name, "command": library.command,
+        "params": dict(library.corner.params),
         "runs": sum(len(s.results) for s in library.sessions),
         "sessions": len(library.sessions),
         "peak_rss_mb": max(s.peak_rss_kb for s in library.sessions) / 1024,
@@ -103,10 +107,78 @@ def git_revision():
 
 
 # ----------------------------------------------------------------------------
+# Arc items of a signoff report
+# ----------------------------------------------------------------------------
+
+ARC_PCT = 5.0
+ARC_PS = 2.0
+
+
+def arc_share(item):
+    """An arcs item's error as a share of its bound: the table's distance from the
+    nearest ngspice value of the allowed side states, over 5% of that value or 2 ps."""
+    name = item.get("name", "?")
+    table, simulated = item.get("table_ps"), item.get("ngspice_ps")
+    if isinstance(simulated, (int, float)):
+        simulated = [simulated, simulated]
+    try:
+        table = float(table)
+        low, high = (float(v) for v in simulated)
+    except (TypeError, ValueError):
+        raise ReportError(f"signoff arcs item {name}: no table_ps and ngspice_ps") from None
+    if not all(math.isfinite(v) for v in (table, low, high)) or low > high:
+        raise ReportError(f"signoff arcs item {name}: figures {table}, {low} to {high} unusable")
+    nearest = min(max(table, low), high)
+    allowed = max(ARC_PCT / 100 * abs(nearest), ARC_PS)
+    return abs(table - nearest) / allowed
+
+
+def worst_arcs(signoff, corners):
+    """The worst delay or slew item of each cell and corner, as (share, item name)."""
+    checks = signoff.get("checks")
+    arcs = checks.get("arcs") if isinstance(checks, dict) else None
+    if not isinstance(arcs, dict) or not arcs.get("items"):
+        raise ReportError("signoff report has no arcs items")
+    worst = {}
+    for item in arcs["items"]:
+        parts = item.get("name", "").split("/")
+        if len(parts) < 4 or parts[2] not in ("delay", "slew") or parts[1] not in corners:
+            continue
+        share = arc_share(item)
+        key = (parts[0], parts[1])
+        if key not in worst or share > worst[key][0]:
+            worst[key] = (share, "/".join(parts[2:]))
+    return worst
+
+
+def check_rows(signoff, source):
+    checks = signoff.get("checks")
+    if not isinstance(checks, dict) or not checks:
+        raise ReportError(f"{source}: no checks in the signoff report")
+    lines = []
+    for name, check in checks.items():
+        items = check.get("items", [])
+        passed = sum(1 for item in items if item.get("status") == "pass")
+        failed = [item["name"] for item in items if item.get("status") not in ("pass", None)]
+        lines.append(f"| {name} | {check.get('status', 'unknown')} | {passed} of {len(items)} | "
+                     f"{', '.join(failed)} |")
+    return lines
+
+
+def worst_between(figures):
+    gated = {k: v for k, v in figures["between"].items() if "power" not in k}
+    if not gated:
+        raise ReportError("a cell of the summary has no between-point figures")
+    return max(gated.items(), key=lambda item: item[1]["share_of_bound"])
+
+
+# ----------------------------------------------------------------------------
 # Library report
 # ----------------------------------------------------------------------------
 
-def library_report(summary_path, signoff_report_path, reference_csv, run_label):
+def library_report(summary_path, signoff_report_path, reference_csv, run_label, stage=None):
+    """The kit cells' library, and with stage = (summaries by pair, signoff report path)
+    the stage's libraries too."""
     data = json.loads(Path(summary_path).read_text())
     signoff = json.loads(Path(signoff_report_path).read_text())
     corner = data["corner"]
@@ -115,6 +187,8 @@ def library_report(summary_path, signoff_report_path, reference_csv, run_label):
     if abs(stated - overall) > 0.01:
         raise ReportError(f"median of the reference table {overall:.3f}% is not signoff's "
                           f"{stated:.3f}%: the table was not read as signoff reads it")
+    check_lines = check_rows(signoff, signoff_report_path)
+    worst = worst_arcs(signoff, {corner})
 
     lines = [
         f"# {data['library']}: characterisation report",
@@ -130,18 +204,24 @@ def library_report(summary_path, signoff_report_path, reference_csv, run_label):
         f"and {data['seconds']:.0f} s, with a peak of {data['peak_rss_mb']:.0f} MB in one "
         "session.",
         "",
-        "## 2 Error against the kit's tables",
+        "## 2 Error against the kit's tables and ngspice",
         "",
-        "The median error of every delay and slew entry against the kit's own tables of the "
-        "same corner is below, from signoff's reference comparison of plain netlists "
-        "(bound 25%).",
+        "The kit median is the median error of every delay and slew entry against the kit's "
+        "own tables of the same corner, from signoff's reference comparison of plain netlists "
+        "(bound 25%). The worst arc item is the delay or slew entry of signoff's arcs check "
+        "that lies farthest from its fresh ngspice run, as a share of the bound of 5% or 2 ps, "
+        "whichever is larger.",
         "",
-        "| Cell | Entries | Median error |",
-        "|---|---:|---:|",
+        "| Cell | Entries | Kit median | Worst arc item | Share of bound |",
+        "|---|---:|---:|---|---:|",
     ]
     for cell, median in medians.items():
-        lines.append(f"| {cell} | {counts[cell]} | {median:.1f}% |")
-    lines.append(f"| all | {sum(counts.values())} | {overall:.1f}% |")
+        if (cell, corner) not in worst:
+            raise ReportError(f"signoff report has no delay or slew item of {cell} at {corner}")
+        share, item = worst[(cell, corner)]
+        lines.append(f"| {cell} | {counts[cell]} | {median:.1f}% | {item} | {share:.2f} |")
+    lines.append(f"| all | {sum(counts.values())} | {overall:.1f}% | | "
+                 f"{max(share for share, _ in worst.values()):.2f} |")
     lines += [
         "",
         "## 3 Grids and error between grid points",
@@ -149,16 +229,16 @@ def library_report(summary_path, signoff_report_path, reference_csv, run_label):
         "Each cell starts on a geometric grid of 8 slews (10 ps to 1.5 ns) and 8 loads "
         "(0.5 fF to 180 fF). Wherever a table misses 5% or 2 ps at the middle of a grid "
         "interval, that interval is split in both axes and the middles are simulated again. "
-        "The worst remaining error of each cell is given as a share of that bound.",
+        "The default group and each `when` group are held to it alike. The worst remaining "
+        "error of each cell is given as a share of that bound.",
         "",
         "| Cell | Slews | Loads | Refinements | Worst table | Share of bound |",
         "|---|---:|---:|---:|---|---:|",
     ]
     for cell, figures in data["cells"].items():
-        gated = {k: v for k, v in figures["between"].items() if "power" not in k}
-        name, worst = max(gated.items(), key=lambda item: item[1]["share_of_bound"])
+        name, between = worst_between(figures)
         lines.append(f"| {cell} | {figures['slews']} | {figures['loads']} | "
-                     f"{figures['refinements']} | {name} | {worst['share_of_bound']:.2f} |")
+                     f"{figures['refinements']} | {name} | {between['share_of_bound']:.2f} |")
     lines += [
         "",
         "## 4 Capacitance and leakage",
@@ -166,40 +246,99 @@ def library_report(summary_path, signoff_report_path, reference_csv, run_label):
         "Pin capacitance is the median over the grid of the charge drawn from the input's "
         "source over each edge, divided by VDD. Leakage is taken at a gmin of 1e-15 S.",
         "",
-        "| Cell | Pin | Rise (fF) | Fall (fF) | Grid range (fF) |",
-        "|---|---|---:|---:|---|",
     ]
-    for cell, figures in data["cells"].items():
-        for pin, rise in figures["rise_capacitance_ff"].items():
-            low, high = figures["capacitance_spread_ff"][pin]
-            lines.append(f"| {cell} | {pin} | {rise:.3f} | "
-                         f"{figures['fall_capacitance_ff'][pin]:.3f} | {low:.3f} to {high:.3f} |")
+    lines += capacitance_lines(data["cells"])
     lines += ["", "| Cell | State | Leakage (pW) |", "|---|---|---:|"]
     for cell, figures in data["cells"].items():
         for state, power in figures["leakage_pw"].items():
             lines.append(f"| {cell} | {state} | {power:.4g} |")
+    if stage:
+        lines += stage_lines(*stage, corner)
     lines += [
         "",
-        "## 5 Sign-off",
+        f"## {6 if stage else 5} Sign-off",
         "",
-        "signoff's checks of this library are listed below, with the items that failed.",
+        "signoff's checks of the kit cells' library are listed below, with the items that "
+        "failed.",
         "",
         "| Check | Status | Items passed | Items failed |",
         "|---|---|---:|---|",
-    ]
-    checks = signoff.get("checks")
-    if not isinstance(checks, dict) or not checks:
-        raise ReportError(f"{signoff_report_path}: no checks in the signoff report")
-    for name, check in checks.items():
-        items = check.get("items", [])
-        passed = sum(1 for item in items if item.get("status") == "pass")
-        failed = [item["name"] for item in items if item.get("status") not in ("pass", None)]
-        lines.append(f"| {name} | {check.get('status', 'unknown')} | {passed} of {len(items)} | "
-                     f"{', '.join(failed)} |")
+    ] + check_lines
+    if stage:
+        stage_signoff = json.loads(Path(stage[1]).read_text())
+        lines += ["", "signoff's checks of the stage's libraries are listed below "
+                  f"(`signoff run signoff/alto_loop_stage.toml`, verdict "
+                  f"{stage_signoff.get('verdict', 'unknown')}).", "",
+                  "| Check | Status | Items passed | Items failed |", "|---|---|---:|---|"]
+        lines += check_rows(stage_signoff, stage[1])
     left = [cell for cell, figures in data["cells"].items() if not figures["written"]]
     if left:
         lines += ["", "Left out of the library for a between-point miss: " + ", ".join(left) + "."]
     return "\n".join(lines) + "\n"
+
+
+def capacitance_lines(cells):
+    lines = ["| Cell | Pin | Rise (fF) | Fall (fF) | Grid range (fF) |", "|---|---|---:|---:|---|"]
+    for cell, figures in cells.items():
+        for pin, rise in figures["rise_capacitance_ff"].items():
+            low, high = figures["capacitance_spread_ff"][pin]
+            lines.append(f"| {cell} | {pin} | {rise:.3f} | "
+                         f"{figures['fall_capacitance_ff'][pin]:.3f} | {low:.3f} to {high:.3f} |")
+    return lines
+
+
+def stage_lines(summaries, signoff_path, corner):
+    """The stage's libraries, one a bias pair, with signoff's worst arc item of each."""
+    signoff = json.loads(Path(signoff_path).read_text())
+    datas = {pair: json.loads(Path(path).read_text()) for pair, path in summaries.items()}
+    if not datas:
+        raise ReportError("no stage library summaries")
+    worst = worst_arcs(signoff, {data["corner"] for data in datas.values()})
+    lines = [
+        "",
+        "## 5 The stage's libraries",
+        "",
+        "alto_loop__trinv_1 has one library for each bias pair of the rows, characterised on "
+        "its schematic netlist with VB and VP at the corner's params. Each holds the default "
+        "timing group of A to Y at the slowest topology and one `when` group for each of N-a "
+        "(C1&!C2), N-b (!C1&C2) and N-c (C1&C2). The kit has no such cell, so there is no kit "
+        "median. Leakage and internal power count the bias sources with VPWR, as signoff's "
+        "arcs check does.",
+        "",
+        "| Corner | VB (V) | VP (V) | Runs | Slews | Loads | Refinements | Worst between points "
+        "| Worst arc item | Share of bound |",
+        "|---|---:|---:|---:|---:|---:|---:|---|---|---:|",
+    ]
+    for pair, data in datas.items():
+        cells = data["cells"]
+        if len(cells) != 1:
+            raise ReportError(f"stage summary {summaries[pair]}: {len(cells)} cells, not one")
+        (name, figures), = cells.items()
+        key = (name, data["corner"])
+        if key not in worst:
+            raise ReportError(f"{signoff_path}: no delay or slew item of {name} at "
+                              f"{data['corner']}")
+        share, item = worst[key]
+        between_name, between = worst_between(figures)
+        params = data.get("params", {})
+        lines.append(f"| {data['corner']} | {params.get('vb', float('nan')):.4f} | "
+                     f"{params.get('vp', float('nan')):.4f} | {data['runs']} | "
+                     f"{figures['slews']} | {figures['loads']} | {figures['refinements']} | "
+                     f"{between_name} at {between['share_of_bound']:.2f} | {item} | "
+                     f"{share:.2f} |")
+    lines += ["", "The pin capacitance of A, C1 and C2 at each pair is below. C1 and C2 "
+              "switch no arc, so theirs is taken from runs that toggle each pin in a legal "
+              "state with the output held.", ""]
+    lines += capacitance_lines({data["corner"]: next(iter(data["cells"].values()))
+                                for data in datas.values()})
+    lines += ["", "Leakage of each legal state, with the bias sources' part of it, is below.",
+              "", "| Corner | State | Leakage (pW) | From VB and VP (pW) |", "|---|---|---:|---:|"]
+    for data in datas.values():
+        figures = next(iter(data["cells"].values()))
+        for state, power in figures["leakage_pw"].items():
+            bias = sum(figures.get("bias_leakage_pw", {}).get(state, {}).values())
+            lines.append(f"| {data['corner']} | {state} | {power:.4g} | {bias:.3g} |")
+    return lines
 
 
 # ----------------------------------------------------------------------------

@@ -127,6 +127,86 @@ def transistors(sizes=None, path=None):
     return cells.subckt_transistors(path.read_text(), STAGE, sizes, str(path))
 
 
+# ----------------------------------------------------------------------------
+# Stage as a cell
+# ----------------------------------------------------------------------------
+
+LEGAL = "C1 | C2"
+BIAS  = (("VB", "vb"), ("VP", "vp"))
+
+# Z's discharge through a pass-gate near threshold takes up to 3.3 ns in the
+# loops, so the stage's window settles that much longer than a kit cell's.
+SETTLE = 8e-9
+
+
+def stage_cell(path=None):
+    """The stage's pins, function and arc for the characteriser: Y = !A in every
+    legal configuration, one side state a topology."""
+    path = checked_netlist(path)
+    ports = cells.subckt_ports(path, STAGE)
+    if tuple(ports) != PORTS:
+        raise StageError(f"{path}: subckt {STAGE} has ports {' '.join(ports)}, "
+                         f"not {' '.join(PORTS)}")
+    inputs = ("A", "C1", "C2")
+    states = tuple(state for state, sense in
+                   cells.sensitising_states("!A", "A", inputs, LEGAL)
+                   if sense == "negative_unate")
+    arc = cells.Arc("A", "Y", "negative_unate", states)
+    # No layout is drawn yet, so the stage has no area of its own.
+    return cells.Cell(STAGE, PORTS, inputs, ("Y",), {"Y": "!A"}, (arc,), 0.0, netlist=path,
+                      bias=BIAS, legal=LEGAL, dont_use=True, settle=SETTLE)
+
+
+# the stage library corner of each row, by the suffix of its corner name
+ROW_CORNERS = {
+    "na_pg": "pg",
+    "nb_pg": "pg",
+    "nc_pg": "nc_pg",
+    "na_pd": "pd",
+    "nb_pd": "pd",
+    "nc_pd": "nc_pd",
+    "h":     "h",
+}
+LEVEL_BOUND = 0.1e-3
+
+
+def row_corners(corners, base):
+    """Each stage corner by its row suffix; every row must have one, and every corner a row."""
+    found = {}
+    for corner in corners:
+        suffix = corner.name[len(base) + 1:] if corner.name.startswith(base + "_") else None
+        if suffix not in ROW_CORNERS.values():
+            raise StageError(f"stage corner {corner.name} is no bias pair of the rows at {base} "
+                             f"(suffixes {', '.join(sorted(set(ROW_CORNERS.values())))})")
+        found[suffix] = corner
+    missing = sorted(set(ROW_CORNERS.values()) - set(found))
+    if missing:
+        raise StageError(f"no stage corner at {base} for the bias pairs {', '.join(missing)}")
+    return found
+
+
+def check_row_levels(corners, table, base, source="row table"):
+    """Refuse a row table whose VB or VP lies more than 0.1 mV from its corner's params."""
+    by_suffix = row_corners(corners, base)
+    far = []
+    for loop, entry in table["loops"].items():
+        for row_name, values in entry["rows"].items():
+            if row_name not in ROW_CORNERS:
+                raise StageError(f"{source}: loop {loop} has a row {row_name!r} with no corner")
+            corner = by_suffix[ROW_CORNERS[row_name]]
+            for port, param in BIAS:
+                level, stated = float(values[param]), corner.param(param)
+                if abs(level - stated) > LEVEL_BOUND:
+                    far.append(f"loop {loop} row {row_name} {port} {level:.7g} V is "
+                               f"{1e3 * abs(level - stated):.3f} mV from {corner.name}'s "
+                               f"{param} = {stated:.7g} V")
+    if far:
+        raise StageError(f"{source}: levels more than {1e3 * LEVEL_BOUND:g} mV from the stage "
+                         f"corners, so the locked corners no longer match the rows: "
+                         + "; ".join(far))
+    return by_suffix
+
+
 def role(device_name):
     if device_name.upper() in MEASURED:
         return MEASURED[device_name.upper()]

@@ -97,25 +97,33 @@ def test_wanted_points_are_grid_and_interval_middles():
 
 def test_edge_plan_kit_span():
     # Hand-computed for a 0.6 span and a derate of 1: ramps 60 / 0.6 = 100 ps,
-    # settle 200 + 40e3 * 10 fF = 600 ps, output 10 + 8e3 * 10 fF = 90 ps.
+    # settle 200 + 80e3 * 10 fF = 1000 ps, output 10 + 8e3 * 10 fF = 90 ps.
     plan = edge_plan(60 * PS, 10 * FF, HALF)
     assert plan.first == near(50 * PS, rel=1e-12)
     assert plan.rise_ramp == near(100 * PS, rel=1e-12)
     assert plan.fall_ramp == near(100 * PS, rel=1e-12)
-    assert plan.second == near(750 * PS, rel=1e-12)
-    assert plan.stop == near(1450 * PS, rel=1e-12)
+    assert plan.second == near(1150 * PS, rel=1e-12)
+    assert plan.stop == near(2250 * PS, rel=1e-12)
+    assert plan.max_step == near(1.8 * PS, rel=1e-12)
+
+
+def test_edge_plan_cell_settle_adds_to_both_windows():
+    # The stage's 8 ns on top: settle 9000 ps, second 50 + 100 + 9000 ps.
+    plan = edge_plan(60 * PS, 10 * FF, HALF, 8000 * PS)
+    assert plan.second == near(9150 * PS, rel=1e-12)
+    assert plan.stop == near(18250 * PS, rel=1e-12)
     assert plan.max_step == near(1.8 * PS, rel=1e-12)
 
 
 def test_edge_plan_unequal_spans_and_derate():
     # Hand-computed for a derate of 0.5, a rise span of 0.8 and a fall span
     # of 0.4: rise ramp 60 / 0.4 = 150 ps, fall ramp 60 / 0.2 = 300 ps,
-    # settle 200 + 80 = 280 ps, output 10 + 16 = 26 ps.
+    # settle 200 + 160 = 360 ps, output 10 + 16 = 26 ps.
     plan = edge_plan(60 * PS, 2 * FF, UNEQUAL)
     assert plan.rise_ramp == near(150 * PS, rel=1e-12)
     assert plan.fall_ramp == near(300 * PS, rel=1e-12)
-    assert plan.second == near(480 * PS, rel=1e-12)
-    assert plan.stop == near(1060 * PS, rel=1e-12)
+    assert plan.second == near(560 * PS, rel=1e-12)
+    assert plan.stop == near(1220 * PS, rel=1e-12)
     assert plan.max_step == near(0.52 * PS, rel=1e-12)
 
 
@@ -317,9 +325,9 @@ def pwl(t, knots_ps):
     return np.interp(t, np.array(times) * PS, values)
 
 
-# The plan of 60 ps and 10 fF on the half thresholds: input rises 50 to
+# The plan of 60 ps and 5 fF on the half thresholds: input rises 50 to
 # 150 ps and falls 750 to 850 ps, windows 50 to 750 ps and 750 to 1450 ps.
-SLEW, LOAD = 60 * PS, 10 * FF
+SLEW, LOAD = 60 * PS, 5 * FF
 P_HIGH, P_LOW = 0.9 * UA, 2.7 * UA      # leakage (W) with the input high and low
 BASE = 1 * UA                           # supply current outside the pulses
 
@@ -332,9 +340,9 @@ SLEW_RISE = 150 * PS                    # 1020 - 870
 # Supply pulses of 20 uA over 100 ps and 200 uA over 300 ps carry 1 fC and
 # 30 fC, the base current 0.7 fC a window:
 #   fall: 1.8 * 1.7 fC - 0.9 uW * 700 ps = 3.06 - 0.63 = 2.43 fJ
-#   rise: 1.8 * 30.7 fC - 2.7 uW * 700 ps - 10 fF * 1.8 V * 1.8 V = 55.26 - 1.89 - 32.4 = 20.97 fJ
+#   rise: 1.8 * 30.7 fC - 2.7 uW * 700 ps - 5 fF * 1.8 V * 1.8 V = 55.26 - 1.89 - 16.2 = 37.17 fJ
 ENERGY_FALL = 2.43 * FF
-ENERGY_RISE = 20.97 * FF
+ENERGY_RISE = 37.17 * FF
 
 # Input charge: 3.6 fC less 0.36 fC on the rise, 4.05 fC less 0.09 fC on the
 # fall, each over 1.8 V.
@@ -403,8 +411,8 @@ def test_measure_arc_nearly_settled_output_passes(low, high):
     assert results["fall"]["delay"] > 0 and results["rise"]["delay"] > 0
 
     # The load takes the swing it was simulated with, 0.985 of VDD in both
-    # cases: 55.26 - 1.89 - 10 fF * 1.8 * 1.773 = 21.456 fJ.
-    assert results["rise"]["energy"] == near(21.456 * FF)
+    # cases: 55.26 - 1.89 - 5 fF * 1.8 * 1.773 = 37.413 fJ.
+    assert results["rise"]["energy"] == near(37.413 * FF)
 
 
 # ----------------------------------------------------------------------------
@@ -427,9 +435,9 @@ def measured_point(slew, load):
     fall_energy = bilinear(slew, load, 3 * FF) * (1.1 if middle else 1.0)
     offset = (slew / PS + load / FF * 10) * 1e-3 * FF
     return {"rise": {"delay": rise_delay, "slew": bilinear(slew, load, 30 * PS),
-                     "energy": bilinear(slew, load, 5 * FF)},
+                     "energy": bilinear(slew, load, 5 * FF), "bias_energy": 0.0},
             "fall": {"delay": bilinear(slew, load, 15 * PS), "slew": bilinear(slew, load, 25 * PS),
-                     "energy": fall_energy},
+                     "energy": fall_energy, "bias_energy": 0.0},
             "pin_rise": 1.9 * FF + offset, "pin_fall": 2.2 * FF - offset}
 
 
@@ -447,17 +455,17 @@ def test_check_between_finds_the_bumped_middle():
 
     # Hand-computed: the table gives 20 * (1 + 0.5 + 0.5 + 0.25) = 45 ps there,
     # the bumped value is 49 ps, and 4 ps over 5% of 49 ps is 1.633.
-    score, slew, load, value, predicted = work.between[("A", "Y", "negative_unate", "cell_rise")]
+    score, slew, load, value, predicted = work.between[("A", "Y", "negative_unate", None, "cell_rise")]
     assert (slew, load) == (BUMP_SLEW, BUMP_LOAD)
     assert value == near(49 * PS)
     assert predicted == near(45 * PS)
     assert score == near(4 / 2.45)
 
     # Energy is 10% above the table, 1.82 of the bound, and gives no miss.
-    score = work.between[("A", "Y", "negative_unate", "fall_power")][0]
+    score = work.between[("A", "Y", "negative_unate", None, "fall_power")][0]
     assert score == near(0.1 / 1.1 / 0.05)
     for kind in ("cell_fall", "rise_transition", "fall_transition", "rise_power"):
-        assert work.between[("A", "Y", "negative_unate", kind)][0] < 1e-9, kind
+        assert work.between[("A", "Y", "negative_unate", None, kind)][0] < 1e-9, kind
 
 
 def test_cell_model_capacitance_over_grid_only():

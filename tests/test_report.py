@@ -75,10 +75,29 @@ def test_kit_errors_not_finite_fails(tmp_path, own, kit):
 # Library report
 # ----------------------------------------------------------------------------
 
+# Hand-computed shares: 105 against 100 ps is 5 of 5 ps, 1.00; 21.5 against
+# 20 ps is 1.5 of the 2 ps floor, 0.75; 48 inside 47 to 50 ps is 0; 44 below
+# 45 to 50 ps is 1 of 2.25 ps, 0.44.
+ARC_ITEMS = [
+    {"name": f"{INV}/tt_025C_1v80/delay/A-Y/fall", "status": "pass", "table_ps": 21.5,
+     "ngspice_ps": [20.0, 20.0]},
+    {"name": f"{INV}/tt_025C_1v80/slew/A-Y/rise/between", "status": "fail", "table_ps": 105.0,
+     "ngspice_ps": [100.0, 100.0]},
+    {"name": f"{NAND2}/tt_025C_1v80/delay/A-Y@B/rise", "status": "pass", "table_ps": 48.0,
+     "ngspice_ps": [47.0, 50.0]},
+    {"name": f"{NAND2}/tt_025C_1v80/slew/B-Y/fall", "status": "pass", "table_ps": 44.0,
+     "ngspice_ps": 45.0},
+    {"name": f"{NAND2}/tt_025C_1v80/energy/Y", "status": "pass"},
+    {"name": f"{NAND2}/ss_100C_1v60/delay/B-Y/fall", "status": "pass", "table_ps": 10.0,
+     "ngspice_ps": [50.0, 50.0]},
+]
+
+
 def signoff_report(tmp_path, stated, boxed=True):
     path = tmp_path / "report.json"
     figure = {"value": stated} if boxed else stated
-    checks = {"arcs": {"status": "pass", "items": [{"name": "a", "status": "pass"}]},
+    arcs = [{"name": "a", "status": "pass"}] + ARC_ITEMS
+    checks = {"arcs": {"status": "pass", "items": arcs},
               "liberty": {"status": "open", "items": [{"name": "b", "status": "pass"},
                                                       {"name": "c/present", "status": "fail"}]}}
     path.write_text(json.dumps({"verdict": "pass", "figures": {FIGURE: figure}, "checks": checks}))
@@ -90,9 +109,7 @@ def test_library_report_matching_figure(tmp_path, offset):
     text = library_report(SUMMARY, signoff_report(tmp_path, OVERALL + offset), REFERENCE, "case run")
     lines = text.splitlines()
     assert lines[0] == "# alto_loop_tt_025C_1v80: characterisation report"
-    assert f"| {INV} | 3 | 12.0% |" in lines
-    assert f"| {NAND2} | 4 | 17.5% |" in lines
-    assert "| all | 7 | 12.0% |" in lines
+    assert "| all | 7 | 12.0% | | 1.00 |" in lines
 
     # The energy table is above its bound but is not gated.
     assert f"| {INV} | 8 | 9 | 1 | A-Y negative_unate fall_transition | 0.71 |" in lines
@@ -101,7 +118,9 @@ def test_library_report_matching_figure(tmp_path, offset):
     assert f"| {INV} | !A | 12.25 |" in lines
     assert lines[-1] == f"Left out of the library for a between-point miss: {NAND2}."
     assert "412 ngspice runs in 9 sessions" in text
-    assert "| arcs | pass | 1 of 1 |  |" in lines
+    assert f"| {INV} | 3 | 12.0% | slew/A-Y/rise/between | 1.00 |" in lines
+    assert f"| {NAND2} | 4 | 17.5% | slew/B-Y/fall | 0.44 |" in lines
+    assert (f"| arcs | pass | 6 of 7 | {INV}/tt_025C_1v80/slew/A-Y/rise/between |" in lines)
     assert "| liberty | open | 1 of 2 | c/present |" in lines
 
 
@@ -114,7 +133,7 @@ def test_library_report_without_checks_fails(tmp_path):
 
 def test_library_report_bare_figure(tmp_path):
     text = library_report(SUMMARY, signoff_report(tmp_path, OVERALL, boxed=False), REFERENCE, "case")
-    assert "| all | 7 | 12.0% |" in text
+    assert "| all | 7 | 12.0% | | 1.00 |" in text
 
 
 @pytest.mark.parametrize("offset", [0.011, -0.011])
@@ -130,6 +149,50 @@ def test_library_report_missing_figure_fails(tmp_path):
         library_report(SUMMARY, path, REFERENCE, "case")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_arcs_in_both_orders(order):
+    items = ARC_ITEMS[::order]
+    worst = report.worst_arcs({"checks": {"arcs": {"items": items}}}, {"tt_025C_1v80"})
+    assert worst[(INV, "tt_025C_1v80")] == (near(1.0), "slew/A-Y/rise/between")
+    assert worst[(NAND2, "tt_025C_1v80")] == (near(1 / 2.25), "slew/B-Y/fall")
+    assert (NAND2, "ss_100C_1v60") not in worst
+
+
+def test_arc_share_just_past_the_floor_and_the_bound():
+    assert report.arc_share({"table_ps": 22.0001, "ngspice_ps": [20, 20]}) == near(1.00005)
+    assert report.arc_share({"table_ps": 94.9, "ngspice_ps": [100, 120]}) == near(1.02)
+    assert report.arc_share({"table_ps": 130.0, "ngspice_ps": [100, 120]}) == near(10 / 6)
+
+
+@pytest.mark.parametrize("item, message", [
+    ({"name": "x/tt/delay/A-Y"}, "item x/tt/delay/A-Y: no table_ps and ngspice_ps"),
+    ({"name": "x", "table_ps": "fast", "ngspice_ps": [1, 2]}, "no table_ps"),
+    ({"name": "x", "table_ps": 1.0, "ngspice_ps": [1]}, "no table_ps"),
+    ({"name": "x", "table_ps": 1.0, "ngspice_ps": [3, 2]}, "unusable"),
+    ({"name": "x", "table_ps": float("nan"), "ngspice_ps": [1, 2]}, "unusable"),
+])
+def test_garbled_arc_item_fails(item, message):
+    with pytest.raises(ReportError, match=message):
+        report.arc_share(item)
+
+
+def test_signoff_report_without_arcs_fails():
+    with pytest.raises(ReportError, match="no arcs items"):
+        report.worst_arcs({"checks": {"liberty": {"items": []}}}, {"tt_025C_1v80"})
+    with pytest.raises(ReportError, match="no arcs items"):
+        report.worst_arcs({"checks": {"arcs": {"items": []}}}, {"tt_025C_1v80"})
+
+
+def test_library_report_cell_without_arc_item_fails(tmp_path):
+    path = signoff_report(tmp_path, OVERALL)
+    data = json.loads(path.read_text())
+    data["checks"]["arcs"]["items"] = [i for i in data["checks"]["arcs"]["items"]
+                                       if not i["name"].startswith(NAND2 + "/tt")]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match=f"no delay or slew item of {NAND2} at tt_025C_1v80"):
+        library_report(SUMMARY, path, REFERENCE, "case")
+
+
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
@@ -137,7 +200,7 @@ def test_library_report_missing_figure_fails(tmp_path):
 def test_summary_units():
     cell = Cell("report_inv", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",),
                 {"Y": "!A"}, (), 1.0)
-    between = {("A", "Y", "negative_unate", "cell_rise"): (0.5, 20e-12, 2e-15, 1e-11, 1.01e-11)}
+    between = {("A", "Y", "negative_unate", None, "cell_rise"): (0.5, 20e-12, 2e-15, 1e-11, 1.01e-11)}
     model = CellModel(cell, Grid((1e-11, 2e-11, 4e-11), (1e-15, 2e-15)), [], {"A": 2.5e-15},
                       {"A": 2.25e-15}, {"A": (2e-15, 3e-15)}, {"A": 3.5e-11, "!A": 1.5e-11},
                       between, 2)
