@@ -14,12 +14,15 @@ from pathlib import Path
 
 import numpy as np
 
-from altoloop import (budget, chips, estimate, liberty, loops, ngspice, precision, proof,
-                      report, standin, study, trinv)
+from altoloop import (budget, chips, estimate, liberty, loops, mapping, ngspice, precision,
+                      proof, report, standin, study, trinv)
 from altoloop import characterize as chars
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+LOOP_CELLS = FIRST_CELLS + ("sky130_fd_sc_hd__nor2_2", "sky130_fd_sc_hd__a21oi_1",
+                            "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__clkinv_4")
 DEFAULT_CORNER = "tt_025C_1v80"
+STAGE_LIMITS = Path("signoff") / "alto_loop_stage.limits.toml"
 
 
 def library_folder(corner):
@@ -31,11 +34,11 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def characterize_once(cells, corner, runs, workers, runs_per_session):
-    command = "alto-loop characterize --corner " + corner + " --cells " + " ".join(cells)
+def characterize_once(cells, corner, runs, workers, runs_per_session, command=None, **options):
+    command = command or "alto-loop characterize --corner " + corner + " --cells " + " ".join(cells)
     started, cpu = time.monotonic(), child_cpu()
     library = chars.characterize(cells, corner, folder=runs, workers=workers,
-                                 runs_per_session=runs_per_session, command=command)
+                                 runs_per_session=runs_per_session, command=command, **options)
     return library, time.monotonic() - started, child_cpu() - cpu
 
 
@@ -44,17 +47,30 @@ def characterize_once(cells, corner, runs, workers, runs_per_session):
 # ----------------------------------------------------------------------------
 
 def run_characterize(args):
+    if args.stage is not None:
+        return run_stage_characterize(args)
     revision = report.git_revision()
+    if args.carry and not Path(args.carry).is_file():
+        raise ValueError(f"{args.carry}: no library to carry cells from")
+    command = command_line(args) if args.carry else None
     library, seconds, _ = characterize_once(args.cells, args.corner, args.runs, args.workers,
-                                            args.runs_per_session)
+                                            args.runs_per_session, command, report=chars.progress)
     folder = Path(args.out).parent if args.out else library_folder(args.corner)
     out = Path(args.out) if args.out else folder / "alto_loop.lib"
-    liberty.write_library(library, out)
+    liberty.write_library(library, out, base=args.carry)
     data = report.summary(library, seconds, revision)
+    if args.carry:
+        data["carried"] = liberty.carried_cells(library, Path(args.carry).read_text(), args.carry)
     (folder / "summary.json").write_text(json.dumps(data, indent=1))
+    print_characterized(out, library, data, seconds)
+    return 0
 
+
+def print_characterized(out, library, data, seconds):
     print(f"{out}: {len(library.cells)} cells, {data['runs']} runs in {data['sessions']} "
           f"sessions, {seconds:.1f} s")
+    for name in data.get("carried", []):
+        print(f"  {name}: carried from the base library as it stands")
     for name, cell in data["cells"].items():
         gated = {k: v for k, v in cell["between"].items() if "power" not in k}
         worst_name, worst = max(gated.items(), key=lambda item: item[1]["share_of_bound"])
@@ -65,6 +81,39 @@ def run_characterize(args):
     # with its measured error.
     for model in library.left_out:
         print(f"left out: {model.cell.name} misses the between-point bound", file=sys.stderr)
+
+
+def stage_library_path(corner_name, suffix):
+    return library_folder(corner_name) / f"alto_loop_stage_{suffix}.lib"
+
+
+def run_stage_characterize(args):
+    """The stage's library at each bias pair of the corner's rows, the pairs read from
+    the locked stage limits and held to the row table within 0.1 mV."""
+    revision = report.git_revision()
+    root = trinv.project_root()
+    corners = [c for c in chars.biased_corners(root / STAGE_LIMITS) if c.kit_corner == args.corner]
+    rows = loops.table_path(args.corner)
+    by_suffix = trinv.check_row_levels(corners, loops.read_table(rows), args.corner, str(rows))
+    wanted = args.stage or list(by_suffix)
+    unknown = [suffix for suffix in wanted if suffix not in by_suffix]
+    if unknown:
+        raise ValueError(f"no stage corner {', '.join(unknown)}; the corners are "
+                         f"{', '.join(by_suffix)}")
+    cell = trinv.stage_cell()
+    for suffix in wanted:
+        corner = by_suffix[suffix]
+        command = (f"alto-loop characterize --corner {args.corner} --stage {suffix}")
+        started = time.monotonic()
+        library = chars.characterize([cell], corner=corner, folder=args.runs, workers=args.workers,
+                                     runs_per_session=args.runs_per_session, command=command,
+                                     name=f"alto_loop_stage_{corner.name}", report=chars.progress)
+        seconds = time.monotonic() - started
+        out = stage_library_path(args.corner, suffix)
+        liberty.write_library(library, out)
+        data = report.summary(library, seconds, revision)
+        (out.parent / f"summary_stage_{suffix}.json").write_text(json.dumps(data, indent=1))
+        print_characterized(out, library, data, seconds)
     return 0
 
 
@@ -135,9 +184,18 @@ def run_report(args):
     if args.proof:
         return run_proof_report(args)
     folder = library_folder(args.corner)
+    corners = [c for c in chars.biased_corners(trinv.project_root() / STAGE_LIMITS)
+               if c.kit_corner == args.corner]
+    pairs = [c.name[len(args.corner) + 1:] for c in corners]
+    summaries = {pair: folder / f"summary_stage_{pair}.json" for pair in pairs}
+    missing = [str(path) for path in summaries.values() if not path.is_file()]
+    if missing:
+        raise ValueError(f"no stage summary {', '.join(missing)}: run alto-loop characterize "
+                         f"--stage first")
     text = report.library_report(
         folder / "summary.json", Path("build/signoff/alto_loop/report.json"),
-        Path(f"build/signoff/alto_loop/models/reference.{args.corner}.csv"), args.label)
+        Path(f"build/signoff/alto_loop/models/reference.{args.corner}.csv"), args.label,
+        stage=(summaries, Path("build/signoff/alto_loop_stage/report.json")))
     out = Path("reports") / f"library_{args.corner}.md"
     out.write_text(text)
     print(out)
@@ -695,7 +753,15 @@ def parser():
     common(sub)
     sub.add_argument("--cells", nargs="+", default=list(FIRST_CELLS))
     sub.add_argument("--out", default=None)
+    sub.add_argument("--carry", metavar="LIB", default=None,
+                     help="write LIB's other cells as they stand beside the cells characterised")
+    sub.add_argument("--stage", nargs="*", metavar="PAIR", default=None,
+                     help="the stage at these bias pairs (default every pair) in place of kit cells")
     sub.set_defaults(func=run_characterize)
+
+    sub = steps.add_parser("map", parents=[mapping.parser(add_help=False)],
+                           help="map the designs of the mapping check with Yosys and simulate them")
+    sub.set_defaults(func=mapping.run)
 
     sub = steps.add_parser("all", help="the embedded default: the tt library, the five loops and "
                                        "the proof's chips through the estimator")
