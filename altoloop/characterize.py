@@ -116,7 +116,8 @@ class Grid:
 # sky130_fd_sc_hd inputs and x1 outputs are used.
 DEFAULT_GRID = Grid(geometric(10e-12, 1.5e-9, 8), geometric(0.5e-15, 180e-15, 8))
 
-# run timing; a cell's own settle adds to the fixed part
+# run timing; a cell's own settle adds to the fixed part. At 40e3 s/F the
+# output of a21oi_1 and mux2i_1 was still 2% short of the rail at 180 fF.
 FIRST_EDGE       = 50e-12
 SETTLE_FIXED     = 200e-12
 SETTLE_PER_FARAD = 80e3

@@ -67,8 +67,8 @@ def run_characterize(args):
 
 
 def print_characterized(out, library, data, seconds):
-    print(f"{out}: {len(library.cells)} cells, {data['runs']} runs in {data['sessions']} "
-          f"sessions, {seconds:.1f} s")
+    print(f"{out}: {len(library.cells)} cells characterised, {data['runs']} runs in "
+          f"{data['sessions']} sessions, {seconds:.1f} s")
     for name in data.get("carried", []):
         print(f"  {name}: carried from the base library as it stands")
     for name, cell in data["cells"].items():
@@ -126,8 +126,10 @@ def run_all(args):
     command = command_line(args)
     clock = proof.Clock()
     revision = report.git_revision()
-    args.cells = list(FIRST_CELLS)
+    args.cells = list(LOOP_CELLS)
     args.out = None
+    args.carry = None
+    args.stage = None
     mark = clock.mark()
     status = run_characterize(args)
     clock.part("library", mark)
@@ -751,7 +753,7 @@ def parser():
 
     sub = steps.add_parser("characterize", help="characterise kit cells into Liberty")
     common(sub)
-    sub.add_argument("--cells", nargs="+", default=list(FIRST_CELLS))
+    sub.add_argument("--cells", nargs="+", default=list(LOOP_CELLS))
     sub.add_argument("--out", default=None)
     sub.add_argument("--carry", metavar="LIB", default=None,
                      help="write LIB's other cells as they stand beside the cells characterised")

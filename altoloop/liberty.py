@@ -210,10 +210,19 @@ def template_names(cell):
     return f"delay_{cell.short}", f"energy_{cell.short}"
 
 
+def shown_path(path):
+    """A path below the working folder as relative, so a written file names no home."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
 def netlist_words(library):
-    own = sorted({str(model.cell.netlist) for model in library.cells if model.cell.netlist})
+    own = sorted({shown_path(model.cell.netlist) for model in library.cells if model.cell.netlist})
     if own:
-        return f"   {', '.join(own)} with the combined sky130A models"
+        return f"   netlist {', '.join(own)} with the combined sky130A models"
     return "   sky130_fd_sc_hd SPICE netlists with the combined sky130A models"
 
 

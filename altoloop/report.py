@@ -21,6 +21,21 @@ class ReportError(ValueError):
 # Characterisation summary
 # ----------------------------------------------------------------------------
 
+def first_point_energy(model):
+    """Rise plus fall internal energy of each arc's default group at the least slew and
+    load, with the bias sources' part of it, in fJ."""
+    found = {}
+    for arc in model.arcs:
+        tables = arc.tables
+        total = tables["rise_power"][0][0] + tables["fall_power"][0][0]
+        bias = 0.0
+        if "rise_bias_power" in tables:
+            bias = tables["rise_bias_power"][0][0] + tables["fall_bias_power"][0][0]
+        found[f"{arc.related}-{arc.output} {arc.sense}"] = {"total": float(total) * 1e15,
+                                                             "bias": float(bias) * 1e15}
+    return found
+
+
 def summary(library, seconds, revision):
     """What a characterisation run measured, for the report."""
     cells = {}
@@ -43,6 +58,7 @@ def summary(library, seconds, revision):
             "leakage_pw": {w: p * 1e12 for w, p in model.leakage.items()},
             "bias_leakage_pw": {w: {k: v * 1e12 for k, v in sources.items()}
                                 for w, sources in model.bias_leakage.items()},
+            "first_point_energy_fj": first_point_energy(model),
             "between": between,
         }
     return {
@@ -331,6 +347,16 @@ def stage_lines(summaries, signoff_path, corner):
               "state with the output held.", ""]
     lines += capacitance_lines({data["corner"]: next(iter(data["cells"].values()))
                                 for data in datas.values()})
+    lines += ["", "The internal energy of a rise and a fall of A at the least slew and load "
+              "(10 ps, 0.5 fF), from the default group, with the part that VB and VP deliver, "
+              "is below.", "", "| Corner | Rise plus fall (fJ) | From VB and VP (fJ) |",
+              "|---|---:|---:|"]
+    for data in datas.values():
+        figures = next(iter(data["cells"].values()))
+        energy = figures.get("first_point_energy_fj", {}).get("A-Y negative_unate")
+        if energy is None:
+            raise ReportError(f"stage summary of {data['corner']} has no energy of A to Y")
+        lines.append(f"| {data['corner']} | {energy['total']:.1f} | {energy['bias']:.1f} |")
     lines += ["", "Leakage of each legal state, with the bias sources' part of it, is below.",
               "", "| Corner | State | Leakage (pW) | From VB and VP (pW) |", "|---|---|---:|---:|"]
     for data in datas.values():

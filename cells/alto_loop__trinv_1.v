@@ -68,6 +68,11 @@ module alto_loop__trinv_1 (
     sky130_fd_sc_hd__udp_pwrgood_pp$PG pwrgood_pp0 (pwrgood_pp0_out_Y, trinv0_out_Y, VPWR, VGND);
     buf                                buf0        (Y                , pwrgood_pp0_out_Y      );
 
+    // Delays of the H library's default group at 10 ps and 0.5 fF
+    specify
+        (A => Y) = (0.423, 0.171);
+    endspecify
+
 endmodule
 `endcelldefine
 
@@ -97,6 +102,11 @@ module alto_loop__trinv_1 (
     //                   Name    Output        Other arguments
     alto_loop__udp_trinv trinv0 (trinv0_out_Y, A, C1, C2    );
     buf                  buf0   (Y           , trinv0_out_Y );
+
+    // Delays of the H library's default group at 10 ps and 0.5 fF
+    specify
+        (A => Y) = (0.423, 0.171);
+    endspecify
 
 endmodule
 `endcelldefine

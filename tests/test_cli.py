@@ -285,3 +285,25 @@ def test_all_records_the_command_it_was_given(monkeypatch):
     monkeypatch.setattr(cli, "run_all", lambda args: seen.append(cli.command_line(args)) or 0)
     assert cli.main(["all", "--count", "2", "--seed", "1010"]) == 0
     assert seen == ["alto-loop all --count 2 --seed 1010"]
+
+
+def test_characterize_defaults_to_the_six_loop_cells():
+    args = cli.parser().parse_args(["characterize"])
+    assert [name.split("__")[1] for name in args.cells] == ["inv_1", "nand2_1", "nor2_2",
+                                                              "a21oi_1", "mux2i_1", "clkinv_4"]
+    assert (args.carry, args.stage) == (None, None)
+    assert cli.parser().parse_args(["characterize", "--stage"]).stage == []
+
+
+def test_characterize_refuses_a_missing_carry_library(tmp_path, capsys):
+    missing = tmp_path / "nokit.lib"
+    assert cli.main(["characterize", "--carry", str(missing), "--runs", str(tmp_path)]) == 1
+    assert f"{missing}: no library to carry cells from" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+def test_characterize_refuses_an_unknown_stage_pair(tmp_path, capsys):
+    assert cli.main(["characterize", "--stage", "pg", "nokit", "--runs", str(tmp_path)]) == 1
+    assert "no stage corner nokit; the corners are pg, nc_pg, pd, nc_pd, h" in \
+        capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

@@ -376,3 +376,78 @@ def test_pilot_report_counts_shifts_just_past_each_bound():
 def test_pilot_report_refuses_no_chips():
     with pytest.raises(report.ReportError, match="holds no chips"):
         report.pilot_report([], {}, {}, "a test run", "abc1234", "tests/cases/pilot")
+
+
+# ----------------------------------------------------------------------------
+# Stage libraries in the library report
+# ----------------------------------------------------------------------------
+
+STAGE = "alto_loop__trinv_1"
+
+
+def stage_summary(tmp_path, pair, vb, vp, leakage):
+    data = json.loads(SUMMARY.read_text())
+    figures = data["cells"][INV]
+    figures["rise_capacitance_ff"] = {"A": 21.8, "C1": 7.8, "C2": 7.8}
+    figures["fall_capacitance_ff"] = {"A": 21.8, "C1": 7.7, "C2": 7.7}
+    figures["capacitance_spread_ff"] = {"A": [21.7, 21.9], "C1": [7.6, 7.9], "C2": [7.6, 7.9]}
+    figures["leakage_pw"] = {"A&C1&C2": leakage}
+    figures["bias_leakage_pw"] = {"A&C1&C2": {"vbias_vb": 0.25, "vbias_vp": 0.125}}
+    figures["first_point_energy_fj"] = {"A-Y negative_unate": {"total": 201.94, "bias": 50.25}}
+    data.update(corner=f"tt_025C_1v80_{pair}", params={"vb": vb, "vp": vp}, runs=377,
+                cells={STAGE: figures})
+    path = tmp_path / f"summary_stage_{pair}.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def stage_signoff(tmp_path, items):
+    path = tmp_path / "stage.json"
+    path.write_text(json.dumps({"verdict": "pass", "checks": {
+        "arcs": {"status": "pass", "items": items},
+        "reference": {"status": "n/a", "items": []}}}))
+    return path
+
+
+def stage_items(pg_table, h_table):
+    return [
+        {"name": f"{STAGE}/tt_025C_1v80_pg/delay/A-Y@C1&!C2/rise", "status": "pass",
+         "table_ps": pg_table, "ngspice_ps": [3300.0, 3300.0]},
+        {"name": f"{STAGE}/tt_025C_1v80_pg/slew/A-Y/fall", "status": "pass",
+         "table_ps": 12.5, "ngspice_ps": [12.0, 12.1]},
+        {"name": f"{STAGE}/tt_025C_1v80_h/delay/A-Y/fall", "status": "pass",
+         "table_ps": h_table, "ngspice_ps": [100.0, 100.0]},
+    ]
+
+
+@pytest.mark.parametrize("pg_table, h_table, pg_worst, h_worst", [
+    # 3366 against 3300 ps is 66 of 165 ps, 0.40, beyond the slew's 0.4 ps of
+    # the 2 ps floor, 0.20; 101 against 100 ps is 1 of 5 ps, 0.20.
+    (3366.0, 101.0, "| delay/A-Y@C1&!C2/rise | 0.40 |", "| delay/A-Y/fall | 0.20 |"),
+    # 3300 ps is exact, so the slew's 0.20 is the worst at pg; 104 against
+    # 100 ps is 4 of 5 ps, 0.80.
+    (3300.0, 104.0, "| slew/A-Y/fall | 0.20 |", "| delay/A-Y/fall | 0.80 |"),
+])
+def test_library_report_stage_section(tmp_path, pg_table, h_table, pg_worst, h_worst):
+    summaries = {"pg": stage_summary(tmp_path, "pg", 0.9, 0.9, 8.5),
+                 "h": stage_summary(tmp_path, "h", 1.8, 1.8, 9.25)}
+    text = library_report(SUMMARY, signoff_report(tmp_path, OVERALL), REFERENCE, "case",
+                          stage=(summaries, stage_signoff(tmp_path, stage_items(pg_table,
+                                                                                 h_table))))
+    lines = text.splitlines()
+    pg = next(line for line in lines if line.startswith("| tt_025C_1v80_pg | 0.9000 | 0.9000 |"))
+    h = next(line for line in lines if line.startswith("| tt_025C_1v80_h | 1.8000 | 1.8000 |"))
+    assert pg.endswith(pg_worst) and h.endswith(h_worst)
+    assert "| tt_025C_1v80_h | C1 | 7.800 | 7.700 | 7.600 to 7.900 |" in lines
+    assert "| tt_025C_1v80_pg | A&C1&C2 | 8.5 | 0.375 |" in lines
+    assert "| tt_025C_1v80_h | 201.9 | 50.2 |" in lines
+    assert "## 6 Sign-off" in lines
+    assert "| reference | n/a | 0 of 0 |  |" in lines
+
+
+def test_library_report_stage_corner_without_arc_item_fails(tmp_path):
+    summaries = {"nc_pd": stage_summary(tmp_path, "nc_pd", 1.8, 0.7978, 8.5)}
+    with pytest.raises(ReportError, match=f"no delay or slew item of {STAGE} at "
+                                          "tt_025C_1v80_nc_pd"):
+        library_report(SUMMARY, signoff_report(tmp_path, OVERALL), REFERENCE, "case",
+                       stage=(summaries, stage_signoff(tmp_path, stage_items(3300.0, 100.0))))

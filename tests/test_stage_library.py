@@ -383,7 +383,7 @@ def stage_library():
 def test_stage_library_groups(tmp_path):
     path = liberty.write_library(stage_library(), tmp_path / "stage.lib")
     text = path.read_text()
-    assert "cells/stage_case.spice with the combined sky130A models" in text
+    assert "ngspice runs of the\n   netlist cells/stage_case.spice with the combined" in text
     cell = read(path).one("cell", "stage_case")
     assert cell.attributes["dont_use"] == "true"
     for pin in ("VB", "VP"):
@@ -396,6 +396,13 @@ def test_stage_library_groups(tmp_path):
     rows = liberty.table_values(timings[3].one("cell_rise"))[2]
     assert rows[2][1] == pytest.approx(0.9 * 2.375 * 1e-10 / 1e-9, rel=1e-6)
     assert len(cell.one("pin", "Y").find("internal_power")) == 1
+
+
+def test_own_netlist_below_the_working_folder_is_named_relative(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells" / "stage_case.spice"
+    monkeypatch.chdir(tmp_path)
+    assert liberty.shown_path(netlist) == "cells/stage_case.spice"
+    assert liberty.shown_path("/elsewhere/stage.spice") == "/elsewhere/stage.spice"
 
 
 @pytest.mark.parametrize("when", ["A&(B)", "A|B", "&A", "A&!!B"])

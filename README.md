@@ -2,16 +2,16 @@
 
 alto-loop tells a shuttle team how far OpenSTA's view of a ring-oscillator loop sits from transistor-level truth on sky130A, and which transistors explain the gap. It implements the in-situ method of "In-Situ Variability Characterization of Individual Transistors Using Topology-Reconfigurable Ring Oscillators" (Islam and Onodera), with configuration selection from "Extracting Device-Parameter Variations using a Single Sensitivity-Configurable Ring Oscillator" (Higuchi et al.). Every number comes from the project's own ngspice 45 batch runs, read from binary raw files with NumPy and SciPy.
 
-This release holds the measurement chain, the first Liberty library, `alto_loop_tt_025C_1v80`, with `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1`, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, the stage's identifiability and precision studies, virtual chips with the estimator of every stage's three measured shifts, its pilot and its CI chip, and the 50-chip proof. The STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
+This release holds the measurement chain, the Liberty library `alto_loop_tt_025C_1v80` of the six kit cells of the loops (`sky130_fd_sc_hd__inv_1`, `nand2_1`, `nor2_2`, `a21oi_1`, `mux2i_1` and `clkinv_4`), the stage's own libraries at its five bias pairs, a Yosys mapping check, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, the stage's identifiability and precision studies, virtual chips with the estimator of every stage's three measured shifts, its pilot and its CI chip, and the 50-chip proof. The STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
 
 ## 1 Set-up
 
-On a fresh machine with the tools of section 2, the first command runs the main job on its embedded default (the tt library of this release, written to build/lib/tt_025C_1v80/alto_loop.lib, then every row of the five loops, checked against the committed row table, then the 50-chip proof of section 7, about 14,000 runs). The second passes the tests. Both are run from the clone's root, which holds the stage netlist and the row table.
+On a fresh machine with the tools of section 2, the first command runs the main job on its embedded default (the six kit cells' tt library, written to build/lib/tt_025C_1v80/alto_loop.lib, then every row of the five loops, checked against the committed row table, then the 50-chip proof of section 7, about 14,000 runs). The second passes the tests. Both are run from the clone's root, which holds the stage netlist and the row table.
 
     python3 -m pip install . && alto-loop all
     python3 -m pip install . && python3 -m pytest -q
 
-CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises both cells afresh, runs the rows of the inv_1 loop afresh against the committed row table, takes S and the condition numbers of the inv_1 loop afresh against the committed stage study, runs one seeded chip through the estimator (section 6), and runs `signoff run signoff/alto_loop.toml` whole.
+CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises inv_1 and nand2_1 afresh beside the other four kit cells carried from the committed library, runs the rows of the inv_1 loop afresh against the committed row table, takes S and the condition numbers of the inv_1 loop afresh against the committed stage study, runs one seeded chip through the estimator (section 6), runs the mapping check (section 3), and runs `signoff run` whole on signoff/alto_loop.toml and signoff/alto_loop_stage.toml. It prints the time of each part.
 
 ## 2 Tools
 
@@ -21,7 +21,8 @@ The project needs the tools below on PATH, and the sky130A kit under `$PDK_ROOT`
 |---|---|---|
 | ngspice | 45 | every simulation, batch mode, one thread a run |
 | OpenSTA (`sta`) | 3.1 | reads the library, table lookup cross-check |
-| Yosys | 0.69 | reads the library |
+| Yosys | 0.69 | reads the library, maps the designs of the mapping check |
+| Icarus Verilog (`iverilog`, `vvp`) | 13.0 | simulates the mapped netlists |
 | signoff | 1.6 | the project's sign-off |
 | Python | 3.11 | NumPy, SciPy, pytest, Matplotlib and Dask distributed |
 
@@ -39,14 +40,19 @@ The measurement conditions are listed below.
 | input waveform | linear ramp from 0 to 100% in the table slew divided by the slew threshold span, both edges in one run |
 | cell_rise, cell_fall, rise_transition, fall_transition | crossings by linear interpolation between samples, on the project's own grid |
 | grid | 8 geometric slews (10 ps to 1.5 ns) and 8 geometric loads (0.5 fF to 180 fF), split wherever a table misses 5% or 2 ps between grid points |
-| side states | every side state that sensitises an arc is simulated, and the arc takes the slowest at each grid point |
-| rise_capacitance, fall_capacitance | charge drawn from the input's source over its edge, divided by VDD, median over the grid |
-| leakage_power | supply current times VDD in every input state, at a gmin of 1e-15 S |
-| internal_power | supply energy of the edge, less leakage and, for an output rise, the load's C times VDD squared |
+| side states | every side state that sensitises an arc is simulated, and the default timing group takes the slowest at each grid point |
+| `when` groups | where an arc has more than one sensitising side state (mux2i_1's A0 and A1, a21oi_1's B1, the stage's A), one timing group with `when` and `sdf_cond` for each state beside the default group |
+| rise_capacitance, fall_capacitance | charge drawn from the input's source over its edge, divided by VDD, median over the grid; a pin that switches no arc (the stage's C1 and C2) is toggled at each grid slew in every legal state with the output held |
+| leakage_power | every source's current times its level (VPWR, and the stage's VB and VP) in every legal input state, at a gmin of 1e-15 S |
+| internal_power | energy of the edge from every source, less leakage and, for an output rise, the load's C times VDD squared |
 
 At ngspice's default gmin of 1e-12 S the gmin conductances carry most of the leakage current (3.46 pW against 0.225 pW for `inv_1` with A low, in signoff's run of this library), so every run and signoff's own runs use 1e-15 S.
 
-The committed copy liberty/tt_025C_1v80/alto_loop.lib states the command that generated it, and signoff's `rebuilt` check holds it to the library built in CI. The kit-median error of each cell and the grid of each cell are in reports/library_tt_025C_1v80.md, and the session benchmark in reports/benchmark_sessions.md.
+The committed copy liberty/tt_025C_1v80/alto_loop.lib states the command that generated it (`alto-loop characterize`, whose default is the six cells, about 4,200 runs). CI characterises inv_1 and nand2_1 afresh and writes the other four cells as they stand in the committed copy (`--carry`), and signoff's `rebuilt` check holds the result to the committed copy. signoff's arcs check simulates every table of all six cells again on each run. The kit-median error, the worst arc item and the grid of each cell are in reports/library_tt_025C_1v80.md, and the session benchmark in reports/benchmark_sessions.md.
+
+The stage `alto_loop__trinv_1` has one library for each bias pair of the row table, liberty/tt_025C_1v80/alto_loop_stage_PAIR.lib for the pairs pg, nc_pg, pd, nc_pd and h, each the stage alone at one corner of the locked signoff/alto_loop_stage.limits.toml. `alto-loop characterize --stage` reads each corner's VB and VP from that file's params, refuses by name a row table whose levels lie more than 0.1 mV from them, and characterises the schematic netlist cells/alto_loop__trinv_1.spice with VB and VP held at those levels. The cell has `function : "!A"` and `dont_use : true`, a default timing group of A to Y at the slowest topology and one group with `when` for each of N-a (C1&!C2), N-b (!C1&C2) and N-c (C1&C2). VB and VP are bias pins with a direction alone. The stage has no layout yet, so its area is 0. signoff counts the bias sources with VPWR in its leakage and energy checks, so the library does too. The five libraries take about 1,900 runs, so they are rebuilt outside CI, and signoff/alto_loop_stage.toml, which CI runs whole, simulates their tables again. cells/alto_loop__trinv_1.v is the stage's Verilog model, which signoff's logic check holds to the netlist.
+
+`alto-loop map` checks that Yosys can map with these libraries. It maps a 4-bit adder with carry in (tests/cases/mapping/adder4.v) onto the kit library, and a design that instantiates the stage beside some logic (stage_logic.v) onto the kit library with each stage library read beside it by `read_liberty -lib`. Yosys's default ABC script crashes yosys-abc on the six cells, and ABC refuses a library of one or two cell classes, so the check runs the explicit ABC script altoloop/yosys/map.abc with the kit library alone and the stage marked `dont_use`. Each mapped netlist is simulated in Icarus Verilog against its RTL on every input vector with the kit's Verilog models and the stage's model, and any difference fails. reports/mapping_tt_025C_1v80.md gives the cells used.
 
 ## 4 Loops
 
@@ -112,11 +118,13 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | `alto-loop chips --pilot [--report L]` | builds the pilot's corner chips, estimates them and writes their files and reports/pilot_C.md |
 | `alto-loop estimate (--seed N --count K \| --chips FILE ...) [--check]` | measures the chips, estimates every stage's shifts with one update, and with `--check` plays the period model back and takes S at twice the step |
 | `alto-loop study --standin PATH` | writes the stand-in's linear period model of the five loops |
-| `alto-loop characterize --corner C --cells ...` | writes build/lib/C/alto_loop.lib and its summary |
-| `alto-loop report --label L` | writes reports/library_C.md from the last characterisation and sign-off |
+| `alto-loop characterize --corner C [--cells ...] [--carry LIB]` | writes build/lib/C/alto_loop.lib and its summary, of the six kit cells by default; with `--carry`, LIB's other cells are written as they stand |
+| `alto-loop characterize --corner C --stage [PAIR ...]` | writes the stage's library at each bias pair (all five by default) to build/lib/C/alto_loop_stage_PAIR.lib, with a summary each |
+| `alto-loop map` | maps the designs of the mapping check with Yosys, simulates them against their RTL and writes reports/mapping_C.md |
+| `alto-loop report --label L` | writes reports/library_C.md from the last characterisation of the kit cells and the stage and both sign-off runs |
 | `alto-loop benchmark --label L` | characterises both cells in sessions and one process a run |
 
-Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. ngspice tries dynamic gmin, true gmin and source stepping in turn for an operating point and warns as each one fails, so a failed method refuses the run only when no later method completes. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
+`characterize` prints a progress line as each round of runs starts and ends. Runs are grouped in sessions of a fixed count (64 by default). A session is one `ngspice -b` process in its own run folder that loads the models once, changes each run by `alter`, writes one binary raw file a run and then destroys its plots. Every run writes every alterable value of its deck, so a result never depends on the run before it. A run is accepted only when its log shows no abort and its last time point is its stop time. ngspice tries dynamic gmin, true gmin and source stepping in turn for an operating point and warns as each one fails, so a failed method refuses the run only when no later method completes. Sessions run over a process pool of one worker a core (`--workers`, at least 1). A batch that runs for more than 2 s prints its runs done of runs planned on stderr.
 
 Where a team outgrows one machine, every command takes `--scheduler ADDRESS`, which hands the same sessions to a Dask distributed scheduler in place of the local pool. Each session is still one ngspice process with one thread in its own run folder. Every worker needs this package, ngspice and the kit, and the run folders and the cache folder (`ALTO_LOOP_CACHE`) must lie on a file system that every worker shares. A worker must run one session at a time, so it is started with one thread.
 
@@ -128,4 +136,4 @@ A worker that dies loses only the sessions that it had not finished, because eve
 
 ## 9 Verification
 
-The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The proof's tests count the error histograms with values just past each end and on an inner edge, take the spreads and their ratio against a hand calculation, pick the largest error and the condition numbers in both orders, hold a shift of 3.0001 mV as a miss and 2.9999 mV as none, refuse a missing or garbled figures file and a pass from the cache with other figures, and set aside a chip whose measured, coarse or update state failed while the other chip goes on. One stage of the proof's first chip (tests/cases/proof/known_answer_inv_1.json, written by `alto-loop report --proof --fixture`) is solved again with plain NumPy least squares from its periods, within 0.01 mV of the first estimate and of the update. The farm's tests run 20 runs on a Dask LocalCluster of two workers against the local pool, bit for bit, for the divider deck and for periods of the inv_1 loop, and kill a worker mid-batch: every run finished before the kill stays in the cache and is never run again, and a second batch simulates only the runs that are missing. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
+The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The proof's tests count the error histograms with values just past each end and on an inner edge, take the spreads and their ratio against a hand calculation, pick the largest error and the condition numbers in both orders, hold a shift of 3.0001 mV as a miss and 2.9999 mV as none, refuse a missing or garbled figures file and a pass from the cache with other figures, and set aside a chip whose measured, coarse or update state failed while the other chip goes on. One stage of the proof's first chip (tests/cases/proof/known_answer_inv_1.json, written by `alto-loop report --proof --fixture`) is solved again with plain NumPy least squares from its periods, within 0.01 mV of the first estimate and of the update. The farm's tests run 20 runs on a Dask LocalCluster of two workers against the local pool, bit for bit, for the divider deck and for periods of the inv_1 loop, and kill a worker mid-batch: every run finished before the kill stays in the cache and is never run again, and a second batch simulates only the runs that are missing. The library's tests give each side state of an arc its own `when` group beside the slowest default, find a between-point miss of one state only in that state's group, refuse a row table whose VB or VP lies 0.11 mV from its stage corner in either sign and keep one 0.09 mV from it, refuse a garbled or missing limits file and a missing or extra stage corner by name, count the bias sources' energy in a hand-computed run, toggle the stage's C1 and C2 only in legal states, and carry the other cells of a committed library unchanged while refusing one of another corner or without the cell. The mapping tests map a 4-bit adder onto the kit library and the stage design beside each stage library with Yosys and simulate every input vector of both against the RTL in Icarus Verilog. A committed netlist of the adder with one nand2_1 made a nor2_2 fails with 256 mismatches in 512 vectors, and a garbled or missing library, a missing Yosys or Icarus Verilog and a simulation without its result line fail by name. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
