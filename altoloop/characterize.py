@@ -394,6 +394,10 @@ BETWEEN_PCT = 5.0
 BETWEEN_PS = 2.0
 REFINE_ROUNDS = 3
 
+# An interval is split already at 0.8 of the bound, because signoff's own runs
+# of a between point came out up to 0.04 of the bound from the characteriser's.
+REFINE_SHARE = 0.8
+
 
 def worst_state(per_state):
     """Tables of the pointwise slowest side state of each output edge.
@@ -441,6 +445,7 @@ class CellWork:
     pins: dict = field(default_factory=dict)
     between: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
+    splits: list = field(default_factory=list)
     counter: int = 0
     refinements: int = 0
 
@@ -530,16 +535,17 @@ def characterize(cell_names, corner_name="tt_025C_1v80", grid=DEFAULT_GRID, fold
 
         for work in works:
             check_between(work)
-            if work.misses and round_index < rounds:
-                slews = set(work.grid.slews) | {s for s, _, _ in work.misses}
-                loads = set(work.grid.loads) | {l for _, l, _ in work.misses}
+            if work.splits and round_index < rounds:
+                slews = set(work.grid.slews) | {s for s, _, _ in work.splits}
+                loads = set(work.grid.loads) | {l for _, l, _ in work.splits}
                 work.grid = Grid(tuple(sorted(slews)), tuple(sorted(loads)))
                 work.refinements += 1
         if report:
-            missing = [f"{work.cell.short} ({len(work.misses)})" for work in works if work.misses]
-            report(f"{corner.name} round {round_index}: done, between-point misses in "
+            missing = [f"{work.cell.short} ({len(work.splits)})" for work in works if work.splits]
+            report(f"{corner.name} round {round_index}: done, intervals beyond {REFINE_SHARE:g} of "
+                   f"the between-point bound in "
                    f"{', '.join(missing) if missing else 'no cell'}")
-        if not any(work.misses for work in works):
+        if not any(work.splits for work in works):
             break
 
     models, left_out = [], []
@@ -605,7 +611,7 @@ def check_between(work):
     """Worst error of each table at the middle of every grid interval, for the default
     group and each state's group."""
     grid = work.grid
-    work.misses, work.between = [], {}
+    work.misses, work.splits, work.between = [], [], {}
     mid_slews = arithmetic_midpoints(grid.slews)
     mid_loads = arithmetic_midpoints(grid.loads)
     for index, arc in enumerate(work.cell.arcs):
@@ -621,6 +627,8 @@ def check_between(work):
                         value = point_tables(work, index, slew, load, state)[kind]
                         predicted = table.at(slew, load)
                         score = between_error(value, predicted, kind)
+                        if kind in GATED and score > REFINE_SHARE:
+                            work.splits.append((slew, load, f"{label} {kind}"))
                         if kind in GATED and score > 1.0:
                             work.misses.append((slew, load, f"{label} {kind}"))
                         if worst is None or score > worst[0]:

@@ -243,8 +243,9 @@ def library_report(summary_path, signoff_report_path, reference_csv, run_label, 
         "## 3 Grids and error between grid points",
         "",
         "Each cell starts on a geometric grid of 8 slews (10 ps to 1.5 ns) and 8 loads "
-        "(0.5 fF to 180 fF). Wherever a table misses 5% or 2 ps at the middle of a grid "
-        "interval, that interval is split in both axes and the middles are simulated again. "
+        "(0.5 fF to 180 fF). Wherever a table lies beyond 0.8 of 5% or 2 ps at the middle of "
+        "a grid interval, that interval is split in both axes and the middles are simulated "
+        "again. "
         "The default group and each `when` group are held to it alike. The worst remaining "
         "error of each cell is given as a share of that bound.",
         "",

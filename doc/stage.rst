@@ -63,6 +63,19 @@ The pins are listed below.
      - power
      - as the kit's cells
 
+The stage has one Liberty library for each bias pair of the rows at tt,
+liberty/tt_025C_1v80/alto_loop_stage_PAIR.lib for the pairs pg, nc_pg, pd,
+nc_pd and h, with VB and VP at the params of that corner of the locked stage
+limits. In each, the cell has ``function : "!A"`` and ``dont_use : true``,
+one timing group of A to Y with ``when`` for each of N-a (``C1&!C2``), N-b
+(``!C1&C2``) and N-c (``C1&C2``) beside the default group at the slowest, and
+VB and VP as pins with a direction alone. C1 and C2 both low is not legal
+(``legal = "C1 | C2"`` in signoff/alto_loop_stage.toml). Leakage and internal
+power count VB and VP as sources beside VPWR. cells/alto_loop__trinv_1.v is
+the stage's Verilog model, which gives x for Y with C1 and C2 both low and A
+low. The library report reports/library_tt_025C_1v80.md gives each corner's
+grid, pin capacitance, leakage and worst arc item.
+
 The devices and their sizes (W/L in um) are below. The three
 measured devices are PG1, PG2 and PD.
 

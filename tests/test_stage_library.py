@@ -308,7 +308,7 @@ def state_point(slew, load, scale):
             "pin_rise": 2 * FF, "pin_fall": 2 * FF}
 
 
-def stage_work(bump_state=None):
+def stage_work(bump_state=None, bump=3 * PS):
     work = CellWork(STAGE, None, GRID, leakage={w: 1e-12 for w in ("A", "!A")})
     middle = (chars.arithmetic_midpoints(GRID.slews)[1], chars.arithmetic_midpoints(GRID.loads)[1])
     for slew, load in wanted_points(GRID):
@@ -316,7 +316,7 @@ def stage_work(bump_state=None):
         for state, scale in enumerate((1.3, 1.1, 0.9)):
             point = state_point(slew, load, scale)
             if state == bump_state and (slew, load) == middle:
-                point["fall"]["delay"] += 3 * PS
+                point["fall"]["delay"] += bump
             work.measured[(0, state, slew, load)] = point
     return work
 
@@ -345,6 +345,17 @@ def test_between_miss_of_one_state_is_named(state, when):
     check_between(work)
     assert [m[2] for m in work.misses] == [f"A-Y when {when} cell_fall"]
     assert work.between[("A", "Y", "negative_unate", None, "cell_fall")][0] < 1e-9
+
+
+@pytest.mark.parametrize("bump, splits, misses", [(1.5, 0, 0), (1.7, 1, 0), (2.1, 1, 1)])
+def test_interval_split_at_four_fifths_of_the_bound(bump, splits, misses):
+    # The fall of state 0 at the middle is 25.96 ps, so its bound is the 2 ps
+    # floor: 1.5 ps is 0.75 of it, 1.7 ps is 0.85 and 2.1 ps is 1.05.
+    work = stage_work(bump_state=0, bump=bump * PS)
+    check_between(work)
+    assert len(work.splits) == splits and len(work.misses) == misses
+    score = work.between[("A", "Y", "negative_unate", "!C1&C2", "cell_fall")][0]
+    assert score == near(bump / 2.0)
 
 
 def test_bump_in_the_slowest_state_shows_in_the_default_too():

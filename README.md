@@ -39,7 +39,7 @@ The measurement conditions are listed below.
 | thresholds | read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`: delay at 50%, slew from 20% to 80%, derate 1.0 |
 | input waveform | linear ramp from 0 to 100% in the table slew divided by the slew threshold span, both edges in one run |
 | cell_rise, cell_fall, rise_transition, fall_transition | crossings by linear interpolation between samples, on the project's own grid |
-| grid | 8 geometric slews (10 ps to 1.5 ns) and 8 geometric loads (0.5 fF to 180 fF), split wherever a table misses 5% or 2 ps between grid points |
+| grid | 8 geometric slews (10 ps to 1.5 ns) and 8 geometric loads (0.5 fF to 180 fF), split wherever a table's value at the middle of an interval lies beyond 0.8 of 5% or 2 ps, which leaves a margin for signoff's own runs; a cell still beyond the bound after three splits is left out |
 | side states | every side state that sensitises an arc is simulated, and the default timing group takes the slowest at each grid point |
 | `when` groups | where an arc has more than one sensitising side state (mux2i_1's A0 and A1, a21oi_1's B1, the stage's A), one timing group with `when` and `sdf_cond` for each state beside the default group |
 | rise_capacitance, fall_capacitance | charge drawn from the input's source over its edge, divided by VDD, median over the grid; a pin that switches no arc (the stage's C1 and C2) is toggled at each grid slew in every legal state with the output held |
