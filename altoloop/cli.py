@@ -103,7 +103,7 @@ def run_stage_characterize(args):
     cell = trinv.stage_cell()
     for suffix in wanted:
         corner = by_suffix[suffix]
-        command = (f"alto-loop characterize --corner {args.corner} --stage {suffix}")
+        command = f"alto-loop characterize --corner {args.corner} --stage {suffix}"
         started = time.monotonic()
         library = chars.characterize([cell], corner=corner, folder=args.runs, workers=args.workers,
                                      runs_per_session=args.runs_per_session, command=command,

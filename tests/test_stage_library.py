@@ -17,6 +17,7 @@ from altoloop.characterize import (ArcModel, CellModel, CellWork, CharacterizeEr
                                    measure_arc, measure_pin, pin_points, wanted_points)
 from altoloop.liberty import LibertyError, read
 from altoloop.thresholds import read_thresholds
+from test_characterize import Plot, pwl
 
 ROOT = pathlib.Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -222,21 +223,6 @@ def test_pin_points_toggle_each_configuration_pin_where_legal():
     inverter = Cell("inv_case", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",),
                     {"Y": "!A"}, (Arc("A", "Y", "negative_unate", ({},)),), 1.0)
     assert pin_points(inverter, TT, HALF, grid) == []
-
-
-class Plot:
-    def __init__(self, time, vectors, path="case.raw"):
-        self.time = time
-        self.vectors = vectors
-        self.path = path
-
-    def __getitem__(self, name):
-        return self.vectors[name]
-
-
-def pwl(t, knots_ps):
-    times, values = zip(*knots_ps)
-    return np.interp(t, np.array(times) * PS, values)
 
 
 def test_measure_pin_hand_computed():
