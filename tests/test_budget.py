@@ -373,7 +373,10 @@ def test_loops_report_garbled_table(table):
 
 @pytest.mark.ngspice
 def test_one_core_times_one_row(tmp_path):
+    # The run is made four times its length, because the CPU of a model load
+    # alone varied by more than one 11-period run on a loaded machine.
     table = loops.read_table(ROWS)
+    table["loops"]["inv_1"]["rows"]["na_pg"]["stop"] *= 4
     times = one_core_times(table, CORNER, tmp_path, workers=1, rows=("na_pg",))
     assert list(times) == ["inv_1"]
     timing = times["inv_1"]

@@ -48,9 +48,9 @@ The measurement conditions are listed below.
 
 At ngspice's default gmin of 1e-12 S the gmin conductances carry most of the leakage current (3.46 pW against 0.225 pW for `inv_1` with A low, in signoff's run of this library), so every run and signoff's own runs use 1e-15 S.
 
-The committed copy liberty/tt_025C_1v80/alto_loop.lib states the command that generated it (`alto-loop characterize`, whose default is the six cells, about 4,200 runs). CI characterises inv_1 and nand2_1 afresh and writes the other four cells as they stand in the committed copy (`--carry`), and signoff's `rebuilt` check holds the result to the committed copy. signoff's arcs check simulates every table of all six cells again on each run. The kit-median error, the worst arc item and the grid of each cell are in reports/library_tt_025C_1v80.md, and the session benchmark in reports/benchmark_sessions.md.
+The committed copy liberty/tt_025C_1v80/alto_loop.lib states the command that generated it (`alto-loop characterize`, whose default is the six cells: 4,985 runs and 217 s on 8 cores in the run at revision e1b4180). CI characterises inv_1 and nand2_1 afresh and writes the other four cells as they stand in the committed copy (`--carry`), and signoff's `rebuilt` check holds the result to the committed copy. signoff's arcs check simulates every table of all six cells again on each run. The kit-median error, the worst arc item and the grid of each cell are in reports/library_tt_025C_1v80.md, and the session benchmark in reports/benchmark_sessions.md.
 
-The stage `alto_loop__trinv_1` has one library for each bias pair of the row table, liberty/tt_025C_1v80/alto_loop_stage_PAIR.lib for the pairs pg, nc_pg, pd, nc_pd and h, each the stage alone at one corner of the locked signoff/alto_loop_stage.limits.toml. `alto-loop characterize --stage` reads each corner's VB and VP from that file's params, refuses by name a row table whose levels lie more than 0.1 mV from them, and characterises the schematic netlist cells/alto_loop__trinv_1.spice with VB and VP held at those levels. The cell has `function : "!A"` and `dont_use : true`, a default timing group of A to Y at the slowest topology and one group with `when` for each of N-a (C1&!C2), N-b (!C1&C2) and N-c (C1&C2). VB and VP are bias pins with a direction alone. The stage has no layout yet, so its area is 0. signoff counts the bias sources with VPWR in its leakage and energy checks, so the library does too. The five libraries take about 1,900 runs, so they are rebuilt outside CI, and signoff/alto_loop_stage.toml, which CI runs whole, simulates their tables again. cells/alto_loop__trinv_1.v is the stage's Verilog model, which signoff's logic check holds to the netlist.
+The stage `alto_loop__trinv_1` has one library for each bias pair of the row table, liberty/tt_025C_1v80/alto_loop_stage_PAIR.lib for the pairs pg, nc_pg, pd, nc_pd and h, each the stage alone at one corner of the locked signoff/alto_loop_stage.limits.toml. `alto-loop characterize --stage` reads each corner's VB and VP from that file's params, refuses by name a row table whose levels lie more than 0.1 mV from them, and characterises the schematic netlist cells/alto_loop__trinv_1.spice with VB and VP held at those levels. The cell has `function : "!A"` and `dont_use : true`, a default timing group of A to Y at the slowest topology and one group with `when` for each of N-a (C1&!C2), N-b (!C1&C2) and N-c (C1&C2). VB and VP are bias pins with a direction alone. The stage has no layout yet, so its area is 0. signoff counts the bias sources with VPWR in its leakage and energy checks, so the library does too. The five libraries take 1,885 runs, 377 a pair, and about 20 minutes on 7 cores, so they are rebuilt outside CI, and signoff/alto_loop_stage.toml, which CI runs whole, simulates their tables again. cells/alto_loop__trinv_1.v is the stage's Verilog model, which signoff's logic check holds to the netlist.
 
 `alto-loop map` checks that Yosys can map with these libraries. It maps a 4-bit adder with carry in (tests/cases/mapping/adder4.v) onto the kit library, and a design that instantiates the stage beside some logic (stage_logic.v) onto the kit library with each stage library read beside it by `read_liberty -lib`. Yosys's default ABC script crashes yosys-abc on the six cells, and ABC refuses a library of one or two cell classes, so the check runs the explicit ABC script altoloop/yosys/map.abc with the kit library alone and the stage marked `dont_use`. Each mapped netlist is simulated in Icarus Verilog against its RTL on every input vector with the kit's Verilog models and the stage's model, and any difference fails. reports/mapping_tt_025C_1v80.md gives the cells used.
 
