@@ -14,7 +14,8 @@ plan took, and the test or run that covers it. Where the part is not built
 yet, the build step that will cover it is named and the part stands on
 signoff/pending. Findings DR-1 to DR-10 are those of "Design review of the
 alto-loop plan", DR-11 to DR-15 those of its section "Review of the stage
-change", and DR-16 to DR-19 those of its section "Review of the estimator
+change", DR-16 to DR-19 those of its section "Review of the estimator
+plan", and DR-20 to DR-24 those of its section "Review of the step 4
 plan". Findings R2-1 and R2-2 come from a second reading of the plan and
 its specification, which simulated nothing, and R3-1 onwards from the design
 review of the change that R2-1 made to the stage requirements
@@ -337,6 +338,84 @@ requirements and a description of the changes, and simulated nothing.
        revision efe74b7, run on 2 cores with an empty HOME and an empty
        cache, the CI chip took 778 s and the whole of ``.ci/run`` 17 min
        53 s, of which signoff took 36 s with its three fault copies.
+   * - DR-20
+     - The locked limits file listed alto_loop__trinv_1 at the unbiased tt
+       corner, so its ``present`` item could never pass once the stage
+       moved to libraries of its own, and signoff could never reach PASS.
+     - fails a gate
+     - The lock lists the six kit cells alone, and the locked
+       signoff/alto_loop_stage.limits.toml holds the stage at its five bias
+       corners with ``vb`` and ``vp`` params. signoff/alto_loop_stage.toml
+       names the stage's netlist, its Verilog model, ``bias`` and
+       ``legal = "C1 | C2"``, and a library for each corner.
+       ``alto-loop characterize --stage`` reads each pair from the params and
+       refuses a row table more than 0.1 mV from them.
+     - signoff's lock, liberty, logic and arcs checks on both configurations,
+       which ``.ci/run`` runs whole; ``test_rows_within_a_tenth_of_a_millivolt``
+       and ``test_rows_beyond_a_tenth_of_a_millivolt_refused`` in
+       tests/test_stage_library.py.
+   * - DR-21
+     - Yosys could not map with any library of the plan. ABC refuses a
+       library of one or two cell classes, and its default flow aborted on
+       the six kit cells (status B).
+     - fails a gate
+     - ``alto-loop map`` runs the explicit ABC script altoloop/yosys/map.abc
+       (``strash``, ``dc2``, ``map``) with the kit library alone and the
+       stage as ``dont_use``. Each stage library is read with
+       ``read_liberty -lib`` beside the kit library for a design that
+       instantiates the stage. Each mapped netlist is simulated against the
+       RTL on every input vector in Icarus Verilog with the kit's Verilog
+       models and cells/alto_loop__trinv_1.v.
+     - tests/test_mapping.py (a committed adder netlist with one nand2_1 made
+       a nor2_2 gives 256 mismatches in 512 vectors, and a garbled library
+       fails by name), ``alto-loop map`` in ``.ci/run``, and
+       reports/mapping_tt_025C_1v80.md.
+   * - DR-22
+     - An arc without ``when`` takes its slowest side state. mux2i_1's A0
+       fall with A1 low was 27% slower than with A1 high as the loop ties
+       it, about +3.5% on the H half-period, which the gap attribution
+       would count as library error.
+     - gives a wrong figure
+     - Every arc with more than one sensitising side state (mux2i_1's A0 and
+       A1, a21oi_1's B1, the stage's A) has a timing group with ``when`` for
+       each state beside the default group at the slowest, and the
+       between-point check holds every group. In the library the A0 fall at
+       175 ps and 1.92 fF is 76.8 ps with A1 low (the default) against
+       61.4 ps with A1 high. ``set_case_analysis`` on the tied inputs and
+       the stage pin A's non-linear load belong to the correlation.
+     - ``test_when_groups_beside_the_slowest_default`` and
+       ``test_between_miss_of_one_state_is_named`` in
+       tests/test_stage_library.py, and signoff's arcs check, which
+       simulates each ``when`` group at its own state. The cell-by-cell
+       delays against ngspice are not built and stand on signoff/pending as
+       ``plan:step4:correlate``.
+   * - DR-23
+     - The opened path has seven inversions, so pairing each input
+       transition with its own path's output slew pairs the edges wrongly,
+       silently (+2.48% against +1.05% in na_pg).
+     - gives a wrong figure
+     - The rise input takes the fall-start path's Y rise slew and the fall
+       input the rise-start path's Y fall slew, for at most 8 rounds.
+     - Not built. The correlation stands on signoff/pending as
+       ``plan:step4:correlate``.
+   * - DR-24
+     - The step's CI cost was not counted. Rebuilding the whole kit library
+       and the stage libraries in CI would take CI past 60 minutes.
+     - costs time
+     - CI characterises inv_1 and nand2_1 afresh and writes the other four
+       kit cells as they stand in the committed library
+       (``alto-loop characterize --carry``), which signoff's ``rebuilt``
+       check holds to the committed copy. The other tables are rebuilt
+       outside CI, and signoff's arcs check simulates every table of both
+       configurations again on each run.
+     - The times that ``.ci/run`` prints for its parts. On a clean clone at
+       revision ebe131d, run on 2 cores with an empty HOME and an empty
+       cache, the whole run took 21 min 9 s. The parts that this step
+       added or changed took 109 s (characterise, 851 runs of inv_1 and
+       nand2_1), 3 s (mapping), 44 s (signoff of the kit cells with its
+       three fault copies) and 12 s (signoff of the stage). The machine's
+       other six cores were characterising the stage during the first
+       16 minutes of that run.
    * - R4-1
      - At tt, G no longer charges when Z trips, but swings around VP by 1.5
        to 2 mV through two couplings: H's edge through D.pass's gate overlap
