@@ -26,7 +26,7 @@ The project needs the tools below on PATH, and the sky130A kit under `$PDK_ROOT`
 | signoff | 1.6 | the project's sign-off |
 | Python | 3.11 | NumPy, SciPy, pytest, Matplotlib and Dask distributed |
 
-`signoff` is the project's sign-off. It re-simulates the written library against the kit's SPICE netlists, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
+`signoff` is the project's sign-off. It re-simulates the written libraries against the kit's SPICE netlists and the stage's schematic netlist (signoff/alto_loop.toml for the kit cells, signoff/alto_loop_stage.toml for the stage at its five bias corners), and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
 ## 3 Library
 
