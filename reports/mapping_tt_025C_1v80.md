@@ -6,7 +6,7 @@ Every design of tests/cases/mapping is mapped by Yosys onto the kit library libe
 
 In every legal vector each output bit must be known and must match. A vector with C1 and C2 both low is not a legal configuration of the stage, whose model gives x there while A is low. In those vectors the netlist may give any value where the design gives x, and every known bit must still match.
 
-This report was written at revision 8774f9a with uncommitted changes with the tools below.
+This report was written at revision 1a96ac1 with the tools below.
 
 | Tool | Version |
 |---|---|
