@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from altoloop import (budget, chips, estimate, liberty, loops, mapping, ngspice, precision,
-                      proof, report, standin, study, trinv)
+from altoloop import (budget, chips, correlate, estimate, liberty, loops, mapping, ngspice,
+                      precision, proof, report, standin, study, trinv)
 from altoloop import characterize as chars
 
 FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
@@ -176,6 +176,11 @@ def run_all(args):
 
 def command_line(args):
     return " ".join(["alto-loop", *args.argv])
+
+
+def run_correlate(args):
+    corner = chars.Corner.from_name(args.corner)
+    return correlate.run(args, corner, loop_settings(args), report.git_revision())
 
 
 def proof_figures(corner):
@@ -749,7 +754,7 @@ def parser():
         sub.add_argument("--runs", default="build/runs", help="run folders go under this")
         sub.add_argument("--scheduler", metavar="ADDRESS", default=None,
                          help="hand the sessions to the dask.distributed scheduler at ADDRESS "
-                              "in place of the local pool (README section 8)")
+                              "in place of the local pool (README section 9)")
 
     sub = steps.add_parser("characterize", help="characterise kit cells into Liberty")
     common(sub)
@@ -760,6 +765,19 @@ def parser():
     sub.add_argument("--stage", nargs="*", metavar="PAIR", default=None,
                      help="the stage at these bias pairs (default every pair) in place of kit cells")
     sub.set_defaults(func=run_characterize)
+
+    sub = steps.add_parser("correlate", help="time the opened loops in OpenSTA against "
+                                             "ngspice and write reports/correlation_CORNER.md")
+    common(sub)
+    sub.add_argument("--loops", nargs="+", default=None, help="loop kinds (default all five)")
+    sub.add_argument("--rows", nargs="+", default=None, help="rows (default all seven)")
+    sub.add_argument("--libraries", nargs="+", default=list(correlate.LIBRARIES),
+                     help="own, shipped or both")
+    sub.add_argument("--label", default=None, help="the run, as the report names it")
+    sub.add_argument("--golden", action="store_true",
+                     help="also write each loop's golden script and report of row h under "
+                          "tests/cases/correlate")
+    sub.set_defaults(func=run_correlate)
 
     sub = steps.add_parser("map", parents=[mapping.parser(add_help=False)],
                            help="map the designs of the mapping check with Yosys and simulate them")

@@ -696,7 +696,7 @@ def chain_run(name, row, levels, corner, period, high, slews, max_step, threshol
     return run, CHAIN_LEAD + (CHAIN_CYCLES - 1) * period
 
 
-def stage_delays(plot, vdd, thresholds, start, label):
+def stage_delays(plot, vdd, thresholds, start, label, nodes=CHAIN_NODES):
     """Delay of every stage of the opened ring over one cycle from start, in ring order."""
     t = plot.time
     delays = []
@@ -704,7 +704,7 @@ def stage_delays(plot, vdd, thresholds, start, label):
         edge = first
         moment = waveform.crossing(t, plot["v(b)"], thresholds.input(edge) * vdd, edge, start,
                                    f"{label} v(b)")
-        for source, sink in zip(CHAIN_NODES[:-1], CHAIN_NODES[1:]):
+        for source, sink in zip(nodes[:-1], nodes[1:]):
             out_edge = "fall" if edge == "rise" else "rise"
             wave, name = plot[f"v({sink})"], f"{label} v({sink})"
             end = waveform.crossing(t, wave, thresholds.output(out_edge) * vdd, out_edge, moment, name)
@@ -713,6 +713,29 @@ def stage_delays(plot, vdd, thresholds, start, label):
                                        name)
             edge = out_edge
     return delays
+
+
+# The closed loop's nodes from pin B round to pin B again.
+LOOP_NODES   = ("b", "n1", "n2", "n3", "n4", "n5", "n6", "b")
+DELAY_VECTORS = ("time",) + tuple(f"v({node})" for node in LOOP_NODES[:-1])
+
+
+def delay_run(name, row, values, corner):
+    """A row at its committed levels with every stage output kept."""
+    return ngspice.Run(name, ngspice.tran_line(values["max_step"], values["stop"],
+                                               values["max_step"]),
+                       DELAY_VECTORS, row_values(row, (values["vb"], values["vp"]), corner),
+                       values["stop"])
+
+
+def loop_stage_delays(plot, vdd, thresholds, label):
+    """Delay of every stage of the closed loop in its first measured period, from the
+    NAND's pin B round to pin B, for a rise and for a fall at B."""
+    rises = waveform.crossings(plot.time, plot["v(n1)"], vdd / 2, "rise")
+    if rises.size <= SETTLE:
+        raise LoopError(f"{label}: v(n1) rises {rises.size} times, fewer than the "
+                        f"{SETTLE + 1} that the measured period needs")
+    return stage_delays(plot, vdd, thresholds, rises[SETTLE], label, LOOP_NODES)
 
 
 # ----------------------------------------------------------------------------

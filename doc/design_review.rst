@@ -386,9 +386,13 @@ requirements and a description of the changes, and simulated nothing.
      - ``test_when_groups_beside_the_slowest_default`` and
        ``test_between_miss_of_one_state_is_named`` in
        tests/test_stage_library.py, and signoff's arcs check, which
-       simulates each ``when`` group at its own state. The cell-by-cell
-       delays against ngspice are not built and stand on signoff/pending as
-       ``plan:step4:correlate``.
+       simulates each ``when`` group at its own state. ``alto-loop
+       correlate`` holds ``set_case_analysis`` on the tied inputs and sets
+       each cell's delay beside a closed-loop ngspice run. The cell that
+       drives pin A is +28.1% (inv_1) and +36.0% (mux2i_1) in H, past the
+       25% of the cell check, and both stand on signoff/pending, while the
+       half-periods lie within -0.18% and +0.11%
+       (reports/correlation_tt_025C_1v80.md).
    * - DR-23
      - The opened path has seven inversions, so pairing each input
        transition with its own path's output slew pairs the edges wrongly,
@@ -396,8 +400,11 @@ requirements and a description of the changes, and simulated nothing.
      - gives a wrong figure
      - The rise input takes the fall-start path's Y rise slew and the fall
        input the rise-start path's Y fall slew, for at most 8 rounds.
-     - Not built. The correlation stands on signoff/pending as
-       ``plan:step4:correlate``.
+     - ``test_rise_input_takes_the_fall_start_paths_rise`` (unequal slews in
+       both orders), ``test_slews_just_past_one_percent_take_a_second_round``
+       and ``test_slews_that_never_agree_fail_by_name`` in
+       tests/test_correlate.py. Every path of the correlation converged in
+       2 rounds.
    * - DR-24
      - The step's CI cost was not counted. Rebuilding the whole kit library
        and the stage libraries in CI would take CI past 60 minutes.

@@ -2,7 +2,7 @@
 
 alto-loop tells a shuttle team how far OpenSTA's view of a ring-oscillator loop sits from transistor-level truth on sky130A, and which transistors explain the gap. It implements the in-situ method of "In-Situ Variability Characterization of Individual Transistors Using Topology-Reconfigurable Ring Oscillators" (Islam and Onodera), with configuration selection from "Extracting Device-Parameter Variations using a Single Sensitivity-Configurable Ring Oscillator" (Higuchi et al.). Every number comes from the project's own ngspice 45 batch runs, read from binary raw files with NumPy and SciPy.
 
-This release holds the measurement chain, the Liberty library `alto_loop_tt_025C_1v80` of the six kit cells of the loops (`sky130_fd_sc_hd__inv_1`, `nand2_1`, `nor2_2`, `a21oi_1`, `mux2i_1` and `clkinv_4`), the stage's own libraries at its five bias pairs, a Yosys mapping check, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, the stage's identifiability and precision studies, virtual chips with the estimator of every stage's three measured shifts, its pilot and its CI chip, and the 50-chip proof. The STA correlation and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
+This release holds the measurement chain, the Liberty library `alto_loop_tt_025C_1v80` of the six kit cells of the loops (`sky130_fd_sc_hd__inv_1`, `nand2_1`, `nor2_2`, `a21oi_1`, `mux2i_1` and `clkinv_4`), the stage's own libraries at its five bias pairs, a Yosys mapping check, the five ring-oscillator loops with the reconfigurable stage `alto_loop__trinv_1`, its calibrated rows and a run cache, the stage's identifiability and precision studies, virtual chips with the estimator of every stage's three measured shifts, its pilot and its CI chip, the 50-chip proof, and the STA correlation of every opened loop against ngspice. The gap attribution, the layout and the variation models are not built yet. signoff/pending lists every part of the plan that is still open.
 
 ## 1 Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools of section 2, the first command runs the main 
     python3 -m pip install . && alto-loop all
     python3 -m pip install . && python3 -m pytest -q
 
-CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises inv_1 and nand2_1 afresh beside the other four kit cells carried from the committed library, runs the rows of the inv_1 loop afresh against the committed row table, takes S and the condition numbers of the inv_1 loop afresh against the committed stage study, runs one seeded chip through the estimator (section 6), runs the mapping check (section 3), and runs `signoff run` whole on signoff/alto_loop.toml and signoff/alto_loop_stage.toml. It prints the time of each part.
+CI runs `.ci/run`, which installs what it uses, runs the test command above, characterises inv_1 and nand2_1 afresh beside the other four kit cells carried from the committed library, runs the rows of the inv_1 loop afresh against the committed row table, takes S and the condition numbers of the inv_1 loop afresh against the committed stage study, runs one seeded chip through the estimator (section 6), runs the mapping check (section 3), runs `signoff run` whole on signoff/alto_loop.toml and signoff/alto_loop_stage.toml, and times every loop and row in OpenSTA against the row table (section 8). It prints the time of each part.
 
 ## 2 Tools
 
@@ -99,7 +99,15 @@ The planted faults run the estimator whole on a stand-in. tests/cases/standin_tt
 
 In the proof run of 2026-12-21 (`alto-loop all` at revision 0c66d0e on the 8 cores of the machine, 58.5 minutes and 429 CPU minutes, 14,135 estimator runs and none failed), all 750 shifts of the 50 chips came within 3 mV. The largest error was 7.940 mV before the update and 0.706 mV after it, so no shift lay beyond the stage's 1.5 mV corner bound. The estimated pass-gate to pull-down spread ratio was 1.5574 against 1.6688 realised from the injected locals, 6.67% under it, because the refined nMOS global is the mean of each chip's own 15 first totals while the realised locals are taken about the injected global. Taken about each chip's own mean, the two ratios agree within 0.45%. The expected 3% is missed, and that stands on signoff/pending. An earlier run at c9a564d set aside two chips: a coarse state 52 mV from its chip's nMOS global, whose stop time ignored the globals, stopped one crossing short (P1-1 of doc/design_review.rst), and an operating point that true gmin stepping completed after dynamic gmin stepping failed was refused (P1-2). Both were fixed before the proof run, and the 48 chips that both runs estimated gave the same updated totals. On a sample of 100 of the proof's runs, one ngspice process a run took 3.50 times the CPU of sessions, because a model load costs 6.2 s, 78.8% of a single run's CPU against 5.6% of the proof's in sessions of 64. Eight workers ran the sample 3.90 times faster than one, at 47% more CPU a run. The whole proof again from the full cache took 36 s, most of it the library's characterisation, which is not cached. The report's performance table names the runs that made these figures.
 
-## 8 Commands
+## 8 STA correlation
+
+`alto-loop correlate` asks how far OpenSTA's view of each loop sits from ngspice. Each loop is written as a structural Verilog netlist opened at the enable NAND's pin B, with the stage's Y an output port loaded with the NAND's pin B capacitance from the library being timed. EN, C1, C2 and the loop cells' tied inputs are held by `set_case_analysis` at the loop decks' levels, so the row's own `when` arcs are timed. The script altoloop/tcl/loop_path.tcl reads, links, constrains and reports both paths. The path has seven inversions, so the rise input takes the fall-start path's Y rise slew and the fall input the rise-start path's Y fall slew, and both paths are timed again until every input slew agrees within 1% (at most 8 rounds). The half-period is the mean of the two path delays, set against half the row table's ngspice period.
+
+Every row of the five loops is timed twice, with the project's own library and with the kit's shipped tt Liberty for the kit cells, each with the stage's library of the row's bias pair. The own library must lie within 10% and the shipped class within one class bound of 20% on plain netlists, because the shipped tables carry the layout's parasitics (signoff's reference comparison puts them a median of +7.7% from the plain netlists). In the run of reports/correlation_tt_025C_1v80.md the own library lay from -0.18% to +3.36% and the shipped class from +0.00% to +11.83%, farthest in H, where the kit cells carry the most of the path.
+
+Each cell's delay on the own library's paths is set beside the same stage's delay in an ngspice run of the closed loop, from the crossing of its input to that of its output. In the H rows of inv_1 and mux2i_1 every cell must lie within 25%, and elsewhere each cell beyond 10% is named in the report. The fall of the fifth loop cell into the stage's pin A is 28% (inv_1) and 36% (mux2i_1) slow in OpenSTA, because pin A is a non-linear load that the library gives as one capacitance, and both stand on signoff/pending. The H row of each loop keeps its script and its OpenSTA report as a golden pair under tests/cases/correlate, written by `alto-loop correlate --golden`, and a test runs the script again and compares the report as text.
+
+## 9 Commands
 
 The command `alto-loop` has one subcommand a step. Those of this release are listed below.
 
@@ -120,6 +128,7 @@ The command `alto-loop` has one subcommand a step. Those of this release are lis
 | `alto-loop study --standin PATH` | writes the stand-in's linear period model of the five loops |
 | `alto-loop characterize --corner C [--cells ...] [--carry LIB]` | writes build/lib/C/alto_loop.lib and its summary, of the six kit cells by default; with `--carry`, LIB's other cells are written as they stand |
 | `alto-loop characterize --corner C --stage [PAIR ...]` | writes the stage's library at each bias pair (all five by default) to build/lib/C/alto_loop_stage_PAIR.lib, with a summary each |
+| `alto-loop correlate [--loops ...] [--rows ...] [--libraries ...] [--golden] [--label L]` | times every opened loop and row in OpenSTA with both libraries against the row table's periods, compares each cell with a closed-loop ngspice run, and writes reports/correlation_C.md |
 | `alto-loop map` | maps the designs of the mapping check with Yosys, simulates them against their RTL and writes reports/mapping_C.md |
 | `alto-loop report --label L` | writes reports/library_C.md from the last characterisation of the kit cells and the stage and both sign-off runs |
 | `alto-loop benchmark --label L` | characterises both cells in sessions and one process a run |
@@ -134,6 +143,6 @@ Where a team outgrows one machine, every command takes `--scheduler ADDRESS`, wh
 
 A worker that dies loses only the sessions that it had not finished, because every accepted run is stored in the cache as its session ends. Dask may run a lost session again on another worker with the same text. Otherwise the batch reports the lost runs by name, and a second run of the command simulates only those.
 
-## 9 Verification
+## 10 Verification
 
-The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The proof's tests count the error histograms with values just past each end and on an inner edge, take the spreads and their ratio against a hand calculation, pick the largest error and the condition numbers in both orders, hold a shift of 3.0001 mV as a miss and 2.9999 mV as none, refuse a missing or garbled figures file and a pass from the cache with other figures, and set aside a chip whose measured, coarse or update state failed while the other chip goes on. One stage of the proof's first chip (tests/cases/proof/known_answer_inv_1.json, written by `alto-loop report --proof --fixture`) is solved again with plain NumPy least squares from its periods, within 0.01 mV of the first estimate and of the update. The farm's tests run 20 runs on a Dask LocalCluster of two workers against the local pool, bit for bit, for the divider deck and for periods of the inv_1 loop, and kill a worker mid-batch: every run finished before the kill stays in the cache and is never run again, and a second batch simulates only the runs that are missing. The library's tests give each side state of an arc its own `when` group beside the slowest default, find a between-point miss of one state only in that state's group, refuse a row table whose VB or VP lies 0.11 mV from its stage corner in either sign and keep one 0.09 mV from it, refuse a garbled or missing limits file and a missing or extra stage corner by name, count the bias sources' energy in a hand-computed run, toggle the stage's C1 and C2 only in legal states, and carry the other cells of a committed library unchanged while refusing one of another corner or without the cell. The mapping tests map a 4-bit adder onto the kit library and the stage design beside each stage library with Yosys and simulate every input vector of both against the RTL in Icarus Verilog. A committed netlist of the adder with one nand2_1 made a nor2_2 fails with 256 mismatches in 512 vectors, and a garbled or missing library, a missing Yosys or Icarus Verilog and a simulation without its result line fail by name. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
+The tests cover the raw reader, the thresholds, the waveform measurements, the table lookup (one point against OpenSTA's `report_dcalc`), the session runner (a forced abort, memory over 50 runs, order independence), the run cache (a changed included file, alter line or ngspice version misses, an aborted run is never stored), the library's capacitance, leakage and energy against second simulations, and the loops: `delvto` read back as the model's value plus exactly the shift, the drain current's change against gm times the shift, G against VP, and one period against the summed stage delays of the opened ring driven at the loop's own period, high time and slews (a second simulation, within 1%). The stage study's tests solve synthetic loops: a time added to every row leaves the three estimates in place in each solve while a column of ones in frequency does not, planted shifts come back in each solve and with the deviation's sign reversed come back negated, the condition number of P S matches a hand value and ignores the offset's scale, and the random error with refined globals matches a 40,000-chip draw of the estimator's own chain within 3%, which a doubled or negated coupling misses. The leak-pair tests find a planted product of two shifts in one row and its even part, and pick the largest interaction in either order. The resolved leak check keeps a leak just past 3 noise sigmas and drops one just short of it, and it drops the planted noise of two silent devices that the full sum keeps. The precision tests recover planted period noise, catch a factor of 2 in the rule figure, and choose the cheapest setting within 25% of the limit, refusing one just past it in one sweep and one whose runs came from the cache. A probe's stage netlist that does not exist, and a row table of another netlist or run setting, are refused by name, and a probe's calibration never touches the committed table. The chip tests take the realised sigma of 2,000 pass-gate draws against 5.03 mV within 5%, refuse a total of 30.001 mV and keep 29.999 mV, and refuse chip files by name. The estimator's tests recompute the condition number of Eq. (10) of the Islam and Onodera paper (9.972 against its stated 10, held to the hand value 9.97), recover a chip exactly where frequency is linear in every shift and global shifts exactly where the period is, count 55 runs a stage and one update, stop a run at nine predicted periods and fail one that is a crossing short by name, and hold the recovery bound, the playback and the sensitivity cross-check just past their limits in both signs. The playback meets fresh runs to 0.5% where every device moves every row, which a common time of the wrong sign misses. The stand-in is held to a fresh ngspice run at the fixture chip's inv_1 state within 5% or 2 ps. The proof's tests count the error histograms with values just past each end and on an inner edge, take the spreads and their ratio against a hand calculation, pick the largest error and the condition numbers in both orders, hold a shift of 3.0001 mV as a miss and 2.9999 mV as none, refuse a missing or garbled figures file and a pass from the cache with other figures, and set aside a chip whose measured, coarse or update state failed while the other chip goes on. One stage of the proof's first chip (tests/cases/proof/known_answer_inv_1.json, written by `alto-loop report --proof --fixture`) is solved again with plain NumPy least squares from its periods, within 0.01 mV of the first estimate and of the update. The farm's tests run 20 runs on a Dask LocalCluster of two workers against the local pool, bit for bit, for the divider deck and for periods of the inv_1 loop, and kill a worker mid-batch: every run finished before the kill stays in the cache and is never run again, and a second batch simulates only the runs that are missing. The library's tests give each side state of an arc its own `when` group beside the slowest default, find a between-point miss of one state only in that state's group, refuse a row table whose VB or VP lies 0.11 mV from its stage corner in either sign and keep one 0.09 mV from it, refuse a garbled or missing limits file and a missing or extra stage corner by name, count the bias sources' energy in a hand-computed run, toggle the stage's C1 and C2 only in legal states, and carry the other cells of a committed library unchanged while refusing one of another corner or without the cell. The correlation tests pair the rise input with the fall-start path's Y rise slew and the reverse for unequal slews in both orders, stop at slews within 1% and take a second round just past it, fail a loop whose slews never agree by name after 8 rounds, read the golden reports and fail a garbled line, an OpenSTA warning or a path whose delays do not sum to its arrival, and hold a cell at 25% just past each side. The mapping tests map a 4-bit adder onto the kit library and the stage design beside each stage library with Yosys and simulate every input vector of both against the RTL in Icarus Verilog. A committed netlist of the adder with one nand2_1 made a nor2_2 fails with 256 mismatches in 512 vectors, and a garbled or missing library, a missing Yosys or Icarus Verilog and a simulation without its result line fail by name. The planted faults `delvto_mv` (shifts written in mV), `swapped_column` (the pull-down's column of S exchanged with PG1's) and `deviation_sign` (prediction minus measurement) must fail their tests on a value in a copy of the project, which signoff's faults check runs. signoff checks logic, Liberty reading by OpenSTA and Yosys, every delay and slew table against fresh ngspice runs on and between grid points, capacitance, leakage and energy within a factor of 1.35, and the median error against the kit's tables. doc/design_review.rst holds the project's review table.
