@@ -14,7 +14,7 @@ from importlib import resources
 from pathlib import Path
 
 from altoloop import cells as kit
-from altoloop import liberty, loops, trinv
+from altoloop import liberty, loops, ngspice, trinv, waveform
 from altoloop.thresholds import read_thresholds
 
 
@@ -130,12 +130,18 @@ def pin_capacitance(path, cell, pin):
 def script_text(case, netlist, kit_path, stage_path, load, rise_slew, fall_slew,
                 digits=DIGITS):
     loop, row = loops.kind(case.loop), trinv.row(case.row)
+    return path_script(case.loop, case.row, [kit_path, stage_path], netlist, f"loop_{case.loop}",
+                       case_levels(loop, row), load, rise_slew, fall_slew, digits)
+
+
+def path_script(loop, row, libraries, netlist, top, levels, load, rise_slew, fall_slew,
+                digits=DIGITS):
     template = resources.files("altoloop").joinpath("tcl/loop_path.tcl").read_text()
     cases_text = "\n".join(f"set_case_analysis {level} [get_ports {port}]"
-                           for port, level in case_levels(loop, row).items())
+                           for port, level in levels.items())
     return string.Template(template).substitute(
-        loop=case.loop, row=case.row, kit_library=kit_path, stage_library=stage_path,
-        netlist=netlist, top=f"loop_{case.loop}", cases=cases_text, load=f"{load:.6g}",
+        loop=loop, row=row, libraries="\n".join(f"read_liberty {path}" for path in libraries),
+        netlist=netlist, top=top, cases=cases_text, load=f"{load:.6g}",
         rise_slew=f"{rise_slew:.6g}", fall_slew=f"{fall_slew:.6g}", digits=digits)
 
 
@@ -494,8 +500,10 @@ def report_text(comparisons, offset, entries, run_label, revision):
         "The shipped class takes one class bound on plain netlists, because the shipped "
         "tables carry the layout's parasitics. signoff's reference comparison puts the "
         f"kit's delay and slew entries a median of {100 * offset:+.1f}% from the plain "
-        f"netlists' ({entries} entries of the six cells), and the kit cells carry from a "
-        "third to a half of an H path, where the shipped class lies farthest off.",
+        f"netlists' ({entries} entries of the six cells), and the opened plain ring at the "
+        "end of section 2 measures the offset on a path of kit cells alone. The kit cells "
+        "carry from a third to a half of an H path, where the shipped class lies farthest "
+        "off.",
         "",
         "## 2 Half-periods",
         "",
@@ -521,6 +529,20 @@ def report_text(comparisons, offset, entries, run_label, revision):
             lines += ["", f"The {library} library's errors lie from {percent(min(errors))} "
                       f"to {percent(max(errors))} over {len(errors)} paths, against a bound "
                       f"of {100 * bound_of(library):g}%."]
+    return lines
+
+
+def ring_lines(ring, half):
+    """The plain ring, the class bound's second measured reason."""
+    lines = ["", "The opened plain ring of the enable NAND and six inv_1, with no stage, is below. "
+             "Its ngspice half-period comes from a closed-ring run, and its slews are carried "
+             "round as in the loops.", "",
+             "| Library | OpenSTA (ps) | ngspice (ps) | Error | Rounds |",
+             "|---|---:|---:|---:|---:|"]
+    for library, timing in ring.items():
+        error = timing.half_period * 1e-9 / half - 1
+        lines.append(f"| {library} | {1e3 * timing.half_period:.2f} | {1e12 * half:.2f} | "
+                     f"{percent(error)} | {timing.rounds} |")
     return lines
 
 
@@ -611,7 +633,12 @@ def run(args, corner, settings, revision):
         for path in write_golden(timings, corner.name, root):
             print(f"{path.relative_to(root)} and its .ok written")
 
+    ring_half = plain_ring_half_period(corner, settings)
+    ring = {library: time_plain_ring(root, corner.name, library, Path(args.runs) / "correlate")
+            for library in LIBRARIES}
+
     lines = report_text(comparisons, offset, entries, args.label or "a local run", revision)
+    lines += ring_lines(ring, ring_half)
     lines += cell_lines(cells_by_case, listed)
     out = root / "reports" / f"correlation_{corner.name}.md"
     out.write_text("\n".join(lines) + "\n")
@@ -687,3 +714,81 @@ def golden_report(script_path, root):
     if run.returncode != 0:
         raise CorrelateError(f"{script_path}: OpenSTA exited {run.returncode}")
     return run.stdout + run.stderr
+
+
+# ----------------------------------------------------------------------------
+# Plain ring of section 8
+# ----------------------------------------------------------------------------
+
+RING_CELL      = "sky130_fd_sc_hd__inv_1"
+RING_INVERTERS = 6
+RING_STOP      = 12e-9
+RING_STEP      = 0.5e-12
+RING_SETTLE    = 5
+RING_PERIODS   = 10
+
+
+def ring_verilog():
+    """The plain ring, the enable NAND and six inv_1, opened at the NAND's pin B."""
+    wires = [f"n{index}" for index in range(1, RING_INVERTERS + 1)]
+    lines = ["// " + "-" * 76,
+             "// ring_plain.v: enable NAND and six inv_1 opened at the NAND's pin B",
+             "// " + "-" * 76,
+             "// Generated by alto-loop correlate.",
+             "",
+             "module ring_plain (B, EN, Y);",
+             "  input B, EN;",
+             "  output Y;",
+             f"  wire {', '.join(wires)};",
+             "",
+             f"  {loops.ENABLE_CELL} xenable (.A(EN), .B(B), .Y(n1));"]
+    for index in range(1, RING_INVERTERS + 1):
+        out = f"n{index + 1}" if index < RING_INVERTERS else "Y"
+        lines.append(f"  {RING_CELL} xcell{index} (.A(n{index}), .Y({out}));")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def time_plain_ring(root, corner, library, folder):
+    folder = Path(folder) / f"ring_plain_{library}"
+    kit_path = kit_library(root, corner, library)
+    if not Path(kit_path).is_file():
+        raise CorrelateError(f"ring_plain_{library}: no library {kit_path}")
+    load = pin_capacitance(kit_path, loops.ENABLE_CELL, "B")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "ring_plain.v"
+    netlist.write_text(ring_verilog())
+
+    def time_once(rise, fall):
+        script = path_script("ring_plain", "none", [kit_path], netlist, "ring_plain", {"EN": 1},
+                             load, rise, fall)
+        report = run_sta(script, folder, f"ring_plain_{library}")
+        return read_report(report, f"ring_plain_{library}"), script, report
+
+    rounds, slews, paths, script, report = iterate(time_once, f"ring_plain_{library}")
+    return Timing(Case("ring_plain", "none", library), rounds, slews[0], slews[1], paths,
+                  script, report)
+
+
+def plain_ring_half_period(corner, settings):
+    """Half the period of the closed plain ring in ngspice."""
+    paths = kit.kit_paths(corner.name)
+    cells = "\n".join(f"xcell{index} n{index} 0 0 vpwr vpwr "
+                      f"{'n' + str(index + 1) if index < RING_INVERTERS else 'b'} {RING_CELL}"
+                      for index in range(1, RING_INVERTERS + 1))
+    text = resources.files("altoloop").joinpath("decks/plain_ring.sp").read_text()
+    text = string.Template(text).substitute(
+        corner=corner.name, models=paths["models"], process=corner.process,
+        netlist=paths["spice"], temp=f"{corner.temp:g}", reltol=f"{loops.RELTOL:g}",
+        vdd=f"{corner.vdd:g}", enable=f"{loops.ENABLE_AT:g}",
+        enabled=f"{loops.ENABLE_AT + loops.ENABLE_RAMP:g}", cells=cells)
+    deck = ngspice.Deck(f"ring_plain_{corner.name}", text, {})
+    run = ngspice.Run("ring_plain", ngspice.tran_line(RING_STEP, RING_STOP, RING_STEP),
+                      ("time", "v(n1)"), {}, RING_STOP)
+    plot = loops.simulate([(deck, [run])], settings, "plain ring")["ring_plain"]
+    try:
+        period = waveform.period(plot.time, plot["v(n1)"], corner.vdd / 2, RING_SETTLE,
+                                 RING_PERIODS, "ring_plain v(n1)")
+    except waveform.WaveformError as error:
+        raise CorrelateError(str(error)) from None
+    return period / 2

@@ -269,3 +269,12 @@ def test_percent_never_prints_a_negative_zero():
     assert correlate.percent(-0.0000317) == "+0.00%"
     assert correlate.percent(-0.0001) == "-0.01%"
     assert correlate.percent(0.118252) == "+11.83%"
+
+
+def test_plain_ring_netlist_and_missing_library(tmp_path):
+    text = correlate.ring_verilog()
+    assert "sky130_fd_sc_hd__inv_1 xcell1 (.A(n1), .Y(n2));" in text
+    assert "sky130_fd_sc_hd__inv_1 xcell6 (.A(n6), .Y(Y));" in text
+    assert text.count("sky130_fd_sc_hd__inv_1 ") == 6
+    with pytest.raises(CorrelateError, match=r"ring_plain_own: no library"):
+        correlate.time_plain_ring(tmp_path, CORNER, "own", tmp_path / "runs")

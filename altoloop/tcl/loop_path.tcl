@@ -3,8 +3,7 @@
 # ----------------------------------------------------------------------------
 # Generated for $loop, row $row, by alto-loop correlate.
 
-read_liberty $kit_library
-read_liberty $stage_library
+$libraries
 read_verilog $netlist
 link_design $top
 

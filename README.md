@@ -103,7 +103,7 @@ In the proof run of 2026-12-21 (`alto-loop all` at revision 0c66d0e on the 8 cor
 
 `alto-loop correlate` asks how far OpenSTA's view of each loop sits from ngspice. Each loop is written as a structural Verilog netlist opened at the enable NAND's pin B, with the stage's Y an output port loaded with the NAND's pin B capacitance from the library being timed. EN, C1, C2 and the loop cells' tied inputs are held by `set_case_analysis` at the loop decks' levels, so the row's own `when` arcs are timed. The script altoloop/tcl/loop_path.tcl reads, links, constrains and reports both paths. The path has seven inversions, so the rise input takes the fall-start path's Y rise slew and the fall input the rise-start path's Y fall slew, and both paths are timed again until every input slew agrees within 1% (at most 8 rounds). The half-period is the mean of the two path delays, set against half the row table's ngspice period.
 
-Every row of the five loops is timed twice, with the project's own library and with the kit's shipped tt Liberty for the kit cells, each with the stage's library of the row's bias pair. The own library must lie within 10% and the shipped class within one class bound of 20% on plain netlists, because the shipped tables carry the layout's parasitics (signoff's reference comparison puts them a median of +7.7% from the plain netlists). In the run of reports/correlation_tt_025C_1v80.md the own library lay from -0.18% to +3.36% and the shipped class from +0.00% to +11.83%, farthest in H, where the kit cells carry the most of the path.
+Every row of the five loops is timed twice, with the project's own library and with the kit's shipped tt Liberty for the kit cells, each with the stage's library of the row's bias pair. The own library must lie within 10% and the shipped class within one class bound of 20% on plain netlists, because the shipped tables carry the layout's parasitics (signoff's reference comparison puts them a median of +7.7% from the plain netlists, and the opened plain ring of the enable NAND and six inv_1 timed +16.7% with them against +0.24% with the own library, on a half-period of 199.68 ps in ngspice). In the run of reports/correlation_tt_025C_1v80.md the own library lay from -0.18% to +3.36% and the shipped class from +0.00% to +11.83%, farthest in H, where the kit cells carry the most of the path.
 
 Each cell's delay on the own library's paths is set beside the same stage's delay in an ngspice run of the closed loop, from the crossing of its input to that of its output. In the H rows of inv_1 and mux2i_1 every cell must lie within 25%, and elsewhere each cell beyond 10% is named in the report. The fall of the fifth loop cell into the stage's pin A is 28% (inv_1) and 36% (mux2i_1) slow in OpenSTA, because pin A is a non-linear load that the library gives as one capacitance, and both stand on signoff/pending. The H row of each loop keeps its script and its OpenSTA report as a golden pair under tests/cases/correlate, written by `alto-loop correlate --golden`, and a test runs the script again and compares the report as text.
 
