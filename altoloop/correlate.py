@@ -574,6 +574,18 @@ def cell_lines(cells_by_case, listed):
                              f"{1e12 * cell.ngspice:.1f} | {100 * cell.error:+.1f}%{flag} |")
             elif abs(cell.error) > CELL_NAMED:
                 named.append(cell)
+    instances = ["xenable"] + [f"xcell{index}" for index in range(1, loops.CELL_STAGES + 1)] \
+        + ["xstage"]
+    lines += ["", "The error of each cell on every own-library path, OpenSTA against ngspice, "
+              "is below in percent.", "",
+              "| Loop | Row | Start at B | " + " | ".join(instances) + " |",
+              "|---|---|---|" + "---:|" * len(instances)]
+    for case, cells in cells_by_case.items():
+        for start in ("rise", "fall"):
+            errors = {cell.instance: cell.error for cell in cells if cell.start_edge == start}
+            lines.append(f"| {case.loop} | {case.row} | {start} | "
+                         + " | ".join(f"{round(100 * errors[name], 1) + 0.0:+.1f}"
+                                      for name in instances) + " |")
     lines += ["", "Cells of the other rows beyond 10%, by loop and row, are below.", "",
               "| Loop | Row | Start at B | Cell | Out | OpenSTA (ps) | ngspice (ps) | Error |",
               "|---|---|---|---|---|---:|---:|---:|"]
