@@ -571,7 +571,7 @@ def cell_lines(cells_by_case, listed):
                     flag = " (listed miss)" if cell.key in listed else " (miss)"
                 lines.append(f"| {case.loop} | {case.row} | {cell.start_edge} | {cell.instance} | "
                              f"{cell.out_edge} | {1e12 * cell.sta:.1f} | "
-                             f"{1e12 * cell.ngspice:.1f} | {100 * cell.error:+.1f}%{flag} |")
+                             f"{1e12 * cell.ngspice:.1f} | {percent(cell.error, 1)}{flag} |")
             elif abs(cell.error) > CELL_NAMED:
                 named.append(cell)
     instances = ["xenable"] + [f"xcell{index}" for index in range(1, loops.CELL_STAGES + 1)] \
@@ -592,7 +592,7 @@ def cell_lines(cells_by_case, listed):
     for cell in named:
         lines.append(f"| {cell.case.loop} | {cell.case.row} | {cell.start_edge} | "
                      f"{cell.instance} | {cell.out_edge} | {1e12 * cell.sta:.1f} | "
-                     f"{1e12 * cell.ngspice:.1f} | {100 * cell.error:+.1f}% |")
+                     f"{1e12 * cell.ngspice:.1f} | {percent(cell.error, 1)} |")
     if not named:
         lines.append("| none | | | | | | | |")
     return lines
