@@ -84,7 +84,7 @@ def print_characterized(out, library, data, seconds):
 
 
 def stage_library_path(corner_name, suffix):
-    return library_folder(corner_name) / f"alto_loop_stage_{suffix}.lib"
+    return library_folder(corner_name) / trinv.library_file(suffix)
 
 
 def run_stage_characterize(args):
@@ -193,7 +193,7 @@ def run_report(args):
     folder = library_folder(args.corner)
     corners = [c for c in chars.biased_corners(trinv.project_root() / STAGE_LIMITS)
                if c.kit_corner == args.corner]
-    pairs = [c.name[len(args.corner) + 1:] for c in corners]
+    pairs = trinv.row_corners(corners, args.corner)
     summaries = {pair: folder / f"summary_stage_{pair}.json" for pair in pairs}
     missing = [str(path) for path in summaries.values() if not path.is_file()]
     if missing:

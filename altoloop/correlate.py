@@ -66,7 +66,7 @@ def cases(loop_names=None, row_names=None, libraries=LIBRARIES):
 
 def stage_library(root, corner, row):
     pair = trinv.ROW_CORNERS[row]
-    return Path(root) / "liberty" / corner / f"alto_loop_stage_{pair}.lib"
+    return Path(root) / "liberty" / corner / trinv.library_file(pair)
 
 
 def kit_library(root, corner, library):
@@ -240,8 +240,6 @@ class Timing:
     rise_slew: float
     fall_slew: float
     paths: list
-    script: str
-    report: str
 
     @property
     def half_period(self):
@@ -273,13 +271,13 @@ def agreed(old, new):
 
 def iterate(time_once, label, first=(FIRST_SLEW, FIRST_SLEW), rounds=MAX_ROUNDS):
     """Time with the given input slews until they agree with the output slews that
-    they bring back within 1%; time_once(rise, fall) returns (paths, script, report)."""
+    they bring back within 1%; time_once(rise, fall) returns the two paths."""
     slews = first
     for round_index in range(1, rounds + 1):
-        paths, script, report = time_once(*slews)
+        paths = time_once(*slews)
         found = next_slews(paths)
         if agreed(slews, found):
-            return round_index, slews, paths, script, report
+            return round_index, slews, paths
         slews = found
     raise CorrelateError(f"{label}: input slews {slews[0]:.5f} and {slews[1]:.5f} ns still "
                          f"differ by more than {100 * SLEW_AGREE:g}% from the slews they bring "
@@ -324,11 +322,10 @@ def time_case(case, root, corner, folder):
 
     def time_once(rise, fall):
         script = script_text(case, netlist, kit_path, stage_path, load, rise, fall)
-        report = run_sta(script, folder, case.name)
-        return read_report(report, case.name), script, report
+        return read_report(run_sta(script, folder, case.name), case.name)
 
-    rounds, slews, paths, script, report = iterate(time_once, case.name)
-    return Timing(case, rounds, slews[0], slews[1], paths, script, report)
+    rounds, slews, paths = iterate(time_once, case.name)
+    return Timing(case, rounds, slews[0], slews[1], paths)
 
 
 def time_cases(chosen, root, corner, folder, workers=2):
@@ -630,7 +627,8 @@ def run(args, corner, settings, revision):
     timings = time_cases(chosen, root, corner.name, Path(args.runs) / "correlate",
                          workers=args.workers or 2)
     comparisons = compare(timings, table)
-    reference = Path("build/signoff/alto_loop/models") / f"reference.{corner.name}.csv"
+    reference = (root / "build" / "signoff" / "alto_loop" / "models"
+                 / f"reference.{corner.name}.csv")
     offset, entries = reference_offset(reference)
 
     own = [t for t in timings if t.case.library == "own"]
@@ -774,12 +772,11 @@ def time_plain_ring(root, corner, library, folder):
     def time_once(rise, fall):
         script = path_script("ring_plain", "none", [kit_path], netlist, "ring_plain", {"EN": 1},
                              load, rise, fall)
-        report = run_sta(script, folder, f"ring_plain_{library}")
-        return read_report(report, f"ring_plain_{library}"), script, report
+        return read_report(run_sta(script, folder, f"ring_plain_{library}"),
+                           f"ring_plain_{library}")
 
-    rounds, slews, paths, script, report = iterate(time_once, f"ring_plain_{library}")
-    return Timing(Case("ring_plain", "none", library), rounds, slews[0], slews[1], paths,
-                  script, report)
+    rounds, slews, paths = iterate(time_once, f"ring_plain_{library}")
+    return Timing(Case("ring_plain", "none", library), rounds, slews[0], slews[1], paths)
 
 
 def plain_ring_half_period(corner, settings):

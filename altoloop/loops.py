@@ -199,11 +199,12 @@ def row_values(row, levels, corner):
             "@vvb[dc]": float(vb), "@vvp[dc]": float(vp)}
 
 
-def loop_run(name, row, levels, corner, stop, max_step, devices=(), shifts=None):
+def loop_run(name, row, levels, corner, stop, max_step, devices=(), shifts=None,
+             vectors=VECTORS):
     values = row_values(row, levels, corner)
     if shifts:
         values.update(shift_values(devices, shifts))
-    return ngspice.Run(name, ngspice.tran_line(max_step, stop, max_step), VECTORS, values, stop)
+    return ngspice.Run(name, ngspice.tran_line(max_step, stop, max_step), vectors, values, stop)
 
 
 # ----------------------------------------------------------------------------
@@ -722,10 +723,8 @@ DELAY_VECTORS = ("time",) + tuple(f"v({node})" for node in LOOP_NODES[:-1])
 
 def delay_run(name, row, values, corner):
     """A row at its committed levels with every stage output kept."""
-    return ngspice.Run(name, ngspice.tran_line(values["max_step"], values["stop"],
-                                               values["max_step"]),
-                       DELAY_VECTORS, row_values(row, (values["vb"], values["vp"]), corner),
-                       values["stop"])
+    return loop_run(name, row, (values["vb"], values["vp"]), corner, values["stop"],
+                    values["max_step"], vectors=DELAY_VECTORS)
 
 
 def loop_stage_delays(plot, vdd, thresholds, label):

@@ -16,7 +16,7 @@ from pathlib import Path
 from altoloop import cells, report, trinv
 
 CORNER       = "tt_025C_1v80"
-STAGE_BIASES = ("pg", "nc_pg", "pd", "nc_pd", "h")
+STAGE_BIASES = trinv.PAIRS
 DESIGNS      = Path("tests") / "cases" / "mapping"
 KIT_DESIGN   = "adder4"
 STAGE_DESIGN = "stage_logic"
@@ -92,7 +92,7 @@ def kit_library(corner=CORNER):
 
 def stage_libraries(corner=CORNER):
     folder = trinv.project_root() / "liberty" / corner
-    return [folder / f"alto_loop_stage_{bias}.lib" for bias in STAGE_BIASES]
+    return [folder / trinv.library_file(bias) for bias in STAGE_BIASES]
 
 
 def library_label(kit, stage=None):

@@ -167,7 +167,15 @@ ROW_CORNERS = {
     "nc_pd": "nc_pd",
     "h":     "h",
 }
+PAIRS = tuple(dict.fromkeys(ROW_CORNERS.values()))
 LEVEL_BOUND = 0.1e-3
+
+
+def library_file(pair):
+    """The file name of the stage's library at one bias pair."""
+    if pair not in PAIRS:
+        raise StageError(f"no bias pair {pair!r}; the pairs are {', '.join(PAIRS)}")
+    return f"alto_loop_stage_{pair}.lib"
 
 
 def row_corners(corners, base):

@@ -87,7 +87,7 @@ def fake_timer(response):
     def time_once(rise, fall):
         calls.append((rise, fall))
         y_rise, y_fall = response(rise, fall)
-        return [path("rise", "fall", y_fall), path("fall", "rise", y_rise)], "script", "report"
+        return [path("rise", "fall", y_fall), path("fall", "rise", y_rise)]
     return time_once, calls
 
 
@@ -174,7 +174,7 @@ def test_missing_library_fails_by_name(tmp_path):
 
 def timing(loop, row, library, arrivals):
     paths = [path("rise", "fall", 0.02, arrivals[0]), path("fall", "rise", 0.2, arrivals[1])]
-    return Timing(Case(loop, row, library), 2, 0.2, 0.02, paths, "", "")
+    return Timing(Case(loop, row, library), 2, 0.2, 0.02, paths)
 
 
 def test_comparison_against_half_the_period():
@@ -222,7 +222,7 @@ def stage_delays(scale=1.0):
 
 def golden_timing():
     paths = read_report((GOLDEN / "inv_1_h.ok").read_text(), "inv_1_h.ok")
-    return Timing(Case("inv_1", "h", "own"), 2, 0.07, 0.018, paths, "", "")
+    return Timing(Case("inv_1", "h", "own"), 2, 0.07, 0.018, paths)
 
 
 def test_cell_comparison_pairs_each_cell_with_its_stage():

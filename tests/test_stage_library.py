@@ -469,3 +469,10 @@ def test_carry_from_a_garbled_or_missing_base_fails(tmp_path):
         liberty.write_library(kit_library([kit_like("lib__a_1", 1.0)]), tmp_path / "out.lib",
                               base=tmp_path / "none.lib")
     assert not (tmp_path / "out.lib").exists()
+
+
+def test_stage_library_file_by_pair():
+    assert trinv.PAIRS == ("pg", "nc_pg", "pd", "nc_pd", "h")
+    assert trinv.library_file("nc_pd") == "alto_loop_stage_nc_pd.lib"
+    with pytest.raises(trinv.StageError, match="no bias pair 'nokit'"):
+        trinv.library_file("nokit")
