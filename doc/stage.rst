@@ -63,6 +63,11 @@ The pins are listed below.
      - power
      - as the kit's cells
 
+Every figure of the rows, the libraries and the estimator takes VB and VP
+from ideal sources. VP supplies G's charge every cycle and G drives PD, so a
+resistance in VP's source shifts the pull-down rows as PD's own threshold
+would, and VB's source shifts the pass-gate rows likewise.
+
 The stage has one Liberty library for each bias pair of the rows at tt,
 liberty/tt_025C_1v80/alto_loop_stage_PAIR.lib for the pairs pg, nc_pg, pd,
 nc_pd and h, with VB and VP at the params of that corner of the locked stage

@@ -37,7 +37,7 @@ The measurement conditions are listed below.
 | Quantity | Method |
 |---|---|
 | thresholds | read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`: delay at 50%, slew from 20% to 80%, derate 1.0 |
-| input waveform | linear ramp from 0 to 100% in the table slew divided by the slew threshold span, both edges in one run |
+| input waveform | linear ramp from 0 to 100% in the table slew divided by the slew threshold span, both edges in one run, the second starting 200 ps plus 80 ps per fF of load after the first ramp ends (8 ns more for the stage) |
 | cell_rise, cell_fall, rise_transition, fall_transition | crossings by linear interpolation between samples, on the project's own grid |
 | grid | 8 geometric slews (10 ps to 1.5 ns) and 8 geometric loads (0.5 fF to 180 fF), split wherever a table's value at the middle of an interval lies beyond 0.8 of 5% or 2 ps, which leaves a margin for signoff's own runs; a cell still beyond the bound after three splits is left out |
 | side states | every side state that sensitises an arc is simulated, and the default timing group takes the slowest at each grid point |
@@ -45,6 +45,8 @@ The measurement conditions are listed below.
 | rise_capacitance, fall_capacitance | charge drawn from the input's source over its edge, divided by VDD, median over the grid; a pin that switches no arc (the stage's C1 and C2) is toggled at each grid slew in every legal state with the output held |
 | leakage_power | every source's current times its level (VPWR, and the stage's VB and VP) in every legal input state, at a gmin of 1e-15 S |
 | internal_power | energy of the edge from every source, less leakage and, for an output rise, the load's C times VDD squared |
+
+In mux2i_1 the node between the unselected data input's pMOS and the select pMOS in series with it floats (A1 and S low for the A0 arcs, A0 low and S high for the A1 arcs), so a rise that follows a longer idle than that spacing is slower than the tables and can lie beyond the arc bound.
 
 At ngspice's default gmin of 1e-12 S the gmin conductances carry most of the leakage current (3.46 pW against 0.225 pW for `inv_1` with A low, in signoff's run of this library), so every run and signoff's own runs use 1e-15 S.
 
@@ -56,7 +58,7 @@ The stage `alto_loop__trinv_1` has one library for each bias pair of the row tab
 
 ## 4 Loops
 
-Each loop is an odd ring of seven stages: the enable NAND `sky130_fd_sc_hd__nand2_1` (EN on pin A, the loop on pin B), five kit cells of one kind and the stage. The period is taken at the NAND's output as the mean of four periods after three settling periods, and every transient runs for 11 of the row's nominal periods with a maximum time step of a 200th of the loop's anchor period and a `reltol` of 1e-5. That setting was taken from the precision study (section 5), and reports/loops_tt_025C_1v80.md states why. The stage's schematic, pins and rows are given in doc/stage.rst.
+Each loop is an odd ring of seven stages: the enable NAND `sky130_fd_sc_hd__nand2_1` (EN on pin A, the loop on pin B), five kit cells of one kind (the loop on nor2_2's A with B low, on a21oi_1's A1 with A2 high and B1 low, and on mux2i_1's A0 with A1 high and S low) and the stage. The period is taken at the NAND's output as the mean of four periods after three settling periods, and every transient runs for 11 of the row's nominal periods with a maximum time step of a 200th of the loop's anchor period and a `reltol` of 1e-5. That setting was taken from the precision study (section 5), and reports/loops_tt_025C_1v80.md states why. The stage's schematic, pins and rows are given in doc/stage.rst.
 
 The bias levels of each loop kind are calibrated once at the nominal state by `alto-loop loops --calibrate`, which writes the row table cells/rows/tt_025C_1v80.json. The anchor row (N-a, pass-gate group, VB and VP at 0.9 V) keeps its levels, and the level of every other N row is found by 12 bisection steps between 0.72 V and 0.92 V, so that Z falls through the output buffer's trip point at the anchor's rate. The rate is taken over the trip point plus and minus 50 mV. The table also holds each row's stop time, maximum step and measured period, so a later run of a row is exactly the calibrated one, and it names the SHA-256 of the stage netlist and the run setting that it was calibrated for. A table of another netlist or setting is refused by name. reports/loops_tt_025C_1v80.md gives every row, the one-core time of a run, the model-load time, the budget of the 50-chip proof and two benchmarks.
 
