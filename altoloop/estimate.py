@@ -117,12 +117,17 @@ def solve_at(case, prefix, domain):
 
 
 def condition_number(matrix):
-    """2-norm condition number, the ratio of the largest to the least singular value."""
+    """2-norm condition number, the ratio of the largest to the least singular value.
+
+    A least value within round-off of zero (numpy.linalg.matrix_rank's bound, the
+    largest value times the larger side times the machine epsilon) is taken as zero,
+    so a singular matrix reads as infinite whatever LAPACK's round-off leaves."""
     matrix = np.asarray(matrix, dtype=float)
     if matrix.size == 0 or not np.all(np.isfinite(matrix)):
         raise EstimateError("the matrix is empty or holds a value that is not finite")
     values = np.linalg.svd(matrix, compute_uv=False)
-    return float(values[0] / values[-1]) if values[-1] > 0 else math.inf
+    round_off = values[0] * max(matrix.shape) * np.finfo(float).eps
+    return float(values[0] / values[-1]) if values[-1] > round_off else math.inf
 
 
 def pass_gate_condition(case, prefix="nom"):

@@ -115,6 +115,17 @@ def test_condition_number_hand_value():
     assert estimate.condition_number(np.array([[1.0, 1.0], [1.0, 1.0]])) == math.inf
 
 
+def test_condition_number_round_off_bound_both_sides_and_orders():
+    # the bound for a 2 by 2 matrix of largest value 1 is 2 eps, about 4.44e-16
+    eps = np.finfo(float).eps
+    for values in ([1.0, 3 * eps], [3 * eps, 1.0]):
+        assert estimate.condition_number(np.diag(values)) == pytest.approx(1 / (3 * eps))
+    for values in ([1.0, eps], [eps, 1.0]):
+        assert estimate.condition_number(np.diag(values)) == math.inf
+    # a rank-one matrix whose SVD leaves a round-off least value
+    assert estimate.condition_number(np.outer([1.0, 2.0, 3.0], [0.3, 0.7])) == math.inf
+
+
 def test_condition_number_refuses_a_value_that_is_not_finite():
     with pytest.raises(EstimateError, match="not finite"):
         estimate.condition_number(np.array([[1.0, math.nan], [0.0, 1.0]]))
